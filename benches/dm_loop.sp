@@ -1,0 +1,47 @@
+* pga differential loop gain at the ota inputs, both ranges
+.include $ROOT/circuits/pga_ota.spice
+.include $ROOT/benches/fixture.spice
+
+vsourcep sp 0 dc 0.5
+vsourcen sn 0 dc 0.5
+vrange rangedrive 0 {vdd * level}
+.param level=0
+
+xnetwork vinp vinn netp netn voutp voutn range vdd vss pga_feedback
+xota xp xn voutp voutn vcm iref vdd vss pga_ota
+
+; middlebrook probe, network side net* and ota side x*
+vinjectp xp netp dc 0 ac 0
+vinjectn xn netn dc 0 ac 0
+iinjectp 0 xp dc 0 ac 0
+iinjectn 0 xn dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xp) v(xn) v(netp) v(netn) i(vinjectp) i(vinjectn)
+foreach level 0 1
+  alterparam level = $level
+  reset
+  alter @vinjectp[acmag] = 1
+  alter @vinjectn[acmag] = 1
+  alter @vinjectn[acphase] = 180
+  alter @iinjectp[acmag] = 0
+  alter @iinjectn[acmag] = 0
+  ac dec 20 10 10g
+  let vnetwork = v(netp) - v(netn)
+  let vota = v(xp) - v(xn)
+  wrdata dm_loop_voltage_{$level}.txt vnetwork vota
+  alter @vinjectp[acmag] = 0
+  alter @vinjectn[acmag] = 0
+  alter @iinjectp[acmag] = 1
+  alter @iinjectn[acmag] = 1
+  alter @iinjectn[acphase] = 180
+  ac dec 20 10 10g
+  let inetwork = i(vinjectp) - i(vinjectn)
+  let iinjected = 2
+  wrdata dm_loop_current_{$level}.txt inetwork
+end
+.endc
+.end

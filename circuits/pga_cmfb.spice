@@ -1,0 +1,42 @@
+.subckt pga_cmfb voutp voutn vcm vcmfb vbcm vdd vss
+
+* output common-mode sense
+xrsp voutp sense vss sky130_fd_pr__res_high_po_0p69 l=105 ; 50 kohm, light load beside the 10 kohm feedback
+xrsn voutn sense vss sky130_fd_pr__res_high_po_0p69 l=105 ; 50 kohm, light load beside the 10 kohm feedback
+xcsp sense voutp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 ; 200 fF, zero near the common-mode crossover
+xcsn sense voutn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 ; 200 fF, zero near the common-mode crossover
+
+* error pair, small side
+xmsense vcmfb sense tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 4 uA, gm/id 23 in weak inversion for gcm above 0.3 mS
+
+* error pair, large side
+* The large side repeats the small-side unit six times to keep the 1 to 6 split at equal current density.
+xmref1 load vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 4 uA unit
+xmref2 load vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 4 uA unit
+xmref3 load vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 4 uA unit
+xmref4 load vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 4 uA unit
+xmref5 load vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 4 uA unit
+xmref6 load vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 4 uA unit
+
+* diode loads
+xmcmfb vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit u, mirrored by the stage 1 controlled loads
+xmload1 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit u, matches the small-side drain voltage
+xmload2 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit u
+xmload3 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit u
+xmload4 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit u
+xmload5 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit u
+xmload6 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit u
+
+* tail
+xmtail1 tail vbcm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 7 uA, vbcm unit
+xmtail2 tail vbcm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 7 uA, vbcm unit
+xmtail3 tail vbcm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 7 uA, vbcm unit
+xmtail4 tail vbcm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 7 uA, vbcm unit
+
+* wire loads
+cwcmfb vcmfb vss 20f ; estimated wire load, net runs to both stage 1 halves
+cwsense sense vss 3f ; estimated wire load
+cwtail tail vss 3f ; estimated wire load
+cwload load vss 3f ; estimated wire load
+
+.ends pga_cmfb

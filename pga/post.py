@@ -1,0 +1,240 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pga import measure
+from pga.measure import MeasurementError
+from pga.waveform import WaveformError, read_table, require_span
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set, so the run folder is unknown")
+    return Path(folder)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def differential(table, plus, minus):
+    return table[plus] - table[minus]
+
+
+def closed_loop_gain_db(time, source, output, frequency, periods, end):
+    gain = -measure.tone(time, output, frequency, periods, 1, end) / measure.tone(time, source, frequency, periods, 1, end)
+    if gain.real <= 0:
+        raise MeasurementError(f"the output is not inverted (gain {gain:.4g})")
+    return 20 * np.log10(abs(gain))
+
+
+def function(args):
+    path = run_folder() / "function.txt"
+    table = read_table(path, ["time", "v(sp)", "v(sn)", "v(voutp)", "v(voutn)"])
+    time = table["time"]
+    require_span(path, time, 0, args.ends[-1])
+    source = differential(table, "v(sp)", "v(sn)")
+    output = differential(table, "v(voutp)", "v(voutn)")
+    measured = []
+    for name, end in zip(["gain_0db_db", "gain_12db_db"], args.ends):
+        gain = closed_loop_gain_db(time, source, output, args.frequency, args.periods, end)
+        report(name, gain)
+        measured.append(gain)
+    report("gain_error_db", measure.gain_error_db(measured, [0.0, 12.0]))
+
+
+def ol_gain(args):
+    path = run_folder() / "ol_gain.txt"
+    table = read_table(path, ["frequency", "input", "output"])
+    gain = table["output"] / table["input"]
+    report("dc_gain_db", 20 * np.log10(abs(gain[0])))
+    report("unity_gain_mhz", unity_crossing(table["frequency"], gain) / 1e6)
+
+
+def unity_crossing(frequency, gain):
+    magnitude = np.abs(gain)
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasurementError("the gain does not cross unity inside the sweep")
+    index = below[0]
+    x0, x1 = np.log10(frequency[index - 1]), np.log10(frequency[index])
+    y0, y1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
+    return 10 ** (x0 - y0 * (x1 - x0) / (y1 - y0))
+
+
+def probe_margin(folder, prefix, level, driver, load, current, injected_unit):
+    voltage = read_table(folder / f"{prefix}_voltage_{level}.txt", ["frequency", driver, load])
+    injected = read_table(folder / f"{prefix}_current_{level}.txt", ["frequency", current])
+    if not np.allclose(voltage["frequency"], injected["frequency"]):
+        raise MeasurementError(f"{prefix}: the two injections were swept at different frequencies")
+    tv = -voltage[driver] / voltage[load]
+    into_driver = injected[current] / injected_unit
+    ti = into_driver / (1 - into_driver)
+    return measure.phase_margin(voltage["frequency"], measure.loop_gain(tv, ti))
+
+
+def loop(args):
+    folder = run_folder()
+    # the differential probe injects +1 and -1, so its network current counts two units
+    names = {"dm_loop": ("vnetwork", "vota", "inetwork", 2.0), "cm_loop": ("vdrive", "vload", "idrive", 1.0)}[args.bench]
+    margins = []
+    for level, label in [(0, "0db"), (1, "12db")]:
+        margin, crossing = probe_margin(folder, args.bench, level, *names)
+        report(f"pm_{label}_deg", margin)
+        report(f"crossing_{label}_mhz", crossing / 1e6)
+        margins.append(margin)
+    report("pm_deg", measure.worst(margins, "min"))
+
+
+def closed_ac(args):
+    folder = run_folder()
+    for level, name in [(0, "bw_0db_mhz"), (1, "bw_12db_mhz")]:
+        table = read_table(folder / f"closed_ac_{level}.txt", ["frequency", "gain"])
+        report(name, measure.bandwidth_3db(table["frequency"], table["gain"]) / 1e6)
+
+
+def hd3(args):
+    path = run_folder() / "hd3.txt"
+    table = read_table(path, ["time", "v(voutp)", "v(voutn)"])
+    require_span(path, table["time"], 0, args.stop)
+    output = differential(table, "v(voutp)", "v(voutn)")
+    amplitude = abs(measure.tone(table["time"], output, args.frequency, args.periods))
+    report("output_vppd", 2 * amplitude)
+    report("hd3_dbc", measure.harmonic_dbc(table["time"], output, args.frequency, args.periods, 3))
+
+
+def noise(args):
+    folder = run_folder()
+    table = read_table(folder / "noise.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
+    frequency = table["frequency"]
+    report("input_uvrms", 1e6 * measure.integrated_rms(frequency, table["inoise_spectrum"], args.low, args.high))
+    parts_path = folder / "noise_parts.txt"
+    names = poly_contributions(parts_path)
+    parts = read_table(parts_path, ["frequency"] + names)
+    poly = np.sqrt(sum(parts[name] ** 2 for name in names))
+    poly_rms = measure.integrated_rms(frequency, poly, args.low, args.high)
+    if poly_rms <= 0:
+        raise MeasurementError("the poly resistors make no noise in this run")
+    report("poly_output_uvrms", 1e6 * poly_rms)
+
+
+def poly_contributions(path):
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise WaveformError(f"{path}: the waveform file is empty")
+    names = [name for name in lines[0].split() if name.startswith("onoise_r.") and name.endswith("rbody")]
+    if not names:
+        raise MeasurementError(f"{path}: no poly resistor body appears among the noise contributions")
+    return names
+
+
+def vocm(args):
+    path = run_folder() / "vocm.txt"
+    table = read_table(path, ["time", "common", "sense_vds", "reference_vds", "controlled"])
+    time = table["time"]
+    require_span(path, time, 0, args.ends[-1])
+    errors = []
+    for end, label in zip(args.ends, ["0db", "12db"]):
+        window = (time > end - args.average) & (time <= end)
+        if np.count_nonzero(window) < 2:
+            raise MeasurementError(f"too few samples in the window ending at {end:.4g} s")
+        # time-weighted, because the transient steps are not uniform
+        error = 1e3 * abs(float(np.trapezoid(table["common"][window], time[window]) / np.ptp(time[window])))
+        report(f"error_{label}_mv", error)
+        report(f"pair_vds_{label}_v", min(float(table["sense_vds"][window][-1]), float(table["reference_vds"][window][-1])))
+        report(f"cmfb_current_{label}_ua", 1e6 * float(table["controlled"][window][-1]))
+        errors.append(error)
+    report("error_mv", measure.worst(errors, "max"))
+
+
+def startup(args):
+    folder = run_folder()
+    times = []
+    for name, released in [("ramp_0db", 0.0), ("ramp_12db", 0.0), ("vdd_0db", args.release), ("vss_0db", args.release)]:
+        path = folder / f"startup_{name}.txt"
+        table = read_table(path, ["time", "v(voutp)", "v(voutn)", "v(vcm)"])
+        time = table["time"]
+        require_span(path, time, 0, args.stop)
+        outside = np.zeros(time.size, dtype=bool)
+        for output in ["v(voutp)", "v(voutn)"]:
+            outside |= np.abs(table[output] - table["v(vcm)"]) > args.band
+        if outside[-1]:
+            raise MeasurementError(f"{name}: the outputs are not within {args.band * 1e3:.0f} mV of vcm at the end of the run")
+        last = np.nonzero(outside)[0]
+        settled = time[last[-1] + 1] if last.size else time[0]
+        report(f"settle_{name}_us", 1e6 * (settled - released))
+        times.append(1e6 * (settled - released))
+    report("settle_us", measure.worst(times, "max"))
+    margins = saturation_margins(folder / "startup_devices.txt")
+    for name, margin in sorted(margins.items(), key=lambda item: item[1])[:args.show]:
+        print(f"margin {name} {1e3 * margin:.0f} mV")
+    report("vdsat_margin_mv", 1e3 * min(margins.values()))
+
+
+def saturation_margins(path):
+    """|vds| - |vdsat| of every saved MOS at the last time point of a transient."""
+    if not path.is_file():
+        raise WaveformError(f"{path}: no device listing")
+    header = path.read_text().split("\n", 1)[0].split()
+    devices = sorted({name[:-len("[vds]")] for name in header if name.endswith("[vds]")})
+    if not devices:
+        raise WaveformError(f"{path}: no device operating point was saved")
+    table = read_table(path, [f"{device}[{item}]" for device in devices for item in ("vds", "vdsat")])
+    return {device: abs(table[f"{device}[vds]"][-1]) - abs(table[f"{device}[vdsat]"][-1]) for device in devices}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures from the waveforms of one bench run")
+    commands = parser.add_subparsers(dest="bench", required=True)
+
+    command = commands.add_parser("function")
+    command.add_argument("--frequency", type=float, required=True)
+    command.add_argument("--periods", type=int, required=True)
+    command.add_argument("--ends", type=float, nargs=2, required=True, help="window ends in the 0 dB and 12 dB ranges")
+    command.set_defaults(handler=function)
+
+    commands.add_parser("ol_gain").set_defaults(handler=ol_gain)
+    commands.add_parser("dm_loop").set_defaults(handler=loop)
+    commands.add_parser("cm_loop").set_defaults(handler=loop)
+    commands.add_parser("closed_ac").set_defaults(handler=closed_ac)
+
+    command = commands.add_parser("hd3")
+    command.add_argument("--frequency", type=float, required=True)
+    command.add_argument("--periods", type=int, required=True)
+    command.add_argument("--stop", type=float, required=True)
+    command.set_defaults(handler=hd3)
+
+    command = commands.add_parser("noise")
+    command.add_argument("--low", type=float, required=True)
+    command.add_argument("--high", type=float, required=True)
+    command.set_defaults(handler=noise)
+
+    command = commands.add_parser("vocm")
+    command.add_argument("--ends", type=float, nargs=2, required=True, help="window ends in the 0 dB and 12 dB ranges")
+    command.add_argument("--average", type=float, required=True)
+    command.set_defaults(handler=vocm)
+
+    command = commands.add_parser("startup")
+    command.add_argument("--stop", type=float, required=True)
+    command.add_argument("--release", type=float, required=True)
+    command.add_argument("--band", type=float, required=True)
+    command.add_argument("--show", type=int, default=8)
+    command.set_defaults(handler=startup)
+
+    args = parser.parse_args(argv)
+    try:
+        args.handler(args)
+    except (MeasurementError, WaveformError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
