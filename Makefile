@@ -28,10 +28,14 @@ signoff:
 
 check: test signoff
 
-# halving the output should lower hd3 by about 12 dB, above the simulator floor
+# halving the output must lower hd3 by about 12 dB, which shows it lies above the simulator floor
 hd3-halving:
+	mkdir -p build/halving
 	$(SIGNOFF) sim signoff/pga.toml hd3 --corner tt
+	cp build/signoff/pga.sim.hd3/spec/values.csv build/halving/full.csv
 	$(SIGNOFF) sim signoff/pga.toml hd3 --corner tt --at scale=0.5
+	cp build/signoff/pga.sim.hd3/spec/values.csv build/halving/half.csv
+	$(PYTHON) -m pga.halving build/halving/full.csv build/halving/half.csv
 
 clean:
 	rm -rf build

@@ -145,7 +145,9 @@ def vocm(args):
         if np.count_nonzero(window) < 2:
             raise MeasurementError(f"too few samples in the window ending at {end:.4g} s")
         # time-weighted, because the transient steps are not uniform
-        error = 1e3 * abs(float(np.trapezoid(table["common"][window], time[window]) / np.ptp(time[window])))
+        offset = 1e3 * float(np.trapezoid(table["common"][window], time[window]) / np.ptp(time[window]))
+        report(f"offset_{label}_mv", offset)
+        error = abs(offset)
         report(f"error_{label}_mv", error)
         report(f"pair_vds_{label}_v", min(float(table["sense_vds"][window][-1]), float(table["reference_vds"][window][-1])))
         report(f"cmfb_current_{label}_ua", 1e6 * float(table["controlled"][window][-1]))
@@ -171,22 +173,28 @@ def startup(args):
         report(f"settle_{name}_us", 1e6 * (settled - released))
         times.append(1e6 * (settled - released))
     report("settle_us", measure.worst(times, "max"))
-    margins = saturation_margins(folder / "startup_devices.txt")
-    for name, margin in sorted(margins.items(), key=lambda item: item[1])[:args.show]:
-        print(f"margin {name} {1e3 * margin:.0f} mV")
-    report("vdsat_margin_mv", 1e3 * min(margins.values()))
+    points = operating_points(folder / "startup_devices.txt")
+    print(f"{'device':<64} {'margin mV':>9} {'id uA':>8} {'gm/ID':>6}")
+    for name, (margin, current, efficiency) in sorted(points.items(), key=lambda item: item[1][0]):
+        print(f"{name:<64} {1e3 * margin:9.0f} {1e6 * current:8.2f} {efficiency:6.1f}")
+    report("vdsat_margin_mv", 1e3 * min(point[0] for point in points.values()))
 
 
-def saturation_margins(path):
-    """|vds| - |vdsat| of every saved MOS at the last time point of a transient."""
+def operating_points(path):
+    """Margin |vds| - |vdsat|, current and gm/ID of every saved MOS at the last time point of a transient."""
     if not path.is_file():
         raise WaveformError(f"{path}: no device listing")
     header = path.read_text().split("\n", 1)[0].split()
     devices = sorted({name[:-len("[vds]")] for name in header if name.endswith("[vds]")})
     if not devices:
         raise WaveformError(f"{path}: no device operating point was saved")
-    table = read_table(path, [f"{device}[{item}]" for device in devices for item in ("vds", "vdsat")])
-    return {device: abs(table[f"{device}[vds]"][-1]) - abs(table[f"{device}[vdsat]"][-1]) for device in devices}
+    items = ("vds", "vdsat", "id", "gm")
+    table = read_table(path, [f"{device}[{item}]" for device in devices for item in items])
+    points = {}
+    for device in devices:
+        vds, vdsat, current, gm = (float(table[f"{device}[{item}]"][-1]) for item in items)
+        points[device] = (abs(vds) - abs(vdsat), abs(current), gm / abs(current) if current else float("nan"))
+    return points
 
 
 def main(argv=None):
@@ -224,7 +232,6 @@ def main(argv=None):
     command.add_argument("--stop", type=float, required=True)
     command.add_argument("--release", type=float, required=True)
     command.add_argument("--band", type=float, required=True)
-    command.add_argument("--show", type=int, default=8)
     command.set_defaults(handler=startup)
 
     args = parser.parse_args(argv)
