@@ -26,7 +26,7 @@ signoff:
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
-check: test signoff
+check: sizing test signoff
 
 # halving the output must lower hd3 by about 12 dB, which shows it lies above the simulator floor
 hd3-halving:

@@ -56,16 +56,7 @@ def bandwidth_3db(frequency, gain):
         raise MeasurementError("the frequency axis is not positive and increasing")
     if magnitude[0] <= 0:
         raise MeasurementError("the gain at the lowest frequency is zero")
-    level = 20.0 * np.log10(np.maximum(magnitude, 1e-300) / magnitude[0])
-    below = np.nonzero(level <= -3.0103)[0]
-    if below.size == 0:
-        raise MeasurementError("the response never falls by 3 dB in the swept range")
-    index = below[0]
-    if index == 0:
-        raise MeasurementError("the response starts below its own reference")
-    x0, x1 = np.log10(frequency[index - 1]), np.log10(frequency[index])
-    y0, y1 = level[index - 1], level[index]
-    return 10.0 ** (x0 + (-3.0103 - y0) * (x1 - x0) / (y1 - y0))
+    return _falling_crossing(frequency, magnitude / magnitude[0], 10.0 ** (-3.0103 / 20.0))[2]
 
 
 def integrated_rms(frequency, density, low, high):
@@ -118,24 +109,39 @@ def loop_gain(voltage_ratio, current_ratio):
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 
 
+def _falling_crossing(frequency, magnitude, threshold):
+    """Index and share of the first interval in which magnitude falls through threshold, in log f and log |x|."""
+    below = np.nonzero(magnitude <= threshold)[0]
+    if below.size == 0:
+        raise MeasurementError(f"the response never falls to {threshold:.4g} in the swept range")
+    index = below[0]
+    if index == 0:
+        raise MeasurementError(f"the response starts at or below {threshold:.4g}")
+    y0, y1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
+    share = (np.log10(threshold) - y0) / (y1 - y0)
+    x0, x1 = np.log10(frequency[index - 1]), np.log10(frequency[index])
+    return index, share, float(10.0 ** (x0 + share * (x1 - x0)))
+
+
+def unity_frequency(frequency, gain):
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(gain))
+    if frequency.size < 3 or frequency.size != magnitude.size:
+        raise MeasurementError("the response is too short or its vectors differ in length")
+    return _falling_crossing(frequency, magnitude, 1.0)[2]
+
+
 def phase_margin(frequency, gain):
-    """Phase margin at the first unity crossing of a negative-feedback loop gain."""
+    """Phase margin at the first unity crossing of a negative-feedback loop gain, and that crossing."""
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
-    magnitude = np.abs(gain)
     if frequency.size < 3 or frequency.size != gain.size:
         raise MeasurementError("the loop gain is too short or its vectors differ in length")
-    if magnitude[0] <= 1:
+    if abs(gain[0]) <= 1:
         raise MeasurementError("the loop gain is below unity at the lowest frequency")
-    below = np.nonzero(magnitude <= 1)[0]
-    if below.size == 0:
-        raise MeasurementError("the loop gain never falls to unity in the swept range")
     if abs(np.angle(gain[0])) > np.pi / 2:
         raise MeasurementError("the loop gain at the lowest frequency is not positive, so the feedback sign is wrong")
-    index = below[0]
+    index, share, crossing = _falling_crossing(frequency, np.abs(gain), 1.0)
     phase = np.unwrap(np.angle(gain))
-    x0, x1 = np.log10(frequency[index - 1]), np.log10(frequency[index])
-    y0, y1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
-    share = (0.0 - y0) / (y1 - y0)
-    crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
-    return float(180.0 + np.degrees(crossing)), float(10.0 ** (x0 + share * (x1 - x0)))
+    at_crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return float(180.0 + np.degrees(at_crossing)), crossing

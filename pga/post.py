@@ -52,18 +52,7 @@ def ol_gain(args):
     table = read_table(path, ["frequency", "input", "output"])
     gain = table["output"] / table["input"]
     report("dc_gain_db", 20 * np.log10(abs(gain[0])))
-    report("unity_gain_mhz", unity_crossing(table["frequency"], gain) / 1e6)
-
-
-def unity_crossing(frequency, gain):
-    magnitude = np.abs(gain)
-    below = np.nonzero(magnitude <= 1)[0]
-    if below.size == 0 or below[0] == 0:
-        raise MeasurementError("the gain does not cross unity inside the sweep")
-    index = below[0]
-    x0, x1 = np.log10(frequency[index - 1]), np.log10(frequency[index])
-    y0, y1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
-    return 10 ** (x0 - y0 * (x1 - x0) / (y1 - y0))
+    report("unity_gain_mhz", measure.unity_frequency(table["frequency"], gain) / 1e6)
 
 
 def probe_margin(folder, prefix, level, driver, load, current, injected_unit):

@@ -1,0 +1,66 @@
+Design notes
+============
+
+Each note below records a failure met while the first cut was built, with its cause and the fix. Figures come from ``signoff sim signoff/pga.toml BENCH --corner CORNER`` on the schematic unless a note names a scratch bench, which is a block bench with ideal stand-ins for the blocks around it and is not kept in the project.
+
+Common-mode loop read as positive feedback
+------------------------------------------
+
+The first cm_loop bench opened the loop at vcmfb and returned a loop gain of -800 at low frequency. The common-mode loop has a second path, from the outputs through RF to the pair's common mode, which moves the tail node and so the tail current through its output conductance. With the CMFB path opened, this inner path alone has a loop gain above one, so the single break at vcmfb sees an inverted loop. The amplifier itself is stable, because the CMFB path is about a thousand times stronger. The probe was moved to the stage 2 outputs, where both paths pass, and the injection is common mode on both sides.
+
+Common-mode phase margin
+------------------------
+
+With the CMFB diode unit U at W 2 and L 1 um, the common-mode phase margin was 37 degrees at tt. The vcmfb node (one diode at 4 uA driving eleven gates) put a pole at the common-mode crossover near 25 MHz. The fix was U at L 0.5 um, 200 fF instead of 100 fF across each sense resistor, and a CMFB of twice the current (two diodes, an error pair of 2 to 12 units and an 8-unit tail), which raises the diode transconductance at the same Gcm. The margin is now 62 degrees at tt and 59 degrees at ff_cold.
+
+Output common-mode offset
+-------------------------
+
+The output common mode sat 4.8 mV above vcm at tt and 12.5 mV at ss_cold with no mismatch. The CMFB tail units ran 6.6 uA instead of 7 uA, because their drains sit at 0.37 V while their reference is diode connected, and the controlled loads carry about 4 % less than the diode that they mirror, because of their lower source-drain voltage. The error pair was displaced to make up the difference. The tail units were widened from 4 um to 4.4 um, which leaves -0.9 mV at tt and 7.2 mV at ss_cold. The worst of 30 mismatch samples is 15.9 mV at ss_cold.
+
+Broken model bin
+----------------
+
+An nfet_01v8 of W 6 um and L 1 um in three fingers fell into a bin of the kit that stops ngspice with "Vsat at current temperature is not positive". The device was moved to W 12 um, which lies in the next bin.
+
+Mirror ratios and finger width
+------------------------------
+
+The kit bins by total width and its current per um depends on finger width. A pfet_01v8 load in 10 um fingers carried 353 uA against the 400 uA of a 4 um-finger reference at the same vbp, and a 2 um finger carries about 10 % more per um than a 4 um finger. Every reference now shares its mirrors' bin and finger width, and every vbp device uses 4 um fingers.
+
+Folding node and load headroom
+------------------------------
+
+The folding nodes first sat at 0.27 V, 43 mV above the sinks' saturation voltage. The vbnc diode was lengthened from L 4 to L 5 um, which raised them to 0.31 V. A PMOS cascode at L 0.5 um left the stage 1 output resistance near 3.7 Mohm on the PMOS side, and at L 1 um the loads fell to 0.35 V source-drain. The vbpc diode was lengthened from L 2 to L 3 um, which restored 0.46 V.
+
+Stage 1 transconductance and output resistance
+----------------------------------------------
+
+Stage 1 gives 0.82 mS against the 1 mS of the plan, because about 10 % of the pair current is lost at the folding node to the low output resistance of the L 0.35 um pair, and its output resistance is 1.7 Mohm, limited on the NMOS side by the same pair. A wider pair gained little gm/ID and added input capacitance. This is not fixed. The open-loop gain is still 86 dB at ss_hot, and the unity-gain frequency is 73 MHz at tt instead of 100 MHz.
+
+Range switch overdrive
+----------------------
+
+The plan asks for 0.35 V of NMOS overdrive in the switches at the 0.70 V common mode of the 0 dB range. The scratch bench of the network gave 0.43 V at tt but 0.34 V at ss_hot and 0.22 V at ss_cold, which vdd and the lvt threshold with body effect set, not the size. This stays open. The gain ratio still holds, because SF and S0 change together, and the function row is met at every corner (0.119 dB at ss_cold).
+
+A two-finger lvt switch NMOS reported a threshold of 0.80 V against 0.67 V for one finger of the same conductance in the network scratch bench, so the switches are single-finger devices of W 6 um.
+
+Switch size and gain error
+--------------------------
+
+The first switches (W 3 um, about 450 ohm) gave a 0 dB gain error of +0.076 dB at ss, 85 C in the network scratch bench. SF and S0 carry the bias current of the network in opposite directions, so their resistances differ in proportion to their drain-source voltage over their overdrive, and the error grows with the square of the switch resistance. The NMOS width was doubled and the PMOS cut to W 1 um to keep the load on xp.
+
+Source resistor against the poly
+--------------------------------
+
+The 12 dB gain moves by about 0.1 dB over the resistor corners, because the 200 ohm bench source does not track the poly. Extra resistor heads in RF and R2 were tried as a stand-in for the fixed 200 ohm, but the kit's head resistance follows the resistor corner almost as closely as the body, so only the temperature tracking improved. The unit structure was kept.
+
+Gcm at ss_hot
+-------------
+
+With an error pair unit of W 8 um, Gcm came to 0.283 mS at ss_hot in the CMFB scratch bench, under the 0.3 mS of the plan. The unit was widened to W 16 um, which gives 0.344 mS at tt and 0.298 mS at ss_hot, because the pair is in weak inversion and near its gm/ID ceiling. The CMFB of twice the current keeps this per-unit figure.
+
+Controlled-load range
+---------------------
+
+In the CMFB scratch bench the five controlled loads of one side reached 110 to 117 uA with the sense node at vdd and 0.4 V across them, short of the 120 uA of the plan, because the units enter triode at that current. The startup bench still releases both outputs from vdd and from vss within 60 ns at every corner, because the lvt pair with its body on its source keeps conducting with the outputs at vdd (48 uA at ss_cold in the startup operating point), so the sinks never face the loads alone.
