@@ -66,4 +66,4 @@ The architecture was read against the specification by reviewers who had no part
      - A balanced CMFB error pair with 40 uA branches cannot supply the start-up current. At most twice the balance current reaches stage 1, about 80 uA per side, against the 140 uA that the CMFB range needs.
      - serious
      - The error pair has unequal widths at equal current density (1 to 6), and the small side feeds the mirror, so the controlled load reaches seven times its balance current. The fixed load is 20 uA per side.
-     - startup from each rail at every corner, and vocm
+     - startup from each rail at every corner and at the sf and fs crossings at -40 C and 1.7 V, and vocm. A DC sweep of the CMFB with five controlled loads gave Gcm of 0.39 mS per side at tt.

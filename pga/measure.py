@@ -23,7 +23,8 @@ def _uniform_window(time, signal, frequency, periods, end=None):
     keep = (time > start + 0.5 * step.min()) & (time < stop + 0.5 * step.min())
     window = time[keep]
     spacing = np.diff(window)
-    if spacing.size == 0 or np.ptp(spacing) > 1e-6 * spacing.mean():
+    # wrdata keeps eleven digits, so the time stamps of a linearized run jitter by parts per million
+    if spacing.size == 0 or np.ptp(spacing) > 1e-4 * spacing.mean():
         raise MeasurementError("the analysis window is not sampled uniformly (linearize the transient first)")
     samples = window.size
     if abs(samples * spacing.mean() - span) > 1e-3 * spacing.mean():

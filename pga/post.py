@@ -117,9 +117,10 @@ def poly_contributions(path):
     lines = path.read_text().splitlines()
     if not lines:
         raise WaveformError(f"{path}: the waveform file is empty")
-    names = [name for name in lines[0].split() if name.startswith("onoise_r.") and name.endswith("rbody")]
+    # the kit models each res_high_po as a body and its heads
+    names = [name for name in lines[0].split() if name.startswith("onoise_r.") and name.endswith(("rbody", "rhead"))]
     if not names:
-        raise MeasurementError(f"{path}: no poly resistor body appears among the noise contributions")
+        raise MeasurementError(f"{path}: no poly resistor appears among the noise contributions")
     return names
 
 
