@@ -30,7 +30,8 @@ def subcircuits(folder):
                 name = None
             elif name is not None and keyword.startswith("x"):
                 cell = [word for word in words[1:] if "=" not in word][-1]
-                body.append((words[0], cell))
+                parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                body.append((words[0], cell, parameters))
         if name is not None:
             raise NetlistError(f"{path}: .subckt {name} has no .ends")
     return found
@@ -39,7 +40,7 @@ def subcircuits(folder):
 def transistors(cells, top, prefix):
     if top not in cells:
         raise NetlistError(f"no subcircuit {top} in the circuits")
-    for instance, cell in cells[top]:
+    for instance, cell, _ in cells[top]:
         path = f"{prefix}.{instance}"
         if cell.startswith(MOS):
             yield f"m.{path}.m{cell}"

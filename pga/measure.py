@@ -47,14 +47,20 @@ def harmonic_dbc(time, signal, frequency, periods, harmonic=3, end=None):
     return 20.0 * np.log10(max(product, 1e-30 * fundamental) / fundamental)
 
 
-def bandwidth_3db(frequency, gain):
-    """The -3 dB frequency against the gain at the lowest frequency, interpolated in log f and dB."""
+def _response(frequency, values, what):
     frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.abs(np.asarray(gain))
-    if frequency.size < 3 or frequency.size != magnitude.size:
-        raise MeasurementError("the response is too short or its vectors differ in length")
+    values = np.asarray(values)
+    if frequency.size < 3 or frequency.size != values.size:
+        raise MeasurementError(f"the {what} is too short or its vectors differ in length")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasurementError("the frequency axis is not positive and increasing")
+    return frequency, values
+
+
+def bandwidth_3db(frequency, gain):
+    """The -3 dB frequency against the gain at the lowest frequency, interpolated in log f and dB."""
+    frequency, gain = _response(frequency, gain, "response")
+    magnitude = np.abs(gain)
     if magnitude[0] <= 0:
         raise MeasurementError("the gain at the lowest frequency is zero")
     return _falling_crossing(frequency, magnitude / magnitude[0], 10.0 ** (-3.0103 / 20.0))[2]
@@ -118,26 +124,21 @@ def _falling_crossing(frequency, magnitude, threshold):
     index = below[0]
     if index == 0:
         raise MeasurementError(f"the response starts at or below {threshold:.4g}")
-    y0, y1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
+    # a zero sample would make the log infinite, so it is floored far below any threshold
+    y0, y1 = np.log10(np.maximum(magnitude[[index - 1, index]], 1e-300))
     share = (np.log10(threshold) - y0) / (y1 - y0)
     x0, x1 = np.log10(frequency[index - 1]), np.log10(frequency[index])
     return index, share, float(10.0 ** (x0 + share * (x1 - x0)))
 
 
 def unity_frequency(frequency, gain):
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.abs(np.asarray(gain))
-    if frequency.size < 3 or frequency.size != magnitude.size:
-        raise MeasurementError("the response is too short or its vectors differ in length")
-    return _falling_crossing(frequency, magnitude, 1.0)[2]
+    frequency, gain = _response(frequency, gain, "response")
+    return _falling_crossing(frequency, np.abs(gain), 1.0)[2]
 
 
 def phase_margin(frequency, gain):
     """Phase margin at the first unity crossing of a negative-feedback loop gain, and that crossing."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if frequency.size < 3 or frequency.size != gain.size:
-        raise MeasurementError("the loop gain is too short or its vectors differ in length")
+    frequency, gain = _response(frequency, np.asarray(gain, dtype=complex), "loop gain")
     if abs(gain[0]) <= 1:
         raise MeasurementError("the loop gain is below unity at the lowest frequency")
     if abs(np.angle(gain[0])) > np.pi / 2:

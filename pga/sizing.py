@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from pga.devices import NetlistError, subcircuits
+
 
 class SizingError(ValueError):
     pass
@@ -59,28 +61,29 @@ DESIGN = [
 ]
 
 
-def circuit_width(folder, cell, instance):
-    path = Path(folder) / f"{cell}.spice"
-    if not path.is_file():
-        raise SizingError(f"{path}: no such circuit")
-    for line in path.read_text().splitlines():
-        words = line.split(";")[0].split()
-        if words and words[0] == instance:
-            for word in words:
-                if word.startswith("w="):
-                    return float(word[2:])
-            raise SizingError(f"{path}: {instance} has no w=")
-    raise SizingError(f"{path}: no instance {instance}")
+def circuit_width(cells, cell, instance):
+    if cell not in cells:
+        raise SizingError(f"no subcircuit {cell} in the circuits")
+    for name, _, parameters in cells[cell]:
+        if name == instance:
+            if "w" not in parameters:
+                raise SizingError(f"{cell}: {instance} has no w=")
+            return float(parameters["w"])
+    raise SizingError(f"{cell}: no instance {instance}")
 
 
 def size(tables, circuits, design=DESIGN):
+    try:
+        cells = subcircuits(circuits)
+    except NetlistError as error:
+        raise SizingError(str(error)) from None
     loaded = {}
     rows = []
     for cell, instance, device, length, gm_id, current, role in design:
         if device not in loaded:
             loaded[device] = load_table(tables, device)
         width = current / density(loaded[device], length, gm_id)
-        rows.append((f"{cell}.{instance}", device, width, circuit_width(circuits, cell, instance),
+        rows.append((f"{cell}.{instance}", device, width, circuit_width(cells, cell, instance),
                      length, gm_id, current, role))
     return rows
 
