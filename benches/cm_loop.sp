@@ -1,4 +1,5 @@
 * pga common-mode loop gain at the ota outputs, both ranges
+.include $ROOT/circuits/pga_ota.spice
 .include $ROOT/benches/fixture.spice
 
 vsourcep sp 0 dc 0.5
@@ -6,24 +7,10 @@ vsourcen sn 0 dc 0.5
 .param level=0
 vrange rangedrive 0 {vdd * level}
 
-; the blocks of pga_ota, opened between stage 2 and the output nets
-; Both common-mode paths pass here: the cmfb sense and the network back to the pair and its tail.
-xbias iref vbn vbnc vbp vbpc vbtail vbcm vdd vss pga_bias
-xstage1 xp xn o1p o1n vcmfb vbtail vbn vbnc vbp vbpc vdd vss pga_stage1
-xstage2 o1p o1n drivep driven vbp vdd vss pga_stage2
-xcmfb voutp voutn vcm vcmfb vbcm vdd vss pga_cmfb
+; ota opened between stage 2 and the cmfb sense
+; Both common-mode paths cross the break, the cmfb sense and the network back to the pair and its tail.
+xota xp xn drivep driven voutp voutn vcm iref vdd vss pga_ota
 xnetwork vinp vinn xp xn voutp voutn range vdd vss pga_feedback
-
-; estimated wire loads, as in pga_ota
-cw_vbn vbn vss 10f
-cw_vbnc vbnc vss 10f
-cw_vbp vbp vss 20f
-cw_vbpc vbpc vss 10f
-cw_vbtail vbtail vss 10f
-cw_vbcm vbcm vss 10f
-cw_vcmfb vcmfb vss 10f
-cw_o1p o1p vss 5f
-cw_o1n o1n vss 5f
 
 ; middlebrook probe in common mode, stage 2 side drive* and load side vout*
 vinjectp voutp drivep dc 0 ac 0

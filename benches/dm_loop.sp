@@ -8,7 +8,7 @@ vrange rangedrive 0 {vdd * level}
 .param level=0
 
 xnetwork vinp vinn netp netn voutp voutn range vdd vss pga_feedback
-xota xp xn voutp voutn vcm iref vdd vss pga_ota
+xota xp xn voutp voutn voutp voutn vcm iref vdd vss pga_ota
 
 ; middlebrook probe, network side net* and ota side x*
 vinjectp xp netp dc 0 ac 0

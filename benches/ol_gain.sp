@@ -1,5 +1,6 @@
 * pga ota open-loop gain with the 12 dB network and 2 pF on each output
 .include $ROOT/circuits/pga_ota.spice
+.include $ROOT/circuits/pga_feedback.spice
 .include $ROOT/benches/fixture.spice
 
 vsourcep sp 0 dc 0.5
@@ -7,7 +8,7 @@ vsourcen sn 0 dc 0.5
 vrange rangedrive 0 {vdd}
 
 xnetwork vinp vinn netp netn voutp voutn range vdd vss pga_feedback
-xota xp xn voutp voutn vcm iref vdd vss pga_ota
+xota xp xn voutp voutn voutp voutn vcm iref vdd vss pga_ota
 
 ; the network closes the loop at dc only, and the ac drive reaches the ota inputs alone
 lclosep netp xp 1e9

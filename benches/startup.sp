@@ -10,7 +10,6 @@ vrange rangedrive 0 {vdd * level}
 
 xdut vinp vinn voutp voutn vcm iref range vdd vss pga
 .save v(voutp) v(voutn) v(vcm)
-.include $ROOT/benches/startup_devices.spice
 
 ; outputs held at a rail until 100 ns where force is 1
 .model release sw vt=0.5 vh=0.1 ron=10 roff=1e12
@@ -28,7 +27,6 @@ alterparam level = 0
 reset
 tran 5n 12u
 wrdata startup_ramp_0db.txt v(voutp) v(voutn) v(vcm)
-wrdata startup_devices.txt all
 alterparam level = 1
 reset
 tran 5n 12u

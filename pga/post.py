@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -126,7 +127,7 @@ def poly_contributions(path):
 
 def vocm(args):
     path = run_folder() / "vocm.txt"
-    table = read_table(path, ["time", "common", "sense_vds", "reference_vds", "controlled"])
+    table = read_table(path, ["time", "common", "sense_vds", "reference_vds"])
     time = table["time"]
     require_span(path, time, 0, args.ends[-1])
     errors = []
@@ -140,7 +141,6 @@ def vocm(args):
         error = abs(offset)
         report(f"error_{label}_mv", error)
         report(f"pair_vds_{label}_v", min(float(table["sense_vds"][window][-1]), float(table["reference_vds"][window][-1])))
-        report(f"cmfb_current_{label}_ua", 1e6 * float(table["controlled"][window][-1]))
         errors.append(error)
     report("error_mv", measure.worst(errors, "max"))
 
@@ -163,11 +163,34 @@ def startup(args):
         report(f"settle_{name}_us", 1e6 * (settled - released))
         times.append(1e6 * (settled - released))
     report("settle_us", measure.worst(times, "max"))
-    points = operating_points(folder / "startup_devices.txt")
-    print(f"{'device':<64} {'margin mV':>9} {'id uA':>8} {'gm/ID':>6}")
-    for name, (margin, current, efficiency) in sorted(points.items(), key=lambda item: item[1][0]):
-        print(f"{name:<64} {1e3 * margin:9.0f} {1e6 * current:8.2f} {efficiency:6.1f}")
-    report("vdsat_margin_mv", 1e3 * min(point[0] for point in points.values()))
+
+
+def operating(args):
+    folder = run_folder()
+    margins = []
+    for level, label in [(0, "0db"), (1, "12db")]:
+        points = operating_points(folder / f"operating_{level}.txt")
+        print(f"{label} range")
+        print(f"{'device':<64} {'margin mV':>9} {'id uA':>8} {'gm/ID':>6}")
+        for name, (margin, current, efficiency) in sorted(points.items(), key=lambda item: item[1][0]):
+            print(f"{name:<64} {1e3 * margin:9.0f} {1e6 * current:8.2f} {efficiency:6.1f}")
+        least = min(point[0] for point in points.values())
+        report(f"vdsat_margin_{label}_mv", 1e3 * least)
+        margins.append(least)
+        for side, current in control_loads(points).items():
+            report(f"cmfb_current_{label}_{side}_ua", 1e6 * current)
+    report("vdsat_margin_mv", 1e3 * measure.worst(margins, "min"))
+
+
+def control_loads(points):
+    sides = {"p": [], "n": []}
+    for name, (_, current, _) in points.items():
+        found = re.search(r"\.xstage1\.xctrl_([pn])\d+\.", name)
+        if found:
+            sides[found.group(1)].append(current)
+    if not sides["p"] or len(sides["p"]) != len(sides["n"]):
+        raise MeasurementError(f"{len(sides['p'])} and {len(sides['n'])} controlled loads were saved on the two sides")
+    return {side: sum(currents) for side, currents in sides.items()}
 
 
 def operating_points(path):
@@ -217,6 +240,8 @@ def main(argv=None):
     command.add_argument("--ends", type=float, nargs=2, required=True, help="window ends in the 0 dB and 12 dB ranges")
     command.add_argument("--average", type=float, required=True)
     command.set_defaults(handler=vocm)
+
+    commands.add_parser("operating").set_defaults(handler=operating)
 
     command = commands.add_parser("startup")
     command.add_argument("--stop", type=float, required=True)

@@ -13,9 +13,9 @@ def test_feedback_netlist_is_its_generator_output(tmp_path):
     assert output.read_text() == (ROOT / "circuits" / "pga_feedback.spice").read_text()
 
 
-def test_startup_save_list_is_current(capsys):
+def test_operating_save_list_is_current(capsys):
     assert devices.main(["--circuits", str(ROOT / "circuits")]) == 0
-    assert capsys.readouterr().out == (ROOT / "benches" / "startup_devices.spice").read_text()
+    assert capsys.readouterr().out == (ROOT / "benches" / "operating_devices.spice").read_text()
 
 
 def test_every_mos_has_junction_geometry():
