@@ -31,15 +31,4 @@ xncas_diode vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.
 
 * cmfb tail reference
 xcm_ref vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cmfb tail unit at 7 uA
-
-* estimated wire load
-cw_load_ref load_ref vss 2f
-cw_sink_ref sink_ref vss 2f
-cw_vbn vbn vss 5f
-cw_vbnc vbnc vss 5f
-cw_vbp vbp vss 10f
-cw_vbpc vbpc vss 5f
-cw_vbtail vbtail vss 5f
-cw_vbcm vbcm vss 5f
-
 .ends pga_bias

@@ -50,11 +50,4 @@ xmtail5 tail vbcm vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd
 xmtail6 tail vbcm vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 xmtail7 tail vbcm vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 xmtail8 tail vbcm vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
-
-* wire loads
-cwcmfb vcmfb vss 20f ; estimated wire load, net runs to both stage 1 halves
-cwsense sense vss 3f ; estimated wire load
-cwtail tail vss 3f ; estimated wire load
-cwload load vss 3f ; estimated wire load
-
 .ends pga_cmfb

@@ -35,12 +35,4 @@ xctrl_n2 load_n vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58
 xctrl_n3 load_n vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xctrl_n4 load_n vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xctrl_n5 load_n vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire load
-cw_tail tail vss 10f
-cw_fold_p fold_p vss 5f
-cw_fold_n fold_n vss 5f
-cw_load_p load_p vss 5f
-cw_load_n load_n vss 5f
-
 .ends pga_stage1

@@ -15,11 +15,4 @@ xrzp o1p zp vss sky130_fd_pr__res_high_po_1p41 l=2.35 ; 820 ohm, zero near the o
 xccp zp voutp sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; 1.6 pF, 73 MHz unity gain with gm1 of 0.82 mS
 xrzn o1n zn vss sky130_fd_pr__res_high_po_1p41 l=2.35 ; 820 ohm, zero near the output pole
 xccn zn voutn sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; 1.6 pF, 73 MHz unity gain with gm1 of 0.82 mS
-
-* wire loads
-cwop voutp vss 10f ; estimated wire load
-cwon voutn vss 10f ; estimated wire load
-cwzp zp vss 2f ; estimated wire load
-cwzn zn vss 2f ; estimated wire load
-
 .ends pga_stage2
