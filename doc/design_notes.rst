@@ -64,3 +64,24 @@ Controlled-load range
 ---------------------
 
 In the CMFB scratch bench the five controlled loads of one side reached 110 to 117 uA with the sense node at vdd and 0.4 V across them, short of the 120 uA of the plan, because the units enter triode at that current. The startup bench still releases both outputs from vdd and from vss within 60 ns at every corner, because the lvt pair with its body on its source keeps conducting with the outputs at vdd (48 uA at ss_cold in the startup operating point), so the sinks never face the loads alone.
+
+Open items at the crossings
+---------------------------
+
+Three figures of the first landing stay below their plan, and the Crossings page (``make crossings`` at commit 0d8923c, every run on the extracted core with the schematic network) shows each to be harmless at the ten crossings:
+
+- Stage 1 gives 0.82 mS against 1 mS. The open-loop gain is at least 81.3 dB (fs_hot) against the 74 dB row, and the differential phase margin at least 56.1 degrees (ss_hot_low) against 55 degrees; the lower gm1 lowers the crossover, so it costs bandwidth, and both ranges keep at least 9.7 MHz (ff_hot_high) against 5 MHz.
+- The switch NMOS has 0.22 V of overdrive at ss_cold against 0.35 V. The gain error is at most 0.121 dB at the crossings (ff_cold_high) and 0.119 dB at ss_cold_high, against 0.3 dB, because SF and S0 move together.
+- The controlled loads reach 110 to 117 uA per side against 120 uA. Start-up from either rail settles within 1.02 us at every crossing (sf_cold) against 10 us, because the pair keeps conducting with the outputs at vdd.
+
+None of the three is mended; each is printed again at the next ``make crossings``.
+
+Common-mode phase margin on the extraction
+-------------------------------------------
+
+The first extraction of the drawn core gave pm_cm of 51.2 degrees at ff_cold against 59.3 degrees on the schematic (``signoff sim signoff/pga.toml cm_loop --corner ff_cold``). Zeroing the wiring capacitance of one net at a time in a copy of that run's netlist pointed at vcmfb, which carried 84 fF of wiring against the 30 fF of the schematic estimate: its tracks ran from the centre of two rows out to a side trunk, beside the tracks of the CMFB load and vbpc. vcmfb now runs up the axis of the core, which left 38 fF and 56.7 degrees, and the CMFB rows were moved next to each other, the error pair under the tail row and the CMFB loads with the controlled loads just above it, with the input pair below them. The same run now gives 57.9 degrees, 1.4 degrees under the schematic, with 30 fF left on vcmfb. With the probe at the core's ports and the core's estimated wire loads removed, the schematic itself now gives 63.3 degrees at ff_cold (the same command with ``--schematic``), 4.0 degrees above the 59.3 degrees of the first landing; the estimated loads went when the core was drawn, and the extraction carries the drawn wiring in their place.
+
+Contacts of the generated resistors
+-----------------------------------
+
+The first DRC of the core failed with 264 mcon spacing errors, 4 metal 3 area errors and off-grid vias. Magic's 1p41 resistor already has contacts at its ends, but its metal 1 is narrower than its li, so the layout script took the ends for bare li and added a second grid of contacts at another pitch; an end with contacts is now taken as contacted. The via stack from a resistor end to the top plate of its capacitor left a metal 3 pad of 0.16 um2, now 0.24 um2. The snake resistor's ends are centred off the 5 nm grid, so the strap and its leads are placed on a 10 nm grid.

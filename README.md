@@ -30,8 +30,16 @@ A two-stage Miller OTA is closed by a res_high_po network. Stage 1 is a folded c
 | stage 2 | circuits/pga_stage2.spice | nfet_01v8 common-source devices, pfet_01v8 loads, MIM Cc with res_high_po Rz |
 | CMFB | circuits/pga_cmfb.spice | res_high_po sense with MIM bypass, nfet_01v8_lvt error pair (2 to 12 units), pfet_01v8_lvt diodes |
 | network | circuits/pga_feedback.spice | R1, R2, RF and CF per side, S12, S0 and SF, range decode (typed out by circuits/pga_feedback.py) |
-| OTA | circuits/pga_ota.spice | bias, both stages and CMFB |
+| OTA | circuits/pga_ota.spice | bias, both stages and CMFB; drawn by layout/pga_ota.py |
 | PGA | circuits/pga.spice | OTA and network |
+
+## Drawn core
+
+![The drawn OTA core](doc/pga_ota_layout.png)
+
+layout/pga_ota.py draws pga_ota with klayout.db from the W, L and fingers of the five core circuit files, so a size changed in circuits/ reaches the layout at the next `make layout`. From the bottom, the rows are: stage 2 NMOS, folding sinks, NMOS cascodes, NMOS bias, input pair, CMFB tail, CMFB error pair, tail current source, CMFB and controlled loads, PMOS loads with stage 2 PMOS, PMOS cascodes, and above them the strip of passives (the CMFB sense capacitors and resistors at the centre, then the nulling resistors and Miller capacitors on each side). Matched pairs are placed ABBA about the centre line, shared devices are split about it, and each row has a dummy at each end tied to its body, so the two halves of the devices are mirror images. The input pair is common-centroid in its own well, tied to the tail, inside a grounded guard ring. Each row's tracks run on metal 2 to trunks on metal 3 at the sides (p-side and shared nets on the left, n-side nets on the right); vcmfb runs up the centre line, which the common-mode phase margin needs (design notes). The resistors and MIM capacitors are drawn by the kit's Magic generators and placed by the script. Every port is labelled on metal 3 in the top cell.
+
+signoff/pga_ota.toml signs the core on its own: zero DRC errors in KLayout's deck and in Magic's rules, an LVS match, the open-loop gain on the extraction at its four corners, and the layout fault caught. The core's area is 36,372 um2 (pga_ota.area_um2 of the `.ci/run` of commit 8b9bf4f).
 
 ## Ports
 
@@ -46,27 +54,29 @@ A two-stage Miller OTA is closed by a res_high_po network. Stage 1 is a folded c
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/pga.toml`, on the schematic (every block as transistors with junction areas and estimated wire loads, no layout extracted). The typical column is the tt corner (1.8 V, 27 C), and the worst column is the worst of tt, ss_cold, ss_hot and ff_cold. The output common mode is the worst of 30 fixed-seed mismatch samples at each corner.
+Every figure below comes from one whole sign-off run, `signoff run signoff/pga.toml` as `.ci/run` makes it on a clean clone of commit 8b9bf4f, with the OTA core simulated from its extracted layout (Magic's extraction of build/layout/pga_ota.gds with its wiring capacitance) and the feedback network from its schematic with its estimated wire loads. signoff labels these figures "schematic" because the network is not drawn; every one of them was simulated with the extracted core. The typical column is the tt corner (1.8 V, 27 C), and the worst column is the worst of tt, ss_cold, ss_hot and ff_cold. The output common mode is the worst of 30 fixed-seed mismatch samples at each corner. The ten crossings of the ranges that these corners leave out are on the Crossings page, where every figure is met.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
 | OTA open-loop DC gain | at least 74 dB (80 dB stretch, typical) | 88.6 dB | 86.1 dB | ss_hot |
-| Differential phase margin, worse range | at least 55 deg | 70.6 deg | 67.8 deg | ff_cold |
-| Common-mode phase margin, worse range | at least 50 deg | 62.4 deg | 59.3 deg | ff_cold |
-| Bandwidth, 0 dB range | at least 5 MHz | 32.2 MHz | 24.1 MHz | ss_hot |
-| Bandwidth, 12 dB range | at least 5 MHz | 13.4 MHz | 10.5 MHz | ss_hot |
-| HD3, 500 kHz, 1 Vppd, 12 dB range | at most -58 dBc (-66 dBc stretch) | -97.5 dBc | -91.2 dBc | ss_hot |
+| Differential phase margin, worse range | at least 55 deg | 65.5 deg | 62.6 deg | ff_cold |
+| Common-mode phase margin, worse range | at least 50 deg | 60.8 deg | 57.9 deg | ff_cold |
+| Bandwidth, 0 dB range | at least 5 MHz | 33.6 MHz | 25.2 MHz | ss_hot |
+| Bandwidth, 12 dB range | at least 5 MHz | 13.3 MHz | 10.4 MHz | ss_hot |
+| HD3, 500 kHz, 1 Vppd, 12 dB range | at most -58 dBc (-66 dBc stretch) | -97.0 dBc | -90.7 dBc | ss_hot |
 | Input noise, 10 kHz to 5 MHz, 12 dB range | at most 60 uVrms | 37.7 uVrms | 43.4 uVrms | ss_hot |
-| Output common mode from vcm | at most 25 mV | 9.3 mV | 15.9 mV | ss_cold |
+| Output common mode from vcm | at most 25 mV | 13.1 mV | 16.9 mV | ss_cold |
 | Supply power | at most 4.5 mW at typical | 2.03 mW | | |
 | Gain error, both ranges | at most 0.2 dB typical, 0.3 dB every corner | 0.039 dB | 0.119 dB | ss_cold |
-| Start-up to within 25 mV of vcm | at most 10 us | 0.92 us | 0.98 us | ss_cold |
+| Start-up to within 25 mV of vcm | at most 10 us | 0.93 us | 1.00 us | ss_cold |
+
+The same run caught the planted network fault (tests/faults/truncated_r2.patch) by the gain-error row at all four corners, 0.717 dB to 0.768 dB. `signoff run signoff/pga_ota.toml` in the same `.ci/run` ended with SIGNOFF PASS: zero DRC errors, an LVS match, an open-loop gain on the extraction of 88.6 dB at tt and 86.1 dB at ss_hot, and the planted layout fault (tests/faults/live_dummy.patch) caught by lvs.
 
 The agreement of the Verilog-A model with the transistors is not measured yet, because the model does not exist. It stands in signoff/pending with every other part of the specification that is not built, and `signoff run` therefore ends with SIGNOFF OPEN.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, the SKY130 kit under `$PDK_ROOT` and Python 3 with the packages of requirements.txt. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic (the layout script runs the kit's device generators in it), the SKY130 kit under `$PDK_ROOT` and Python 3 with the packages of requirements.txt, among them KLayout's Python module. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Set up the Python packages once:
 
@@ -80,7 +90,7 @@ Then run the tests and the sign-off, which is also what .ci/run does after the s
 make check
 ```
 
-`make check` builds the gm/ID tables from the kit, prints the device sizes, runs pytest and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `signoff sim signoff/pga.toml BENCH --corner tt`, and `make hd3-halving` checks that halving the output lowers HD3 by about 12 dB.
+`make check` builds the gm/ID tables from the kit, prints the device sizes, draws the OTA core, runs pytest and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `signoff sim signoff/pga.toml BENCH --corner tt`, and `make hd3-halving` checks that halving the output lowers HD3 by about 12 dB.
 
 | Target | Result |
 |---|---|
@@ -89,14 +99,20 @@ make check
 | `make test` | pytest |
 | `make signoff` | `signoff run` on each configuration, then the pending list |
 | `make hd3-halving` | HD3 at 1 Vppd and 0.5 Vppd at tt, and their difference |
+| `make layout` | the drawn OTA core, build/layout/pga_ota.gds, with W, L and fingers read from circuits/ |
+| `make layout-picture` | doc/pga_ota_layout.png from that GDS |
+| `make operating-point` | each device's margin over its saturation voltage, current and gm/ID, and the controlled-load currents, on the schematic at `CORNER` (tt unless given) |
+| `make crossings` | each of ol_gain, dm_loop, cm_loop, closed_ac, function and startup once at the ten crossings of sim/crossings.toml, written to doc/crossings.rst; outside `make check` |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file |
-| benches/ | one ngspice deck a row, the shared fixture and the generated save list of the startup bench |
+| benches/ | one ngspice deck a row, the shared fixture, the operating-point deck and its generated save list |
+| layout/ | the klayout.db script that draws the OTA core, and the script of its picture |
+| sim/ | the configuration of the crossings, outside signoff/ so that `make check` does not run it |
 | pga/ | gm/ID tables, sizing, waveform reading and the HD3, bandwidth, noise, phase-margin and worst-case measurements |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | pytest, with cases/ for inputs written here |
-| doc/ | design review and design notes |
+| signoff/ | the two sign-off configurations (the amplifier, and the OTA core of kind analog), the copies of the locked limits and the pending list |
+| tests/ | pytest, with cases/ for inputs written here and faults/ for the planted faults |
+| doc/ | design review, design notes, the crossings page and the picture of the drawn core |
