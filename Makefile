@@ -18,8 +18,8 @@ sizing: gmid
 # the drawn OTA core; its sizes are read from the circuit files
 layout: build/layout/pga_ota.gds
 
-build/layout/pga_ota.gds: layout/pga_ota.py circuits/pga_ota.spice circuits/pga_bias.spice circuits/pga_stage1.spice circuits/pga_stage2.spice circuits/pga_cmfb.spice
-	$(PYTHON) layout/pga_ota.py --out $@
+build/layout/pga_ota.gds: layout/pga_ota.py pga/devices.py pga/spice.py circuits/pga_ota.spice circuits/pga_bias.spice circuits/pga_stage1.spice circuits/pga_stage2.spice circuits/pga_cmfb.spice
+	$(PYTHON) -m layout.pga_ota --out $@
 
 # the picture of the drawn core in the README, committed with its generator layout/picture.py
 layout-picture: layout

@@ -1,14 +1,16 @@
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+
+from pga.devices import NetlistError, subcircuits
+from pga.spice import SimulationError, kit_file
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -16,8 +18,6 @@ LAYERS = {
     "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "lvtn": (125, 44), "m3_label": (70, 5),
 }
-# the core and its four blocks, one circuit file each
-CORE_FILES = ["pga_ota", "pga_bias", "pga_stage1", "pga_stage2", "pga_cmfb"]
 MOS = re.compile(r"sky130_fd_pr__([np])fet_01v8(_lvt)?$")
 RESISTOR = re.compile(r"sky130_fd_pr__res_high_po_\dp\d+$")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -41,44 +41,27 @@ def um(value):
 
 # netlist
 
-def read_subcircuits(folder):
-    cells = {}
-    for stem in CORE_FILES:
-        path = Path(folder) / f"{stem}.spice"
-        if not path.is_file():
-            raise LayoutError(f"{path}: no such circuit file")
-        name = None
-        for number, line in enumerate(path.read_text().splitlines(), start=1):
-            words = line.split(";")[0].split()
-            if not words or words[0].startswith(("*", ";")):
-                continue
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                name, cells[words[1]] = words[1], {"ports": words[2:], "devices": []}
-            elif keyword == ".ends":
-                name = None
-            elif name and keyword.startswith("x"):
-                nodes = [word for word in words[1:] if "=" not in word]
-                parameters = {key: float(value) for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
-                cells[name]["devices"].append((words[0], nodes[-1], nodes[:-1], parameters))
-            elif name:
-                raise LayoutError(f"{path}:{number}: unexpected element {words[0]}")
-    return cells
-
-
 def flatten(cells, top):
+    """Ports of top, and every element of its blocks with its nets named as in the top cell."""
     if top not in cells:
         raise LayoutError(f"no .subckt {top} in the circuits")
-    ports = cells[top]["ports"]
     devices = []
-    for instance, cell, nodes, _ in cells[top]["devices"]:
+    for instance, cell, nodes, _ in cells[top].instances:
         if cell not in cells:
             raise LayoutError(f"{top}: {instance} uses {cell}, which is not in the circuits")
-        inner = dict(zip(cells[cell]["ports"], nodes))
-        for name, model, terminals, parameters in cells[cell]["devices"]:
+        inside = cells[cell]
+        for owner, elements in ((top, cells[top].elements), (cell, inside.elements)):
+            if elements:
+                raise LayoutError(f"{owner}: no way to draw {', '.join(elements)}")
+        inner = dict(zip(inside.ports, nodes))
+        for name, model, terminals, parameters in inside.instances:
+            try:
+                values = {key: float(value) for key, value in parameters.items()}
+            except ValueError:
+                raise LayoutError(f"{cell}: {name} has a parameter that is not a number") from None
             nets = [inner.get(net, f"{instance}.{net}") for net in terminals]
-            devices.append((f"{instance}.{name}", model, nets, parameters))
-    return ports, devices
+            devices.append((f"{instance}.{name}", model, nets, values))
+    return cells[top].ports, devices
 
 
 @dataclass
@@ -171,16 +154,6 @@ class Unit:
         if self.dummy:
             return self.dummy, self.dummy, self.dummy
         return drain, gate, source
-
-
-@dataclass
-class Row:
-    name: str
-    body: str
-    units: list
-    pins: list = field(default_factory=list)   # (net, x, y, channel) stubs to wire
-    bottom: float = 0.0
-    top: float = 0.0
 
 
 def n_type(model):
@@ -590,14 +563,12 @@ def settings(passive):
     return found
 
 
-def generate(wanted):
-    """Runs Magic once over every distinct passive; wanted maps a cell name to its model and settings."""
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise LayoutError("PDK_ROOT is not set, so the kit's Magic generators cannot be found")
-    rcfile = Path(kit) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rcfile.is_file():
-        raise LayoutError(f"{rcfile}: no such file")
+def generate(wanted, folder):
+    """Runs Magic once in folder over every distinct passive; wanted maps a cell name to its model and settings."""
+    try:
+        rcfile = kit_file("libs.tech", "magic", "sky130A.magicrc")
+    except SimulationError as error:
+        raise LayoutError(f"the kit's Magic generators cannot be found: {error}") from None
     lines = []
     for cell, (model, values) in wanted.items():
         pairs = " ".join(f"{key} {value}" for key, value in values.items())
@@ -609,16 +580,14 @@ def generate(wanted):
             f"gds write {cell}.gds",
         ]
     script = "if {[catch {\n" + "\n".join(lines) + "\n} message]} {puts stderr $message; exit 1}\nquit -noprompt\n"
-    folder = Path(tempfile.mkdtemp(prefix="pga_ota_passives_"))
     (folder / "generate.tcl").write_text(script)
     done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "generate.tcl"],
                           cwd=folder, capture_output=True, text=True)
     if done.returncode != 0:
-        raise LayoutError(f"magic failed in {folder}: {done.stderr.strip() or done.stdout.strip()}")
+        raise LayoutError(f"magic failed: {done.stderr.strip() or done.stdout.strip()}")
     for cell in wanted:
         if not (folder / f"{cell}.gds").is_file():
-            raise LayoutError(f"magic wrote no {cell}.gds in {folder}")
-    return folder
+            raise LayoutError(f"magic wrote no {cell}.gds")
 
 
 def snap(value):
@@ -655,7 +624,10 @@ def load_passive(layout, folder, name, model):
     for end in boxes(layout, cell, "li"):
         if not (cuts & db.Region(db.Box(end.to_itype(layout.dbu)))).is_empty():
             # Magic contacted this end itself; its metal 1 over the end is the terminal
-            ends.append(next(box for box in metal if box.overlaps(end)))
+            over = [box for box in metal if box.overlaps(end)]
+            if not over:
+                raise LayoutError(f"{name}: a contacted resistor end has no metal 1 over it")
+            ends.append(over[0])
             continue
         columns = max(1, int((end.width() - 0.17 + 0.19) / 0.36))
         rows = max(1, int((end.height() - 0.17 + 0.19) / 0.36))
@@ -684,9 +656,10 @@ def passive_cells(layout, found):
     drawn = set(found) - {stem + side for stem in HALF for side in "pn"}
     if drawn:
         raise LayoutError(f"no place in the floorplan for {', '.join(sorted(drawn))}")
-    folder = generate(wanted)
-    return {stem: load_passive(layout, folder, name, model)
-            for stem, (name, (model, _)) in zip(HALF, wanted.items())}
+    with tempfile.TemporaryDirectory(prefix="pga_ota_passives_") as folder:
+        generate(wanted, Path(folder))
+        return {stem: load_passive(layout, Path(folder), name, model)
+                for stem, (name, (model, _)) in zip(HALF, wanted.items())}
 
 
 # the passive strip above the rows; from the centre outward, each side holds the CMFB sense capacitor and
@@ -702,12 +675,16 @@ def main(argv=None):
     parser.add_argument("--out", default="build/layout/pga_ota.gds")
     args = parser.parse_args(argv)
     try:
-        ports, devices = flatten(read_subcircuits(args.circuits), "pga_ota")
+        try:
+            cells = subcircuits(args.circuits)
+        except NetlistError as error:
+            raise LayoutError(str(error)) from None
+        ports, devices = flatten(cells, "pga_ota")
         layout = db.Layout()
         layout.dbu = 0.001
-        cells = passive_cells(layout, passives(devices))
+        drawn = passive_cells(layout, passives(devices))
         canvas = Canvas(layout, layout.create_cell("pga_ota"))
-        Core(canvas, devices, ports, cells).draw()
+        Core(canvas, devices, ports, drawn).draw()
     except LayoutError as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1

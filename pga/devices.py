@@ -1,5 +1,6 @@
 import argparse
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 MOS = ("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_")
@@ -10,10 +11,17 @@ class NetlistError(ValueError):
     pass
 
 
+@dataclass
+class Subcircuit:
+    ports: list
+    instances: list = field(default_factory=list)   # (instance, cell, nodes, parameters) of each x line
+    elements: list = field(default_factory=list)    # names of the other elements, such as wire loads
+
+
 def subcircuits(folder):
     found = {}
     for path in sorted(Path(folder).glob("*.spice")):
-        name, body = None, []
+        name, body = None, None
         for number, line in enumerate(path.read_text().splitlines(), start=1):
             words = line.split(";")[0].split()
             if not words or words[0].startswith("*"):
@@ -22,16 +30,18 @@ def subcircuits(folder):
             if keyword == ".subckt":
                 if name is not None:
                     raise NetlistError(f"{path}:{number}: nested .subckt")
-                name, body = words[1], []
+                name, body = words[1], Subcircuit(words[2:])
             elif keyword == ".ends":
                 if name is None:
                     raise NetlistError(f"{path}:{number}: .ends without .subckt")
                 found[name] = body
                 name = None
             elif name is not None and keyword.startswith("x"):
-                cell = [word for word in words[1:] if "=" not in word][-1]
+                nodes = [word for word in words[1:] if "=" not in word]
                 parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-                body.append((words[0], cell, parameters))
+                body.instances.append((words[0], nodes[-1], nodes[:-1], parameters))
+            elif name is not None:
+                body.elements.append(words[0])
         if name is not None:
             raise NetlistError(f"{path}: .subckt {name} has no .ends")
     return found
@@ -40,7 +50,7 @@ def subcircuits(folder):
 def transistors(cells, top, prefix):
     if top not in cells:
         raise NetlistError(f"no subcircuit {top} in the circuits")
-    for instance, cell, _ in cells[top]:
+    for instance, cell, _, _ in cells[top].instances:
         path = f"{prefix}.{instance}"
         if cell.startswith(MOS):
             yield f"m.{path}.m{cell}"

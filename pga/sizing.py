@@ -64,7 +64,7 @@ DESIGN = [
 def circuit_width(cells, cell, instance):
     if cell not in cells:
         raise SizingError(f"no subcircuit {cell} in the circuits")
-    for name, _, parameters in cells[cell]:
+    for name, _, _, parameters in cells[cell].instances:
         if name == instance:
             if "w" not in parameters:
                 raise SizingError(f"{cell}: {instance} has no w=")

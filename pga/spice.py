@@ -7,14 +7,19 @@ class SimulationError(RuntimeError):
     pass
 
 
-def kit_library():
+def kit_file(*parts):
+    """A file of the sky130A kit under $PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SimulationError("PDK_ROOT is not set")
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise SimulationError(f"kit model library not found: {library}")
-    return library
+    path = Path(root, "sky130A", *parts)
+    if not path.is_file():
+        raise SimulationError(f"kit file not found: {path}")
+    return path
+
+
+def kit_library():
+    return kit_file("libs.tech", "combined", "sky130.lib.spice")
 
 
 def run_deck(deck, folder):
