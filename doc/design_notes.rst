@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note below records a failure met while the first cut was built, with its cause and the fix. Figures come from ``signoff sim signoff/pga.toml BENCH --corner CORNER`` on the schematic unless a note names a scratch bench, which is a block bench with ideal stand-ins for the blocks around it and is not kept in the project.
+Each note below records a failure met while the first cut and then the drawn core were built, with its cause and the fix. In the notes up to Controlled-load range, figures come from ``signoff sim signoff/pga.toml BENCH --corner CORNER`` on the schematic, before the core was drawn, unless a note names a scratch bench, which is a block bench with ideal stand-ins for the blocks around it and is not kept in the project. The later notes name their runs and say whether each figure comes from the schematic or the extracted core.
 
 Common-mode loop read as positive feedback
 ------------------------------------------
@@ -84,4 +84,4 @@ The first extraction of the drawn core gave pm_cm of 51.2 degrees at ff_cold aga
 Contacts of the generated resistors
 -----------------------------------
 
-The first DRC of the core failed with 264 mcon spacing errors, 4 metal 3 area errors and off-grid vias. Magic's 1p41 resistor already has contacts at its ends, but its metal 1 is narrower than its li, so the layout script took the ends for bare li and added a second grid of contacts at another pitch; an end with contacts is now taken as contacted. The via stack from a resistor end to the top plate of its capacitor left a metal 3 pad of 0.16 um2, now 0.24 um2. The snake resistor's ends are centred off the 5 nm grid, so the strap and its leads are placed on a 10 nm grid.
+The first DRC of the core (``signoff run signoff/pga_ota.toml --only drc,lvs``) failed with 264 mcon spacing errors, 4 metal 3 area errors and off-grid vias. Magic's 1p41 resistor already has contacts at its ends, but its metal 1 is narrower than its li, so the layout script took the ends for bare li and added a second grid of contacts at another pitch; an end with contacts is now taken as contacted. The via stack from a resistor end to the top plate of its capacitor left a metal 3 pad of 0.16 um2, now 0.24 um2. The snake resistor's ends are centred off the 5 nm grid, so the strap and its leads are placed on a 10 nm grid.
