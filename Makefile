@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid sizing layout layout-picture test signoff check hd3-halving plots clean
+.PHONY: all gmid sizing layout layout-picture model test signoff check hd3-halving clean
 
 all: gmid sizing
 
@@ -25,6 +25,13 @@ build/layout/pga_ota.gds: layout/pga_ota.py pga/devices.py pga/spice.py circuits
 layout-picture: layout
 	$(PYTHON) layout/picture.py build/layout/pga_ota.gds --out doc/pga_ota_layout.png
 
+# the verilog-a macromodel of the core, compiled for ngspice
+model: build/model/pga_ota.osdi
+
+build/model/pga_ota.osdi: models/pga_ota.va
+	mkdir -p build/model
+	openvaf models/pga_ota.va -o $@
+
 test: gmid
 	$(PYTHON) -m pytest -q tests
 
@@ -36,7 +43,7 @@ signoff:
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
-check: sizing layout test signoff
+check: sizing layout model test signoff
 
 # halving the output must lower hd3 by about 12 dB, which shows it lies above the simulator floor
 hd3-halving:
@@ -59,6 +66,66 @@ operating-point:
 .PHONY: crossings
 crossings:
 	$(PYTHON) -m pga.crossings sim/crossings.toml --benches ol_gain dm_loop cm_loop closed_ac function startup --signoff $(SIGNOFF) --out doc/crossings.rst
+
+# range-switch settling on the macromodel at every corner, and at tt on the extracted core too, outside make check
+SETTLING_CORNERS := tt ss_cold ss_hot ff_cold
+
+# a corner that fails is recorded in the table and does not stop the others, and the collector exits non-zero for it
+.PHONY: settling
+settling: layout model
+	@for corner in $(SETTLING_CORNERS); do \
+	  if [ $$corner = tt ]; then netlists="model transistors"; else netlists=model; fi; \
+	  echo "signoff sim sim/settling.toml settling --corner $$corner -D netlists=\"$$netlists\" --out build/records/settling/$$corner"; \
+	  $(SIGNOFF) sim sim/settling.toml settling --corner $$corner -D netlists="$$netlists" --out build/records/settling/$$corner \
+	    || echo "settling: signoff sim ended with an error at $$corner"; \
+	done
+	$(PYTHON) -m pga.settling collect build/records/settling --corners $(SETTLING_CORNERS) --transistors tt --band 1e-3 \
+	  --waveforms build/records/settling/waveforms --csv doc/records/settling.csv --rst doc/records/settling.rst
+
+# two-tone im3 with the macromodel fitted at each corner, outside make check; a corner that fails leaves failed rows and the others still run
+IM3_CORNERS := tt ss_cold ss_hot ff_cold
+
+.PHONY: im3-sweep
+im3-sweep: layout model
+	rm -rf build/records/im3
+	@for corner in $(IM3_CORNERS); do \
+	  echo "signoff sim sim/im3.toml im3 --corner $$corner"; \
+	  $(SIGNOFF) sim sim/im3.toml im3 --corner $$corner --out build/records/im3/$$corner || echo "im3-sweep: the run at $$corner failed"; \
+	done
+	$(PYTHON) -m pga.im3 collect sim/im3.toml --runs build/records/im3 --corners $(IM3_CORNERS) --csv doc/records/im3.csv --rst doc/records/im3.rst
+
+# hd3 against output amplitude at tt on the extracted core; values.csv has the hd3 of each scale and each post log its output_vppd
+HD3_SCALES := 0.25,0.5,0.7,1,1.2
+
+.PHONY: hd3-sweep
+hd3-sweep: layout
+	rm -rf build/records/hd3
+	mkdir -p build/records/hd3
+	$(SIGNOFF) sim signoff/pga.toml hd3 --corner tt --at scale=$(HD3_SCALES)
+	cp build/signoff/pga.sim.hd3/spec/values.csv build/records/hd3/values.csv
+	for run in build/signoff/pga.sim.hd3/spec/hd3/tt_scale_*; do cp $$run/post.log build/records/hd3/$$(basename $$run).log; done
+
+# the curves of the datasheet, committed with their script doc/curves/plot.py
+SPEC_RUN := build/signoff/pga/spec
+PLOT := PYTHONPATH=. $(PYTHON) doc/curves/plot.py
+
+.PHONY: curves
+curves:
+	$(PLOT) closed-loop $(SPEC_RUN)/closed_ac/tt/closed_ac_0.txt $(SPEC_RUN)/closed_ac/tt/closed_ac_1.txt --out doc/curves/closed_loop.png
+	$(PLOT) hd3 build/records/hd3 --out doc/curves/hd3.png
+	$(PLOT) noise $(SPEC_RUN)/noise/tt/noise.txt --out doc/curves/noise.png
+	$(PLOT) im3 doc/records/im3.csv --out doc/curves/im3.png
+	$(PLOT) settling build/records/settling/waveforms/tt_model_up.txt build/records/settling/waveforms/tt_transistors_up.txt --out doc/curves/settling.png
+
+# the datasheet, from the whole sign-off runs of both configurations (the area is in the core's report), the records and the curves
+.PHONY: datasheet
+datasheet: curves
+	$(PYTHON) -m pga.datasheet --config signoff/pga.toml --values $(SPEC_RUN)/values.csv --report build/signoff/pga/report.json \
+	  --core-config signoff/pga_ota.toml --core-report build/signoff/pga_ota/report.json \
+	  --fixture benches/fixture.spice --deck benches/hd3.sp --readme README.md --netlist circuits/pga.spice \
+	  --im3 doc/records/im3.csv --im3-page doc/records/im3.rst \
+	  --settling doc/records/settling.csv --settling-page doc/records/settling.rst \
+	  --curves doc/curves --layout-picture doc/pga_ota_layout.png --out doc/datasheet.rst
 
 clean:
 	rm -rf build

@@ -85,3 +85,23 @@ Contacts of the generated resistors
 -----------------------------------
 
 The first DRC of the core (``signoff run signoff/pga_ota.toml --only drc,lvs``) failed with 264 mcon spacing errors, 4 metal 3 area errors and off-grid vias. Magic's 1p41 resistor already has contacts at its ends, but its metal 1 is narrower than its li, so the layout script took the ends for bare li and added a second grid of contacts at another pitch; an end with contacts is now taken as contacted. The via stack from a resistor end to the top plate of its capacitor left a metal 3 pad of 0.16 um2, now 0.24 um2. The snake resistor's ends are centred off the 5 nm grid, so the strap and its leads are placed on a 10 nm grid.
+
+Characterisation under the sign-off's compatibility mode
+--------------------------------------------------------
+
+The model's first characterisation traced the stage 2 transfer with a DC sweep of the input. The sign-off runs ngspice in its HSPICE compatibility mode, and in that mode every point of the sweep started again with gmin stepping, so one sweep of 201 points took 3.5 minutes at tt against 20 seconds outside that mode. The transfer is now traced by a transient ramp of the input, up and back down over 400 us with the loop closed by the network. The capacitive currents of the two halves are equal and opposite, so they cancel in the least-squares fit, and the six traces take about a minute.
+
+Stage 2 law of one variable
+---------------------------
+
+The first law was a fifth-order polynomial of the stage 1 swing u with a linear output conductance, fitted from a trace with the network alone and one with an added 4 kohm load. The model bench gave -103.9 dBc against -97.0 dBc on the transistors at tt, 7.0 dB apart (``signoff sim signoff/pga.toml model --corner tt``). The law left 2.8e-7 A rms over the traces, the same order as the cubic current at 1 Vppd, because the stage 2 current also bends with the output swing v through the output conductance of both devices. The law is now a cubic in u and v with its cross terms, fitted from six traces (no added load and 4 kohm, each with -40, 0 and +40 uA pushed into the outputs), which spread the operating points off the line of a single load. It leaves 3.1e-8 A rms, and the cubic term in v carries most of the third-order current along the line of the network load.
+
+Folding of the cubic law
+------------------------
+
+With the two-variable law, the HD3 transient of the model stopped at 20 ns with "Timestep too small". A quadratic coefficient of 5.3e-3 A/V2 against a transconductance of 2.9 mS gives the law a second root near u = -0.5 V, where the slope of stage 2 is negative, and the operating-point search settled there. The law now holds only over the range of u and v that the traces covered, and is continued along its tangent plane outside it, so the slope keeps its sign.
+
+Stage 1 capacitance and the Miller capacitor
+--------------------------------------------
+
+Fitted to the responses under input drive alone, the model gave c_stage1 of 2.3 pF and c_miller of 2.2 pF, and -91.1 dBc against -97.0 dBc at tt in a scratch run of the same bench. The input-to-output response fixes gm_stage1 over c_miller well but the split of the stage 1 node capacitance between c_stage1 and c_miller only weakly, and that split sets how much of the output swing the Miller capacitor returns to the stage 2 input, which is the local loop that linearises stage 2. The AC characterisation now also pushes a current into the outputs and fits the output impedance of the core and the stage 1 swing per volt of output. The fit gives c_stage1 of 0.48 pF and c_miller of 1.97 pF, and the model row reads 1.8 dB at tt, between 1.6 dB (ff_cold) and 2.3 dB (ss_cold) over the four corners, the model being the more distorted at each (``signoff sim signoff/pga.toml model`` before the model was committed).

@@ -16,7 +16,7 @@ The architecture was read against the specification by reviewers who had no part
      - The HD3 budget took the loop gain at 500 kHz. The third harmonic is suppressed by the loop gain at 1.5 MHz, which is about 20.6 dB at ss_hot with a GBW of 80 MHz and a feedback factor of 0.2, so -36 dBc open loop gives -56.6 dBc and misses the -58 dBc row. A model with one static nonlinearity behind a linear two-pole block also misses the local Miller loop that linearises stage 2.
      - serious
      - The budget is taken at 1.5 MHz and counts the stage 2 local loop gm2 RL. The model is a Miller two-stage macromodel whose stage 2 is the static nonlinearity fitted from v(out) against v(o1).
-     - hd3 at every corner (-91.2 dBc at ss_hot) and ``make hd3-halving`` (12.9 dB drop at tt). The model row is pending until the model exists.
+     - hd3 at every corner (-91.2 dBc at ss_hot) and ``make hd3-halving`` (12.9 dB drop at tt). The model row (model.hd3_delta_db) at every corner, 1.6 dB (ff_cold) to 2.3 dB (ss_cold) against 3 dB in ``signoff sim signoff/pga.toml model`` on the extracted core before the model was committed, and the Macromodel table below.
    * - 2
      - At ff_cold, 1.9 V, low capacitors and in the 0 dB range the phase margin was about 50 degrees with 2 x 250 uA in stage 2, because gm1 and the GBW rise faster than the non-dominant pole.
      - serious
@@ -61,7 +61,7 @@ The architecture was read against the specification by reviewers who had no part
      - The gain error and the model HD3 difference have only an upper limit. A signed error passes any result of the wrong sign (a 12 dB range that gives -20 dB reads -32 dB against a 0.3 dB limit).
      - serious
      - The function bench reports the larger absolute error of the two ranges. The model difference will be absolute as well.
-     - pytest of the gain-error measurement with errors of each sign. The model figure is pending with the model.
+     - pytest of the gain-error measurement with errors of each sign. The model bench prints the absolute difference, and the planted fault F3 moves the model to the less distorted side, where the model row fails.
    * - 11
      - A balanced CMFB error pair with 40 uA branches cannot supply the start-up current. At most twice the balance current reaches stage 1, about 80 uA per side, against the 140 uA that the CMFB range needs.
      - serious
@@ -140,6 +140,11 @@ Crossings, faults and the drawn core
      - planted
      - A patch to the layout script applied to a copy, tests/faults/live_dummy.patch, with the core drawn again by ``make layout``; lvs reports the widened devices.
      - the faults check of signoff/pga_ota.toml, which must see lvs fail; in the ``.ci/run`` of commit 8b9bf4f lvs found xpair_p at W 630 um against 600 um, and other devices widened alike
+   * - F3
+     - Second circuit fault: the cubic term of the stage 2 law in the output swing, which carries most of the third-order current along the network load, is entered in the model with a minus sign.
+     - planted
+     - A patch to the model applied to a copy, tests/faults/flipped_cubic.patch, with the model compiled again by ``make model``. The core and its fit are unchanged, so only the model moves.
+     - the faults check of signoff/pga.toml, which must see spec:model_hd3 fail; one ``signoff sim signoff/pga.toml model`` on a patched copy gave 4.8 dB (tt), 3.2 dB (ss_cold), 2.4 dB (ss_hot) and 8.9 dB (ff_cold) against 3 dB
    * - H1
      - On the first extraction, vcmfb carried 84 fF of wiring and pm_cm fell from 59.3 degrees (schematic) to 51.2 degrees at ff_cold.
      - serious
@@ -160,3 +165,38 @@ Crossings, faults and the drawn core
      - serious
      - pga/crossings.py draws the core with ``make layout`` in its copy of the sources before the workers start, and the page names the drawn cells.
      - ``make crossings``
+
+Macromodel
+----------
+
+The model and its fit were read against the transistors at tt with the model bench and scratch runs of the same decks. The design notes give the figures of each step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A stage 2 law in the stage 1 swing alone, fitted from two loads, left residuals as large as the cubic current, because the output swing bends the stage 2 current through the output conductance of both devices. The model gave HD3 7.0 dB below the transistors at tt.
+     - serious
+     - The law is a cubic in the stage 1 swing and the output swing with cross terms, fitted from six traces that two loads and three pushed currents spread over the plane of the two swings.
+     - the model row at every corner, and pytest of the law's fit on a known law
+   * - M2
+     - A cubic law can fold over beyond its fitted range, and the operating-point search of the HD3 transient found the second root, where stage 2 has negative slope, so the run stopped.
+     - serious
+     - The law holds over the fitted range of both swings and follows its tangent plane outside it.
+     - the model row and both records, whose runs start from the operating point
+   * - M3
+     - The input-to-output response fixes gm_stage1 over c_miller but hardly the split of the stage 1 node capacitance between c_stage1 and c_miller, which sets the local loop that linearises stage 2. The model gave HD3 5.9 dB above the transistors at tt.
+     - serious
+     - The AC characterisation also drives a current into the outputs, and the fit takes the output impedance and the Miller coupling back to stage 1.
+     - the model row at every corner, and pytest of the AC fit on a known two-pole response
+   * - M4
+     - Under the sign-off's HSPICE compatibility mode every point of a DC sweep starts again with gmin stepping, so the six traces of the law would take about 20 minutes a corner.
+     - minor
+     - The DC transfer is traced by a transient ramp up and back down, whose capacitive currents cancel in the fit.
+     - the model bench in ``.ci/run``

@@ -212,6 +212,8 @@ WIDE = {"vdd": 1.0, "vss": 1.0}
 # the CMFB output runs up the axis of the core, because its tracks out to a side trunk put about 80 fF on the
 # pole that sets the common-mode phase margin
 CENTRE = {"vcmfb"}
+# the model fit probes the stage 1 outputs, so they are labelled like the ports to keep their names in the extraction
+PROBED = {"o1p", "o1n"}
 
 
 def interleave(lists):
@@ -513,7 +515,7 @@ class Core:
             self.canvas.box("m3", x - width / 2, min(places) - 0.3, x + width / 2, max(places) + 0.3)
             for place in places:
                 self.canvas.via2(x, place)
-            if net in self.ports:
+            if net in self.ports or net in PROBED:
                 self.canvas.label(net, x, max(places))
 
 

@@ -12,6 +12,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from pga.revision import RevisionError, revision
+
 
 class CrossingsError(ValueError):
     pass
@@ -209,16 +211,6 @@ def sources(root):
     return [name for name in listing.stdout.split("\0") if name and (root / name).is_file()]
 
 
-def commit(root):
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise CrossingsError(f"git rev-parse failed in {root}: {head.stderr.strip()}")
-    changes = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True)
-    if changes.returncode != 0:
-        raise CrossingsError(f"git status failed in {root}: {changes.stderr.strip()}")
-    return head.stdout.strip() + ("+changes" if changes.stdout.strip() else "")
-
-
 def snapshot(root, folder):
     if folder.exists():
         shutil.rmtree(folder)
@@ -386,7 +378,7 @@ def main(argv=None):
                 raise CrossingsError(f"{args.config}: no bench named {bench}")
             rows_of(rows, bench)
         names = [crossing["name"] for crossing in crossings]
-        revision = commit(root)
+        commit = revision(root)
         if shutil.which(args.signoff) is None:
             raise CrossingsError(f"{args.signoff} is not on the path")
         run_all(root, Path(args.config), args.benches, names, args.workers, args.signoff, build)
@@ -394,12 +386,12 @@ def main(argv=None):
         for name in names:
             for bench in args.benches:
                 results += read_run(build / "runs" / name / bench, name, rows_of(rows, bench))
-    except CrossingsError as error:
+    except (CrossingsError, RevisionError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 
     out = root / args.out
-    out.write_text(render(results, crossings, command, revision, args.config, drawn))
+    out.write_text(render(results, crossings, command, commit, args.config, drawn))
     for result in results:
         if result.text() != "met":
             figure = "" if result.value is None else f" {result.value:.4g} {result.row.unit}"

@@ -87,14 +87,19 @@ def closed_ac(args):
         report(name, measure.bandwidth_3db(table["frequency"], table["gain"]) / 1e6)
 
 
-def hd3(args):
-    path = run_folder() / "hd3.txt"
+def third_harmonic(path, frequency, periods, stop):
+    """Differential output swing in Vppd and its third harmonic in dBc, over the last periods of the run."""
     table = read_table(path, ["time", "v(voutp)", "v(voutn)"])
-    require_span(path, table["time"], 0, args.stop)
+    require_span(path, table["time"], 0, stop)
     output = differential(table, "v(voutp)", "v(voutn)")
-    amplitude = abs(measure.tone(table["time"], output, args.frequency, args.periods))
-    report("output_vppd", 2 * amplitude)
-    report("hd3_dbc", measure.harmonic_dbc(table["time"], output, args.frequency, args.periods, 3))
+    amplitude = abs(measure.tone(table["time"], output, frequency, periods))
+    return 2 * amplitude, measure.harmonic_dbc(table["time"], output, frequency, periods, 3)
+
+
+def hd3(args):
+    swing, harmonic = third_harmonic(run_folder() / "hd3.txt", args.frequency, args.periods, args.stop)
+    report("output_vppd", swing)
+    report("hd3_dbc", harmonic)
 
 
 def noise(args):

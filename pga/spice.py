@@ -22,12 +22,12 @@ def kit_library():
     return kit_file("libs.tech", "combined", "sky130.lib.spice")
 
 
-def run_deck(deck, folder):
+def run_deck(deck, folder, name="run"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "run.sp"
+    path = folder / f"{name}.sp"
     path.write_text(deck)
-    log = folder / "run.log"
+    log = folder / f"{name}.log"
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
                                 stdout=stream, stderr=subprocess.STDOUT)

@@ -1,0 +1,9 @@
+include = "tests/cases/datasheet/pga.limits.toml"
+name = "pga"
+
+[library]
+cells = ["pga_ota", "pga_feedback"]
+
+[[cell]]
+name = "pga_ota"
+layout = "build/layout/pga_ota.gds"

@@ -1,6 +1,6 @@
 # wanrx-baseband-pga
 
-wanrx-baseband-pga is a fully differential baseband programmable-gain amplifier for the receive chain of a sub-GHz wide-area-network radio. It sits between the passive mixer and the SAR ADC driver, is built on SKY130 1.8 V devices, and has two closed-loop ranges, 0 dB and 12 dB, chosen by a static pin. Its main figure is the third harmonic at 1 Vppd output.
+wanrx-baseband-pga is a fully differential baseband programmable-gain amplifier for the receive chain of a sub-GHz wide-area-network radio. It sits between the passive mixer and the SAR ADC driver, is built on SKY130 1.8 V devices, and has two closed-loop ranges, 0 dB and 12 dB, chosen by a static pin. Its main figure is the third harmonic at 1 Vppd output. The IP contains no synthesised logic. The range pin is decoded by two transistor-level inverters inside the feedback network, so the project has no logic flow and no logic fault.
 
 A two-stage Miller OTA is closed by a res_high_po network. Stage 1 is a folded cascode with a pfet_01v8_lvt input pair, sized by the gm/ID method: the pair runs at gm/ID near 18 for transconductance and noise, the folding sinks and loads at gm/ID near 7 with long channels for output resistance and low flicker noise. Stage 2 is an NMOS common-source stage with a PMOS current-source load and a Miller capacitor with nulling resistor on each side. A continuous-time CMFB senses the output common mode through resistors and steers part of the stage 1 load current through an error pair of unequal widths. The range switches are transmission gates at the virtual ground, and an always-on gate in series with each feedback resistor cancels their resistance in the gain ratio.
 
@@ -30,16 +30,41 @@ A two-stage Miller OTA is closed by a res_high_po network. Stage 1 is a folded c
 | stage 2 | circuits/pga_stage2.spice | nfet_01v8 common-source devices, pfet_01v8 loads, MIM Cc with res_high_po Rz |
 | CMFB | circuits/pga_cmfb.spice | res_high_po sense with MIM bypass, nfet_01v8_lvt error pair (2 to 12 units), pfet_01v8_lvt diodes |
 | network | circuits/pga_feedback.spice | R1, R2, RF and CF per side, S12, S0 and SF, range decode (typed out by circuits/pga_feedback.py) |
-| OTA | circuits/pga_ota.spice | bias, both stages and CMFB; drawn by layout/pga_ota.py |
+| OTA | circuits/pga_ota.spice | bias, both stages and CMFB, drawn by layout/pga_ota.py |
 | PGA | circuits/pga.spice | OTA and network |
 
 ## Drawn core
 
 ![The drawn OTA core](doc/pga_ota_layout.png)
 
-layout/pga_ota.py draws pga_ota with klayout.db from the W, L and fingers of the five core circuit files, so a size changed in circuits/ reaches the layout at the next `make layout`. From the bottom, the rows are: stage 2 NMOS, folding sinks, NMOS cascodes, NMOS bias, input pair, CMFB tail, CMFB error pair, tail current source, CMFB and controlled loads, PMOS loads with stage 2 PMOS, PMOS cascodes, and above them the strip of passives (the CMFB sense capacitors and resistors at the centre, then the nulling resistors and Miller capacitors on each side). Matched pairs are placed ABBA about the centre line, shared devices are split about it, and each row has a dummy at each end tied to its body, so the two halves of the devices are mirror images. The input pair is common-centroid in its own well, tied to the tail, inside a grounded guard ring. Each row's tracks run on metal 2 to trunks on metal 3 at the sides (p-side and shared nets on the left, n-side nets on the right); vcmfb runs up the centre line, which the common-mode phase margin needs (design notes). The resistors and MIM capacitors are drawn by the kit's Magic generators and placed by the script. Every port is labelled on metal 3 in the top cell.
+layout/pga_ota.py draws pga_ota with klayout.db from the W, L and fingers of the five core circuit files, so a size changed in circuits/ reaches the layout at the next `make layout`. From the bottom, the rows are: stage 2 NMOS, folding sinks, NMOS cascodes, NMOS bias, input pair, CMFB tail, CMFB error pair, tail current source, CMFB and controlled loads, PMOS loads with stage 2 PMOS, PMOS cascodes, and above them the strip of passives (the CMFB sense capacitors and resistors at the centre, then the nulling resistors and Miller capacitors on each side). Matched pairs are placed ABBA about the centre line, shared devices are split about it, and each row has a dummy at each end tied to its body, so the two halves of the devices are mirror images. The input pair is common-centroid in its own well, tied to the tail, inside a grounded guard ring. Each row's tracks run on metal 2 to trunks on metal 3 at the sides (p-side and shared nets on the left, n-side nets on the right). vcmfb runs up the centre line, which the common-mode phase margin needs (design notes). The resistors and MIM capacitors are drawn by the kit's Magic generators and placed by the script. Every port, and each stage 1 output that the model fit probes, is labelled on metal 3 in the top cell.
 
 signoff/pga_ota.toml signs the core on its own: zero DRC errors in KLayout's deck and in Magic's rules, an LVS match, the open-loop gain on the extraction at its four corners, and the layout fault caught. The core's area is 36,372 um2 (pga_ota.area_um2 of the `.ci/run` of commit 8b9bf4f).
+
+## Macromodel
+
+models/pga_ota.va is a Verilog-A model of pga_ota with the same ports. `make model` compiles it with OpenVAF into build/model/pga_ota.osdi, which ngspice loads with `pre_osdi`. It is a Miller two-stage macromodel, continuous in time:
+
+| Part | Parameters | Equation, each side |
+|---|---|---|
+| input | input_capacitance | each input draws only its capacitance to vss |
+| stage 1 | gm_stage1, r_stage1, c_stage1, stage1_level | gm_stage1 (xp - xn) / 2 into r_stage1 and c_stage1 about stage1_level |
+| CMFB | gm_cmfb | gm_cmfb ((sensep + sensen) / 2 - vcm) into both stage 1 outputs alike |
+| compensation | c_miller, r_zero | r_zero in series with c_miller from the stage 1 output to the output |
+| stage 2 | stage2_current, gm_stage2, r_stage2, stage2_uu to stage2_vvv, c_stage2, output_level | current sunk from the output, a cubic in the stage 1 swing u and the output swing v, with c_stage2 on the output |
+| range of the law | swing_low, swing_high, output_low, output_high | outside the fitted range the law follows its tangent plane |
+| reference and supply | r_reference, supply_current | iref sees the diode's resistance at its bias point, vdd draws the quiescent current |
+
+The stage 2 law sits inside the local Miller loop and the outer loop, as the first case of the design review requires. The dominant pole is set by c_miller across the stage 1 resistance and the non-dominant pole by stage 2 against its load, and r_zero places the zero. The output common mode is held to vcm by the CMFB term, a simple loop through both stages.
+
+pga/model.py fits the model at one corner from two characterisation decks, which run on the core's extracted netlist. They probe the ports and the stage 1 outputs o1p and o1n, which the layout labels so that they keep their names in the extraction.
+
+| Deck | Drive | Fitted |
+|---|---|---|
+| benches/model_dc.sp | the input ramped up and back down over 400 us with the loop closed by the 12 dB network, in six traces (no added load and 4 kohm per side, each with -40, 0 and +40 uA pushed into the outputs) | the stage 2 law, by linear least squares on the current that the core drives into its loads over output swings of up to 0.35 V per side, and the quiescent levels, reference resistance and supply current at zero drive |
+| benches/model_ac.sp | open loop with the network closing the loop at DC only, in three runs (differential input, vcm, and a differential current pushed into the outputs) | gm_stage1, r_stage1, c_stage1, c_miller, r_zero and c_stage2 from the stage 1 and output responses, the output impedance and the Miller coupling up to twice the unity-gain frequency, gm_cmfb from the common-mode response, and the input capacitance a decade below the unity-gain frequency |
+
+The bench model of signoff/pga.toml fits the model at each corner, then runs the HD3 deck (benches/hd3.sp) twice at that corner, once with the extracted core and once with the model in its place, the network staying on transistors in both. It prints model.hd3_delta_db, the absolute difference of the two HD3 figures, with the two poles at 2 pF on each output and the RMS error of the AC fits.
 
 ## Ports
 
@@ -76,7 +101,7 @@ The agreement of the Verilog-A model with the transistors is not measured yet, b
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic (the layout script runs the kit's device generators in it), the SKY130 kit under `$PDK_ROOT` and Python 3 with the packages of requirements.txt, among them KLayout's Python module. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, OpenVAF (which compiles the macromodel), Magic (the layout script runs the kit's device generators in it), the SKY130 kit under `$PDK_ROOT` and Python 3 with the packages of requirements.txt, among them KLayout's Python module. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Set up the Python packages once:
 
@@ -90,7 +115,7 @@ Then run the tests and the sign-off, which is also what .ci/run does after the s
 make check
 ```
 
-`make check` builds the gm/ID tables from the kit, prints the device sizes, draws the OTA core, runs pytest and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `signoff sim signoff/pga.toml BENCH --corner tt`, and `make hd3-halving` checks that halving the output lowers HD3 by about 12 dB.
+`make check` builds the gm/ID tables from the kit, prints the device sizes, draws the OTA core, compiles the macromodel, runs pytest and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `signoff sim signoff/pga.toml BENCH --corner tt`, and `make hd3-halving` checks that halving the output lowers HD3 by about 12 dB.
 
 | Target | Result |
 |---|---|
@@ -102,17 +127,26 @@ make check
 | `make layout` | the drawn OTA core, build/layout/pga_ota.gds, with W, L and fingers read from circuits/ |
 | `make layout-picture` | doc/pga_ota_layout.png from that GDS |
 | `make operating-point` | each device's margin over its saturation voltage, current and gm/ID, and the controlled-load currents, on the schematic at `CORNER` (tt unless given) |
-| `make crossings` | each of ol_gain, dm_loop, cm_loop, closed_ac, function and startup once at the ten crossings of sim/crossings.toml, written to doc/crossings.rst; outside `make check` |
+| `make crossings` | each of ol_gain, dm_loop, cm_loop, closed_ac, function and startup once at the ten crossings of sim/crossings.toml, written to doc/crossings.rst, outside `make check` |
+| `make model` | the macromodel compiled by OpenVAF into build/model/pga_ota.osdi |
+| `make im3-sweep` | two-tone IM3 on the macromodel at each corner, written to doc/records/im3.rst and im3.csv, outside `make check` |
+| `make settling` | range-switch settling on the macromodel at each corner and on the extracted core at tt, written to doc/records/settling.rst and settling.csv, outside `make check` |
+| `make hd3-sweep` | HD3 against output amplitude at tt on the extracted core, kept in build/records/hd3/ |
+| `make curves` | the datasheet's curves in doc/curves/ from a whole sign-off run, the records and the HD3 sweep |
+| `make datasheet` | doc/datasheet.rst from the same inputs, after `make curves` |
+
+Each record target fits the macromodel at its corner with the code of the model bench before it runs, and writes a failed point as a row that says why, never dropping it.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file |
-| benches/ | one ngspice deck a row, the shared fixture, the operating-point deck and its generated save list |
+| benches/ | one ngspice deck a row, the shared fixture, the operating-point deck and its generated save list, the model's characterisation decks and the decks of the records |
+| models/ | the Verilog-A macromodel of the OTA core |
 | layout/ | the klayout.db script that draws the OTA core, and the script of its picture |
-| sim/ | the configuration of the crossings, outside signoff/ so that `make check` does not run it |
-| pga/ | gm/ID tables, sizing, waveform reading and the HD3, bandwidth, noise, phase-margin and worst-case measurements |
+| sim/ | the configurations of the crossings and of the records, outside signoff/ so that `make check` does not run them |
+| pga/ | gm/ID tables, sizing, waveform reading, the HD3, bandwidth, noise, phase-margin and worst-case measurements, the model fit, the records and the datasheet generator |
 | signoff/ | the two sign-off configurations (the amplifier, and the OTA core of kind analog), the copies of the locked limits and the pending list |
 | tests/ | pytest, with cases/ for inputs written here and faults/ for the planted faults |
-| doc/ | design review, design notes, the crossings page and the picture of the drawn core |
+| doc/ | datasheet, design review, design notes, the crossings page, the picture of the drawn core, the records (records/) and the curves with their plot script (curves/) |
