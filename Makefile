@@ -41,7 +41,7 @@ signoff:
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 	@echo "pending items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 check: sizing layout model test signoff
 

@@ -200,3 +200,13 @@ The model and its fit were read against the transistors at tt with the model ben
      - minor
      - The DC transfer is traced by a transient ramp up and back down, whose capacitive currents cancel in the fit.
      - the model bench in ``.ci/run``
+   * - R1
+     - A two-tone IM3 point or a settling run on the extracted core takes 6 to 8 minutes at tt, so sweeps over amplitude, spacing, range and corner would not fit in CI.
+     - minor
+     - ``make im3-sweep`` and ``make settling`` run on the macromodel, which each fits at its corner with the code of the model bench. The settling target also runs at tt on the extracted core.
+     - the pages Two-tone intermodulation and Range-switch settling (commit 571e9ac, no failed point). At tt the extracted core settles within 1 ns of the model in both directions. Two scratch runs of the IM3 deck at tt on the extracted core (12 dB range, 100 kHz) gave -103.2 dBc at 1 Vppd and -115.7 dBc at 0.5 Vppd, against -104.9 dBc and -117.0 dBc on the model.
+   * - R2
+     - With a tone present, the output after a range switch never returns to a fixed value, so a settling band on the output alone has nothing to settle to.
+     - minor
+     - Each switched run is repeated with the range held at its final value, and the settling time is read on the difference of the two, against 0.1 % of the held run's peak.
+     - pytest of the settling measurement on a known exponential, and ``make settling``

@@ -79,7 +79,7 @@ The bench model of signoff/pga.toml fits the model at each corner, then runs the
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/pga.toml` as `.ci/run` makes it on a clean clone of commit 8b9bf4f, with the OTA core simulated from its extracted layout (Magic's extraction of build/layout/pga_ota.gds with its wiring capacitance) and the feedback network from its schematic with its estimated wire loads. signoff labels these figures "schematic" because the network is not drawn; every one of them was simulated with the extracted core. The typical column is the tt corner (1.8 V, 27 C), and the worst column is the worst of tt, ss_cold, ss_hot and ff_cold. The output common mode is the worst of 30 fixed-seed mismatch samples at each corner. The ten crossings of the ranges that these corners leave out are on the Crossings page, where every figure is met.
+Every figure below comes from one whole sign-off run, `make signoff` on a clean clone of commit 571e9ac with the shared lock beside it, with the OTA core simulated from its extracted layout (Magic's extraction of build/layout/pga_ota.gds with its wiring capacitance) and the feedback network from its schematic with its estimated wire loads. signoff labels these figures "schematic" because the network is not drawn, although every one of them was simulated with the extracted core. The model row compares the macromodel, fitted in the same run to the extracted core at each corner, with that core. The typical column is the tt corner (1.8 V, 27 C), and the worst column is the worst of tt, ss_cold, ss_hot and ff_cold. The output common mode is the worst of 30 fixed-seed mismatch samples at each corner. The ten crossings of the ranges that these corners leave out are on the Crossings page, where every figure is met. The datasheet (doc/datasheet.rst) gives the minimum and maximum of each row as well.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
@@ -94,10 +94,18 @@ Every figure below comes from one whole sign-off run, `signoff run signoff/pga.t
 | Supply power | at most 4.5 mW at typical | 2.03 mW | | |
 | Gain error, both ranges | at most 0.2 dB typical, 0.3 dB every corner | 0.039 dB | 0.119 dB | ss_cold |
 | Start-up to within 25 mV of vcm | at most 10 us | 0.93 us | 1.00 us | ss_cold |
+| Model HD3 against the transistors, absolute difference | at most 3 dB | 1.78 dB | 2.26 dB | ss_cold |
 
-The same run caught the planted network fault (tests/faults/truncated_r2.patch) by the gain-error row at all four corners, 0.717 dB to 0.768 dB. `signoff run signoff/pga_ota.toml` in the same `.ci/run` ended with SIGNOFF PASS: zero DRC errors, an LVS match, an open-loop gain on the extraction of 88.6 dB at tt and 86.1 dB at ss_hot, and the planted layout fault (tests/faults/live_dummy.patch) caught by lvs.
+The model is the more distorted of the two at every corner (-95.2 dBc against -97.0 dBc at tt, -88.7 dBc against -90.7 dBc at ss_hot). The run ended with SIGNOFF PASS. It caught the planted network fault (tests/faults/truncated_r2.patch) by the gain-error row at all four corners, 0.717 dB to 0.768 dB, and the planted model fault (tests/faults/flipped_cubic.patch) by the model row at three corners, 2.41 dB (ss_hot, still within the row) to 8.90 dB (ff_cold). `signoff run signoff/pga_ota.toml` in the same run also ended with SIGNOFF PASS: zero DRC errors, an LVS match, an open-loop gain on the extraction of 88.6 dB at tt and 86.1 dB at ss_hot, and the planted layout fault (tests/faults/live_dummy.patch) caught by lvs.
 
-The agreement of the Verilog-A model with the transistors is not measured yet, because the model does not exist. It stands in signoff/pending with every other part of the specification that is not built, and `signoff run` therefore ends with SIGNOFF OPEN.
+### Records
+
+The records too long for CI run on the macromodel, fitted at each corner to the extracted core, with the network on transistors. Both were made at commit 571e9ac, and no point of either failed.
+
+| Record | Page | Result |
+|---|---|---|
+| `make im3-sweep` | doc/records/im3.rst | two tones about 500 kHz, 20 kHz and 100 kHz apart, 0.25 Vppd to 1 Vppd, both ranges, four corners. The worst IM3 is -98.4 dBc (ss_hot, 12 dB range, 100 kHz, 1 Vppd), and IM3 rises by 2 dB for each dB of output. |
+| `make settling` | doc/records/settling.rst | the range pin switched both ways through its 1 kohm drive with a 200 kHz tone present. Settling to 0.1 % takes at most 104 ns (ss_hot, 0 dB to 12 dB), and the common-mode glitch is at most 5.6 mV on the model. At tt the extracted core settles within 1 ns of the model and its glitch is 6.4 mV (0 dB to 12 dB) and 4.6 mV (12 dB to 0 dB) against 5.6 mV and 3.3 mV on the model. |
 
 ## Use
 
