@@ -8,10 +8,10 @@ import shutil
 import subprocess
 import sys
 import threading
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from pga.configuration import documents
 from pga.revision import RevisionError, revision
 
 
@@ -68,44 +68,23 @@ class Result:
 
 # configuration
 
-def load(path, root):
-    path = Path(path)
-    full = root / path
-    if not full.is_file():
-        raise CrossingsError(f"{path}: no such configuration")
-    try:
-        data = tomllib.loads(full.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CrossingsError(f"{path}: {error}") from None
-    return data
-
-
 def read_config(path, root):
     """Own corners of the configuration, and the benches and rows of it and of every file that it includes."""
-    root = Path(root)
-    top = load(path, root)
-    crossings = top.get("corner", [])
+    parts = documents(path, root, CrossingsError)
+    crossings = parts[0][1].get("corner", [])
     if not crossings:
         raise CrossingsError(f"{path}: the configuration names no crossing of its own")
     for crossing in crossings:
         if "name" not in crossing or "process" not in crossing:
             raise CrossingsError(f"{path}: a crossing has no name or no process")
     benches, specs, drawn = [], [], set()
-    pending, seen = [path], set()
-    while pending:
-        current = Path(pending.pop())
-        if current in seen:
-            continue
-        seen.add(current)
-        data = top if current == Path(path) else load(current, root)
+    for _, data in parts:
         benches += [bench["name"] for bench in data.get("bench", [])]
         specs += data.get("spec", [])
         library = data.get("library", {})
         if library.get("layout"):
             drawn |= set(library.get("cells", []))
         drawn |= {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
-        included = data.get("include", [])
-        pending += [included] if isinstance(included, str) else included
     rows = []
     for spec in specs:
         # rows stated for named corners only do not bind at a crossing

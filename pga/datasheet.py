@@ -5,10 +5,10 @@ import json
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from pga.configuration import documents
 from pga.revision import RevisionError, revision
 
 
@@ -272,20 +272,10 @@ class Configuration:
     schematic: list
 
 
-def load_toml(path):
-    path = require_file(path, "configuration")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
-
-
 def read_configuration(path, root):
     """Corners and rows of a sign-off configuration and the files it includes, and which cells are drawn."""
-    root = Path(root)
-    top = load_toml(root / path)
-    included = top.get("include", [])
-    data = [top] + [load_toml(root / name) for name in ([included] if isinstance(included, str) else included)]
+    data = [part for _, part in documents(path, root, DatasheetError)]
+    top = data[0]
     corners = [corner for part in data for corner in part.get("corner", [])]
     specs = [spec for part in data for spec in part.get("spec", [])]
     if not corners or not specs:

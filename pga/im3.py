@@ -5,12 +5,12 @@ import os
 import re
 import shlex
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from pga import measure, model
+from pga.configuration import documents
 from pga.crossings import passives, short
 from pga.measure import MeasurementError
 from pga.model import FitError
@@ -269,27 +269,13 @@ def run(args):
 
 def load_config(path):
     """The im3 bench's command and every corner of the configuration and the files that it includes."""
-    root, corners, command = model.ROOT, {}, None
-    pending, seen = [Path(path)], set()
-    while pending:
-        current = pending.pop()
-        if current in seen:
-            continue
-        seen.add(current)
-        full = current if current.is_absolute() else root / current
-        if not full.is_file():
-            raise SweepError(f"{current}: no such configuration")
-        try:
-            data = tomllib.loads(full.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise SweepError(f"{current}: {error}") from None
+    corners, command = {}, None
+    for _, data in documents(path, model.ROOT, SweepError):
         for corner in data.get("corner", []):
             corners[corner["name"]] = corner
         for bench in data.get("bench", []):
             if bench.get("name") == "im3":
                 command = bench.get("command")
-        included = data.get("include", [])
-        pending += [Path(name) for name in ([included] if isinstance(included, str) else included)]
     if command is None:
         raise SweepError(f"{path}: no im3 bench with a command")
     words = shlex.split(command)
