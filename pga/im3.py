@@ -14,6 +14,7 @@ from pga.configuration import documents
 from pga.crossings import passives, short
 from pga.measure import MeasurementError
 from pga.model import FitError
+from pga.post import report
 from pga.revision import RevisionError, revision
 from pga.spice import SimulationError, run_deck
 from pga.waveform import WaveformError, read_table, require_span
@@ -236,15 +237,11 @@ def run(args):
 
     try:
         osdi = model.compiled_model()
-        parameters, quality = model.characterise(folder / "fit", header, netlist)
+        _, core = model.fitted_core(folder, header, netlist)
     except (FitError, SimulationError, WaveformError, MeasurementError) as error:
         reason = f"failed: fit: {short(str(error))}"
         write_record(folder / RECORD, [Row(corner, point, None, reason) for point in points])
         raise SweepError(f"the fit at {corner} failed, so no point was run: {error}") from None
-    core = model.model_lines(parameters)
-    (folder / "pga_ota_model.spice").write_text("\n".join(core) + "\n")
-    model.report("fit_error_differential", quality["differential_fit_error"])
-    model.report("fit_error_common", quality["common_fit_error"])
 
     def one(point):
         return run_point(corner, point, folder / "points" / point.name, header, core, osdi, args)
@@ -258,8 +255,8 @@ def run(args):
         if result is None:
             print(f"im3: {row.point.name} at {corner} {row.status}", file=sys.stderr)
             continue
-        model.report(f"im3_{row.point.name}_dbc", result.im3_dbc)
-        model.report(f"output_{row.point.name}_vppd", result.output_vppd)
+        report(f"im3_{row.point.name}_dbc", result.im3_dbc)
+        report(f"output_{row.point.name}_vppd", result.output_vppd)
     failed = sum(row.im3_dbc is None for row in rows)
     if failed:
         raise SweepError(f"{failed} of {len(rows)} points failed at {corner}")

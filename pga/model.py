@@ -363,21 +363,29 @@ def compiled_model():
     return OSDI
 
 
-def bench(args):
-    folder, header, netlist = sign_off_files()
-    osdi = compiled_model()
+def fitted_core(folder, header, netlist):
+    """Fits the macromodel to the core in folder/fit, keeps its card in folder, prints the fit and gives its lines."""
     parameters, quality = characterise(folder / "fit", header, netlist)
-    (folder / "pga_ota_model.spice").write_text("\n".join(model_lines(parameters)) + "\n")
-    dominant, second = parameters.poles_hz(args.load)
+    core = model_lines(parameters)
+    (folder / "pga_ota_model.spice").write_text("\n".join(core) + "\n")
     print(f"fit: {parameters.card('pga_ota_fitted')}")
     report("fit_error_differential", quality["differential_fit_error"])
     report("fit_error_common", quality["common_fit_error"])
+    sys.stdout.flush()
+    return parameters, core
+
+
+def bench(args):
+    folder, header, netlist = sign_off_files()
+    osdi = compiled_model()
+    parameters, core = fitted_core(folder, header, netlist)
+    dominant, second = parameters.poles_hz(args.load)
     report("dominant_pole_khz", dominant / 1e3)
     report("second_pole_mhz", second / 1e6)
 
     timing = (args.frequency, args.periods, args.stop)
     transistors = hd3_dbc(folder / "transistors", header, [f".include {netlist}"], None, *timing)
-    model = hd3_dbc(folder / "model", header, model_lines(parameters), osdi, *timing)
+    model = hd3_dbc(folder / "model", header, core, osdi, *timing)
     report("hd3_transistors_dbc", transistors)
     report("hd3_model_dbc", model)
     report("hd3_delta_db", abs(model - transistors))

@@ -133,12 +133,8 @@ def simulate(folder, header, core, osdi, up, held, edge):
 
 def fit_model(folder, header, netlist):
     osdi = model.compiled_model()
-    parameters, quality = model.characterise(folder / "fit", header, netlist)
-    (folder / "pga_ota_model.spice").write_text("\n".join(model.model_lines(parameters)) + "\n")
-    print(f"fit: {parameters.card('pga_ota_fitted')}", flush=True)
-    print(f"fit_error_differential = {quality['differential_fit_error']:.6g}")
-    print(f"fit_error_common = {quality['common_fit_error']:.6g}", flush=True)
-    return model.model_lines(parameters), osdi
+    _, core = model.fitted_core(folder, header, netlist)
+    return core, osdi
 
 
 def submit(pool, jobs, folder, header, core, osdi, runs, netlist, edge):
