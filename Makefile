@@ -122,7 +122,7 @@ curves:
 datasheet: curves
 	$(PYTHON) -m pga.datasheet --config signoff/pga.toml --values $(SPEC_RUN)/values.csv --report build/signoff/pga/report.json \
 	  --core-config signoff/pga_ota.toml --core-report build/signoff/pga_ota/report.json \
-	  --fixture benches/fixture.spice --deck benches/hd3.sp --readme README.md --netlist circuits/pga.spice \
+	  --fixture benches/fixture.spice --deck benches/hd3.sp --readme README.md --circuits circuits \
 	  --im3 doc/records/im3.csv --im3-page doc/records/im3.rst \
 	  --settling doc/records/settling.csv --settling-page doc/records/settling.rst \
 	  --curves doc/curves --layout-picture doc/pga_ota_layout.png --out doc/datasheet.rst

@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from pga.configuration import documents
+from pga.devices import NetlistError, subcircuits
 from pga.revision import RevisionError, revision
 
 
@@ -167,13 +168,14 @@ def matched_value(path, names):
     return values.pop()
 
 
-def subcircuit_ports(path, name):
-    path = require_file(path, "netlist")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise DatasheetError(f"{path}: no .subckt {name}")
+def subcircuit_ports(folder, name):
+    try:
+        found = subcircuits(folder)
+    except NetlistError as error:
+        raise DatasheetError(str(error)) from None
+    if name not in found:
+        raise DatasheetError(f"{folder}: no .subckt {name}")
+    return found[name].ports
 
 
 def readme_diagram(path):
@@ -712,7 +714,7 @@ def main(argv=None):
     parser.add_argument("--fixture", required=True)
     parser.add_argument("--deck", required=True, help="testbench that sets the input common mode")
     parser.add_argument("--readme", required=True)
-    parser.add_argument("--netlist", required=True, help="netlist of the pga subcircuit")
+    parser.add_argument("--circuits", required=True, help="folder of the circuit files, among them the pga subcircuit")
     parser.add_argument("--im3", required=True)
     parser.add_argument("--im3-page", required=True)
     parser.add_argument("--settling", required=True)
@@ -739,7 +741,7 @@ def main(argv=None):
         text = render(
             configuration=configuration, values=values, report=report, core_report=core_report,
             fixture=root / args.fixture, deck=root / args.deck,
-            diagram=readme_diagram(root / args.readme), ports=subcircuit_ports(root / args.netlist, "pga"),
+            diagram=readme_diagram(root / args.readme), ports=subcircuit_ports(root / args.circuits, "pga"),
             im3=im3, im3_title=im3_title, settling=settling, settling_title=settling_title, curves=curves,
             commit=commit, im3_commit=im3_commit, settling_commit=settling_commit,
             config_path=args.config, core_config_path=args.core_config)

@@ -84,7 +84,7 @@ def arguments(tmp_path, values):
             "--report", f"{case}/report.json", "--core-config", "signoff/pga_ota.toml",
             "--core-report", f"{case}/core_report.json",
             "--fixture", "benches/fixture.spice", "--deck", "benches/hd3.sp", "--readme", "README.md",
-            "--netlist", "circuits/pga.spice", "--im3", f"{case}/im3.csv", "--im3-page", f"{case}/im3.rst",
+            "--circuits", "circuits", "--im3", f"{case}/im3.csv", "--im3-page", f"{case}/im3.rst",
             "--settling", f"{case}/settling.csv", "--settling-page", f"{case}/settling.rst",
             "--curves", str(tmp_path), "--layout-picture", "doc/pga_ota_layout.png", "--out", str(tmp_path / "datasheet.rst")]
 
