@@ -105,6 +105,24 @@ hd3-sweep: layout
 	cp build/signoff/pga.sim.hd3/spec/values.csv build/records/hd3/values.csv
 	for run in build/signoff/pga.sim.hd3/spec/hd3/tt_scale_*; do cp $$run/post.log build/records/hd3/$$(basename $$run).log; done
 
+# gain against source resistance, input resistance and input bias current, outside make check
+INTERFACE_CORNERS := tt ss_cold ss_hot ff_cold
+
+.PHONY: interface
+interface: layout
+	rm -rf build/records/interface
+	@for corner in $(INTERFACE_CORNERS); do \
+	  echo "signoff sim sim/interface.toml interface --corner $$corner"; \
+	  $(SIGNOFF) sim sim/interface.toml interface --corner $$corner --out build/records/interface/$$corner || echo "interface: the run at $$corner failed"; \
+	done
+	$(PYTHON) -m pga.interface --runs build/records/interface --corners $(INTERFACE_CORNERS) --sources 50 200 1000 --csv doc/records/interface.csv
+
+# the stamped figures of the whole sign-off runs, which the datasheet reads; run after make signoff
+.PHONY: signoff-record
+signoff-record:
+	$(PYTHON) -m pga.signoff_record --configs $(notdir $(basename $(CONFIGS))) \
+	  --values doc/records/signoff_values.csv --verdicts doc/records/signoff_runs.csv
+
 # the curves of the datasheet, committed with their script doc/curves/plot.py
 SPEC_RUN := build/signoff/pga/spec
 PLOT := PYTHONPATH=. $(PYTHON) doc/curves/plot.py

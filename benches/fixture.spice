@@ -6,9 +6,10 @@ vrefsupply refsupply 0 {vdd}
 iref refsupply iref dc 10u
 vcm vcm 0 0.9
 
-; source resistance, 200 ohm per side
-rsourcep sp vinp 200
-rsourcen sn vinn 200
+; source resistance, 200 ohm per side, which the gains are defined through
+.param source=200
+rsourcep sp vinp {source}
+rsourcen sn vinn {source}
 
 ; range pin behind 1 kohm
 rrange rangedrive range 1k

@@ -1,4 +1,4 @@
-* pga output common mode against vcm, both ranges, settled from a transient
+* pga output common mode against vcm and differential offset, both ranges, settled from a transient
 .include $ROOT/circuits/pga_ota.spice
 .include $ROOT/benches/fixture.spice
 
@@ -16,10 +16,11 @@ set num_threads=1
 save v(voutp) v(voutn) v(vcm) v(xota.vcmfb) v(xota.xcmfb.load) v(xota.xcmfb.tail)
 tran 10n 20u
 let common = (v(voutp) + v(voutn)) / 2 - v(vcm)
+let differential = v(voutp) - v(voutn)
 let sense_vds = v(xota.vcmfb) - v(xota.xcmfb.tail)
 let reference_vds = v(xota.xcmfb.load) - v(xota.xcmfb.tail)
 set wr_singlescale
 set wr_vecnames
-wrdata vocm.txt common sense_vds reference_vds
+wrdata vocm.txt common differential sense_vds reference_vds
 .endc
 .end

@@ -132,16 +132,23 @@ def poly_contributions(path):
 
 def vocm(args):
     path = run_folder() / "vocm.txt"
-    table = read_table(path, ["time", "common", "sense_vds", "reference_vds"])
+    table = read_table(path, ["time", "common", "differential", "sense_vds", "reference_vds"])
     time = table["time"]
     require_span(path, time, 0, args.ends[-1])
     errors = []
-    for end, label in zip(args.ends, ["0db", "12db"]):
+    for end, label, gain in zip(args.ends, ["0db", "12db"], args.gains):
         window = (time > end - args.average) & (time <= end)
         if np.count_nonzero(window) < 2:
             raise MeasurementError(f"too few samples in the window ending at {end:.4g} s")
+
         # time-weighted, because the transient steps are not uniform
-        offset = 1e3 * float(np.trapezoid(table["common"][window], time[window]) / np.ptp(time[window]))
+        def settled(name):
+            return float(np.trapezoid(table[name][window], time[window]) / np.ptp(time[window]))
+
+        differential = settled("differential")
+        report(f"output_offset_{label}_mv", 1e3 * differential)
+        report(f"input_offset_{label}_uv", 1e6 * differential / gain)
+        offset = 1e3 * settled("common")
         report(f"offset_{label}_mv", offset)
         error = abs(offset)
         report(f"error_{label}_mv", error)
@@ -198,6 +205,21 @@ def control_loads(points):
     return {side: sum(currents) for side, currents in sides.items()}
 
 
+def interface(args):
+    folder = run_folder()
+    for source in args.sources:
+        label = f"{source:g}ohm"
+        for level, name in [(0, "0db"), (1, "12db")]:
+            bias = read_table(folder / f"interface_op_{source:g}_{level}.txt", ["bias_p", "bias_n"])
+            response = read_table(folder / f"interface_ac_{source:g}_{level}.txt", ["frequency", "gain", "input"])
+            gain = complex(response["gain"][0])
+            if gain.real >= 0:
+                raise MeasurementError(f"{label}, {name} range: the output is not inverted (gain {gain:.4g})")
+            report(f"gain_{name}_{label}_db", 20 * np.log10(abs(gain)))
+            report(f"input_{name}_{label}_kohm", abs(complex(response["input"][0])) / 1e3)
+            report(f"bias_{name}_{label}_ua", 1e6 * max(abs(float(bias["bias_p"][-1])), abs(float(bias["bias_n"][-1]))))
+
+
 def operating_points(path):
     """Margin |vds| - |vdsat|, current and gm/ID of every saved MOS at the last time point of a transient."""
     if not path.is_file():
@@ -244,9 +266,15 @@ def main(argv=None):
     command = commands.add_parser("vocm")
     command.add_argument("--ends", type=float, nargs=2, required=True, help="window ends in the 0 dB and 12 dB ranges")
     command.add_argument("--average", type=float, required=True)
+    command.add_argument("--gains", type=float, nargs=2, required=True,
+                         help="ideal gains of the 0 dB and 12 dB ranges, which refer the differential offset to the input")
     command.set_defaults(handler=vocm)
 
     commands.add_parser("operating").set_defaults(handler=operating)
+
+    command = commands.add_parser("interface")
+    command.add_argument("--sources", type=float, nargs="+", required=True, help="source resistances that the deck steps through")
+    command.set_defaults(handler=interface)
 
     command = commands.add_parser("startup")
     command.add_argument("--stop", type=float, required=True)

@@ -25,3 +25,52 @@ def test_uneven_or_missing_control_loads_fail(counts):
 def test_operating_without_listing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["operating"]) == 1
+
+
+def write_vocm(folder, differential):
+    lines = ["time common differential sense_vds reference_vds"]
+    for step in range(201):
+        time = step * 1e-7
+        level = differential[0] if time <= 10e-6 else differential[1]
+        lines.append(f"{time:.6e} 2e-3 {level:.6e} 0.8 0.8")
+    (folder / "vocm.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_vocm_refers_the_differential_offset_to_the_input(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_vocm(tmp_path, (-3e-3, 8e-3))
+    assert post.main(["vocm", "--ends", "10e-6", "20e-6", "--average", "2e-6", "--gains", "1", "4"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["input_offset_0db_uv"]) == pytest.approx(-3000, rel=1e-3)
+    assert float(printed["input_offset_12db_uv"]) == pytest.approx(2000, rel=1e-3)
+    assert float(printed["output_offset_12db_mv"]) == pytest.approx(8, rel=1e-3)
+
+
+def test_vocm_without_the_differential_column_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "vocm.txt").write_text("time common sense_vds reference_vds\n0 0 0.8 0.8\n1e-5 0 0.8 0.8\n")
+    assert post.main(["vocm", "--ends", "10e-6", "20e-6", "--average", "2e-6", "--gains", "1", "4"]) == 1
+
+
+def write_interface(folder, source, level, gain, bias):
+    (folder / f"interface_op_{source}_{level}.txt").write_text(f"bias_p bias_n\n{bias:.6e} {bias:.6e}\n")
+    (folder / f"interface_ac_{source}_{level}.txt").write_text(
+        f"frequency gain gain input input\n1e4 {gain:.6e} 0 {2300 + 7500 * (1 - level):.6e} 0\n")
+
+
+def test_interface_reads_gain_input_resistance_and_bias(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_interface(tmp_path, 200, 0, -1.0, 19.9e-6)
+    write_interface(tmp_path, 200, 1, -4.0, -32e-6)
+    assert post.main(["interface", "--sources", "200"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_12db_200ohm_db"]) == pytest.approx(12.041, abs=1e-3)
+    assert float(printed["input_0db_200ohm_kohm"]) == pytest.approx(9.8)
+    assert float(printed["bias_12db_200ohm_ua"]) == pytest.approx(32)
+
+
+def test_interface_refuses_a_gain_that_is_not_inverted(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_interface(tmp_path, 200, 0, 1.0, 19.9e-6)
+    write_interface(tmp_path, 200, 1, -4.0, 32e-6)
+    assert post.main(["interface", "--sources", "200"]) == 1
