@@ -1,16 +1,14 @@
 import argparse
 import csv
-import hashlib
-import json
 import math
 import re
+import statistics
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from pga.configuration import documents
 from pga.devices import NetlistError, subcircuits
-from pga.revision import RevisionError, revision
 
 
 class DatasheetError(ValueError):
@@ -18,6 +16,9 @@ class DatasheetError(ValueError):
 
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+RECORD_COLUMNS = ["config", "bench", "where", "name", "value", "unit", "netlist"]
+RUN_COLUMNS = ["config", "verdict", "figure", "value"]
+INTERFACE_COLUMNS = ["corner", "range_db", "source_ohm", "gain_db", "input_kohm", "bias_ua"]
 IM3_COLUMNS = ["corner", "range_db", "spacing_khz", "output_vppd", "im3_dbc", "status"]
 SETTLING_COLUMNS = ["corner", "netlist", "from_db", "to_db", "edge_us", "settle_us", "cm_glitch_mv", "status"]
 SETTLING_NETLISTS = {"model": "macromodel", "transistors": "extracted core"}
@@ -26,7 +27,15 @@ SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnum
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 TYPICAL = "tt"
 MODEL_BENCH = "model"
-CORE = "pga_ota"
+TOP = "pga"
+DRAWN = [("pga_ota", "OTA core"), ("pga_feedback", "feedback network")]
+STAMP = re.compile(r" at commit ([0-9a-f]{7,40}(?: with uncommitted changes)?)$")
+
+# the benches measure both ranges and report the worse, which the locked wording of these rows leaves out
+ABOUT = {
+    "pm_dm": "phase margin of the differential loop, worse of the 0 dB and 12 dB ranges",
+    "pm_cm": "phase margin of the output common-mode loop, worse of the 0 dB and 12 dB ranges",
+}
 
 # the long sweeps run on the macromodel, as the specification plans them
 IM3_SOURCE = "macromodel"
@@ -130,6 +139,57 @@ def read_record(path, target, columns):
     return [entry for _, entry in csv_rows(path, columns, lines[1:], 2)]
 
 
+def stamped_commit(path):
+    """The commit that the first line of a stamped record names."""
+    first = require_file(path, "record").read_text().split("\n", 1)[0]
+    found = STAMP.search(first)
+    if not found:
+        raise DatasheetError(f"{path}: the first line does not name the commit of its run")
+    return found.group(1)
+
+
+# the stamped record of the whole sign-off runs
+
+@dataclass
+class Run:
+    verdict: str
+    figures: dict
+
+
+def read_runs(path):
+    """Verdict and figures of each configuration's whole run."""
+    runs = {}
+    for line, entry in enumerate(read_record(path, "signoff-record", RUN_COLUMNS), start=3):
+        run = runs.setdefault(entry["config"], Run(entry["verdict"], {}))
+        if run.verdict != entry["verdict"]:
+            raise DatasheetError(f"{path}:{line}: {entry['config']} has two verdicts")
+        if entry["figure"]:
+            run.figures[entry["figure"]] = number(entry["value"], path, line, entry["figure"])
+    return runs
+
+
+def read_signoff_values(path, config):
+    """Row values and printed figures of one configuration's whole run, from the stamped record."""
+    rows, printed = [], {}
+    for line, entry in enumerate(read_record(path, "signoff-record", RECORD_COLUMNS), start=3):
+        if entry["config"] != config:
+            continue
+        match = WHERE.match(entry["where"])
+        if not entry["name"] or not match or match.group(3):
+            raise DatasheetError(f"{path}:{line}: the figure or place is not understood: {entry['name']!r} at {entry['where']!r}")
+        sample = int(match.group(2)) if match.group(2) else None
+        value = None if entry["value"] == "" else number(entry["value"], path, line, entry["name"])
+        if entry["bench"] == "row":
+            rows.append(Value(entry["name"], match.group(1), sample, value, entry["unit"], entry["netlist"]))
+        elif value is None:
+            raise DatasheetError(f"{path}:{line}: the printed figure {entry['name']} has no value")
+        else:
+            printed.setdefault((entry["bench"], entry["name"]), {})[(match.group(1), sample)] = value
+    if not rows:
+        raise DatasheetError(f"{path}: no row value of the configuration {config}")
+    return rows, printed
+
+
 def page_title(path):
     path = require_file(path, "page")
     lines = [line.rstrip() for line in path.read_text().splitlines()]
@@ -147,6 +207,18 @@ def spice_number(text):
     return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
+def parameter_text(path, name):
+    """The value of a .param of a deck, as written."""
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].lower() == ".param":
+            for word in words[1:]:
+                key, _, value = word.partition("=")
+                if key == name and value:
+                    return value
+    raise DatasheetError(f"{path}: no .param {name}")
+
+
 def element_value(path, name):
     """The value of a source or passive in a deck, after its two nodes and an optional dc."""
     path = require_file(path, "deck")
@@ -154,6 +226,8 @@ def element_value(path, name):
         words = line.split(";")[0].split()
         if words and words[0].lower() == name:
             rest = [word for word in words[3:] if word.lower() != "dc"]
+            if rest and re.fullmatch(r"\{\w+\}", rest[0]):
+                rest[0] = parameter_text(path, rest[0][1:-1])
             value = spice_number(rest[0]) if rest else None
             if value is None:
                 raise DatasheetError(f"{path}: the value of {name} is not a number: {line.strip()}")
@@ -189,39 +263,6 @@ def readme_diagram(path):
     except (ValueError, StopIteration):
         raise DatasheetError(f"{path}: no fenced block diagram under '## Block diagram'") from None
     return lines[opening + 1:closing]
-
-
-@dataclass
-class Report:
-    verdict: str
-    figures: dict
-    failures: list
-
-
-def read_report(path, root):
-    """Verdict, figures and failed items of a whole run, whose inputs must still be the checkout's files."""
-    path = require_file(path, "sign-off report (a whole signoff run writes it)")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    if not isinstance(data, dict) or not {"verdict", "figures", "checks", "inputs"} <= data.keys():
-        raise DatasheetError(f"{path}: no verdict, figures, checks or inputs in the report")
-    changed = []
-    for name, digest in data["inputs"].items():
-        source = Path(root) / name
-        if not source.is_file() or hashlib.sha256(source.read_bytes()).hexdigest() != digest:
-            changed.append(name)
-    if changed:
-        raise DatasheetError(f"{path}: the run is older than the checkout, whose {', '.join(changed)} changed since "
-                             "(make signoff runs it again)")
-    failures = []
-    for check, result in data["checks"].items():
-        if result.get("status") != "fail":
-            continue
-        items = [item for item in result.get("items", []) if item.get("status") == "fail"]
-        failures += [(check, item.get("name", ""), item.get("text", "")) for item in items] or [(check, "", "")]
-    return Report(str(data["verdict"]), data["figures"], failures)
 
 
 # specification
@@ -411,13 +452,15 @@ def spread(item):
     """Min, typical and max of a figure, each with the place that gave it."""
     present = {point: value for point, value in item.values.items() if value is not None}
     typical_points = [point for point in item.points() if point[0] == TYPICAL]
-    if any(point[1] is not None for point in typical_points):
+    sampled = any(point[1] is not None for point in typical_points)
+    if sampled:
         # a row with mismatch samples is typical at the worst sample of tt, as the row states it
         found = [item.values.get(point) for point in typical_points]
         if all(value is None for value in found):
             typical = "missing" if all(point not in item.values for point in typical_points) else "not measured"
         else:
-            typical = figure_text(item.main.worst([value for value in found if value is not None]))
+            typical = (f"{figure_text(item.main.worst([value for value in found if value is not None]))} "
+                       f"(worst of {len(typical_points)} samples at {TYPICAL})")
             if any(value is None for value in found):
                 typical += " (some samples missing)"
     elif typical_points:
@@ -431,6 +474,11 @@ def spread(item):
         return "missing", typical, "missing"
     low = min(present, key=present.get)
     high = max(present, key=present.get)
+    if sampled:
+        # the best sample of a worst-case row says nothing, so only the worst is given
+        if item.main.maximum is None:
+            return f"{figure_text(present[low])} ({place(low)})", typical, ""
+        return "", typical, f"{figure_text(present[high])} ({place(high)})"
     return (f"{figure_text(present[low])} ({place(low)})", typical, f"{figure_text(present[high])} ({place(high)})")
 
 
@@ -462,37 +510,33 @@ def sentence(text):
     return text[:1].upper() + text[1:]
 
 
-def source_text(configuration):
-    drawn = ", ".join(configuration.drawn) or "no cell"
-    schematic = ", ".join(configuration.schematic) or "no cell"
-    return drawn, schematic
 
 
-def label_sentence(labels, configuration):
-    if labels == ["schematic"] and configuration.drawn:
-        return ('signoff labels these figures "schematic" because the network is not drawn, although every one of '
-                "them was simulated with the extracted core.")
-    return "signoff labels these figures " + " and ".join(f'"{label}"' for label in labels) + "."
-
-
-def run_verdict(report, config_path):
-    lines = [f"The whole run of {config_path} ended with SIGNOFF {report.verdict}."]
-    if not report.failures:
-        return lines + [""]
-    lines[0] += " Its failed items are listed below."
-    rows = [[check, name or "the check", text or "no reason given"] for check, name, text in report.failures]
-    return lines + [""] + table(f"Failed items of {config_path}", ["Check", "Item", "Reason"], rows)
+def run_verdict(runs, config, config_path):
+    if config not in runs:
+        raise DatasheetError(f"the sign-off record holds no whole run of {config_path}")
+    verdict = runs[config].verdict
+    text = f"The whole run of {config_path} ended with SIGNOFF {verdict}."
+    if verdict != "PASS":
+        text += " What it left open is listed in signoff/pending."
+    return [text, ""]
 
 
 def characteristic_rows(items, every, source, run):
     rows = []
     for item in items:
         low, typical, high = spread(item)
-        rows.append([sentence(item.main.about), low, typical, high, item.main.unit,
+        rows.append([sentence(ABOUT.get(item.main.name, item.main.about)), low, typical, high, item.main.unit,
                      [limit.phrase(every) for limit in item.limits],
                      [verdict(limit, item.by_row[limit.name]) + (" (stretch)" if limit.stretch else "") for limit in item.limits],
                      f"{source}, {run}"])
     return rows
+
+
+def netlist_text(configuration):
+    if configuration.schematic:
+        raise DatasheetError(f"{', '.join(configuration.schematic)} is not drawn, so the amplifier is not wholly extracted")
+    return "the extracted OTA core and feedback network"
 
 
 def conditions_section(configuration, fixture, deck, config_path):
@@ -520,9 +564,148 @@ def conditions_section(configuration, fixture, deck, config_path):
     return (heading("Operating conditions", "-") + [
         f"The amplifier is specified over the sign-off corners of {config_path} and driven and loaded as in the "
         f"testbench fixture ({fixture.name}), with the input common mode of the HD3 testbench ({deck.name}). "
-        "Every figure of this datasheet was simulated under these conditions.",
+        "Every figure of this datasheet was simulated under these conditions unless its section names others.",
         ""] + table("Operating conditions", ["Parameter", "Min", "Typical", "Max", "Unit", "Source"], rows)
         + table("Sign-off corners", ["Corner", "Process", "Supply", "Temperature", "Passives"], corner_rows))
+
+
+def interface_section(records, path, source):
+    """Gain against the source resistance, input resistance and input bias current, tt with the spread of the corners."""
+    found = {}
+    for line, entry in enumerate(records, start=3):
+        key = (number(entry["range_db"], path, line, "range_db"), number(entry["source_ohm"], path, line, "source_ohm"))
+        for name in ("gain_db", "input_kohm", "bias_ua"):
+            found.setdefault(key + (name,), {})[entry["corner"]] = number(entry[name], path, line, name)
+    corners = {corner for values in found.values() for corner in values}
+    if TYPICAL not in corners:
+        raise DatasheetError(f"{path}: no figure at {TYPICAL}")
+
+    def cell(key, digits):
+        values = found.get(key)
+        if values is None or TYPICAL not in values:
+            raise DatasheetError(f"{path}: no {key[2]} at {key[0]:g} dB and {key[1]:g} ohm at {TYPICAL}")
+        return f"{values[TYPICAL]:.{digits}f} ({min(values.values()):.{digits}f} to {max(values.values()):.{digits}f})"
+
+    ranges = sorted({key[0] for key in found})
+    sources = sorted({key[1] for key in found})
+    if source not in sources:
+        raise DatasheetError(f"{path}: no run with the fixture's source resistance of {source:g} ohm")
+    gain_rows = [[f"{range_db:g} dB"] + [cell((range_db, resistance, "gain_db"), 2) for resistance in sources]
+                 for range_db in ranges]
+    input_rows = [[f"{range_db:g} dB", cell((range_db, source, "input_kohm"), 2), cell((range_db, source, "bias_ua"), 1)]
+                  for range_db in ranges]
+    typical = {range_db: found[(range_db, source, "bias_ua")][TYPICAL] for range_db in ranges}
+    return (heading("Gain definition and input", "-") + [
+        f"Each gain is defined from the source voltage to the differential output, through a source resistance of "
+        f"{source:g} ohm on each side. R1 is sized with that resistance, because R1 plus the source is the input arm of "
+        "the gain ratio, so another source moves the gain of the 12 dB range most. The input of each side is a "
+        "resistor to the virtual ground, which sits above the 0.5 V input common mode, so a DC current of "
+        + " and ".join(f"{typical[range_db]:.1f} uA in the {range_db:g} dB range" for range_db in ranges)
+        + f" flows out of each input at {TYPICAL}, which the source must sink.",
+        "",
+        f"Figures are at {TYPICAL} with the range over the corners {', '.join(sorted(corners))} in parentheses, "
+        f"from ``make interface`` at commit {stamped_commit(path)}, with both blocks extracted.",
+        ""] + table("Closed-loop gain against source resistance (dB)",
+                    ["Range"] + [f"{resistance:g} ohm" for resistance in sources], gain_rows)
+        + table(f"Input with the {source:g} ohm source", ["Range", "Input resistance, each side (kohm)",
+                                                        "DC current out of each input (uA)"], input_rows))
+
+
+def printed_table(printed, bench, name, where):
+    values = printed.get((bench, name))
+    if not values:
+        raise DatasheetError(f"the sign-off record holds no {bench}.{name}, which the {where} section needs")
+    return values
+
+
+def offset_section(printed, every, run):
+    rows = []
+    for label, name in (("0 dB", "input_offset_0db_uv"), ("12 dB", "input_offset_12db_uv")):
+        values = printed_table(printed, "vocm", name, "input offset")
+        for corner in every:
+            found = [value for (where, sample), value in values.items() if where == corner and sample is not None]
+            if len(found) < 2:
+                raise DatasheetError(f"vocm.{name}: {len(found)} mismatch samples at {corner}")
+            worst = max(found, key=abs)
+            rows.append([label, corner, str(len(found)), f"{statistics.fmean(found) / 1e3:.3f}",
+                         f"{statistics.stdev(found) / 1e3:.3f}", f"{worst / 1e3:.3f}"])
+    return (heading("Input offset", "-") + [
+        "The differential output offset of each mismatch sample of the vocm testbench is referred to the input by "
+        "the ideal gain of its range (1 and 4). The amplifier has no trim. The offset of the OTA itself is multiplied by "
+        "the noise gain (2 and 5), so the 12 dB range refers less of it to the input.",
+        "",
+        f"Figures from the mismatch samples of the vocm testbench, {run}.",
+        ""] + table("Differential input offset", ["Range", "Corner", "Samples", "Mean (mV)", "Sigma (mV)", "Worst (mV)"], rows))
+
+
+def startup_section(printed, every, run):
+    cases = [("settle_ramp_0db_us", "supply ramp, 0 dB range"), ("settle_ramp_12db_us", "supply ramp, 12 dB range"),
+             ("settle_vdd_0db_us", "outputs released from vdd"), ("settle_vss_0db_us", "outputs released from vss")]
+    tables = {name: printed_table(printed, "startup", name, "start-up") for name, _ in cases}
+    rows = []
+    for name, label in cases:
+        row = [label]
+        for corner in every:
+            value = tables[name].get((corner, None))
+            if value is None:
+                raise DatasheetError(f"startup.{name}: no figure at {corner}")
+            row.append(f"{value:.3f}")
+        rows.append(row)
+    return (heading("Start-up", "-") + [
+        "The start-up row starts the supply from zero with a linear ramp of 1 us and both ranges' outputs free, and "
+        "counts from the start of the ramp until both outputs stay within 25 mV of vcm, so its figure includes the "
+        "ramp. The outputs settle before the ramp ends. In two more runs the supply is already up and both outputs are "
+        "held at one rail until 100 ns and then released. Those times are counted from the release.",
+        "",
+        f"Figures from the startup testbench, {run}.",
+        ""] + table("Settling to within 25 mV of vcm (us)", ["Case"] + every, rows))
+
+
+def subcircuit_section(ports):
+    return heading("Subcircuit", "-") + [
+        f"The amplifier is the subcircuit {TOP} of circuits/{TOP}.spice, whose pins come in this order:",
+        "",
+        "::",
+        "",
+        f"   .subckt {TOP} {' '.join(ports)}",
+        ""]
+
+
+def area_section(runs, configs):
+    lines = heading("Area", "-")
+    rows, total = [], 0.0
+    for (cell, label), config_path in zip(DRAWN, configs):
+        config = Path(config_path).stem
+        area = runs.get(config, Run("", {})).figures.get(f"{cell}.area_um2")
+        if area is None:
+            raise DatasheetError(f"the sign-off record holds no {cell}.area_um2 from {config_path}")
+        rows.append([f"{label} ({cell})", f"{area:,.0f}", config_path])
+        total += area
+    rows.append(["both blocks", f"{total:,.0f}", ""])
+    return lines + table("Area", ["Block", "Area (um2)", "Configuration"], rows)
+
+
+def deliverables_section(root, deliverables):
+    rows = []
+    for files, contents in deliverables:
+        for name in files.split(", "):
+            if not name.startswith("build/") and not any(Path(root).glob(name)):
+                raise DatasheetError(f"the deliverable {name} is not in the checkout")
+        rows.append([files, contents])
+    return heading("Deliverables", "-") + [
+        "The GDS of each drawn block is not kept in the repository. ``make layout`` builds it from the circuit files.",
+        ""] + table("Deliverables", ["Files", "Contents"], rows)
+
+
+DELIVERABLES = [
+    ("circuits/pga.spice, circuits/pga_ota.spice, circuits/pga_bias.spice, circuits/pga_stage1.spice, "
+     "circuits/pga_stage2.spice, circuits/pga_cmfb.spice, circuits/pga_feedback.spice",
+     "schematic netlists of the amplifier, the OTA core and its four blocks, and the feedback network"),
+    ("build/layout/pga_ota.gds, build/layout/pga_feedback.gds", "GDS of the drawn core and network, built by make layout"),
+    ("models/pga_ota.va", "Verilog-A macromodel of the OTA core, compiled by make model"),
+    ("models/pga_ota_*.spice", "fitted model cards, one a corner, with a pga_ota subcircuit that wraps the model"),
+    ("doc/datasheet.rst, doc/curves/*.png", "this datasheet and its curves"),
+]
 
 
 def status_counts(entries):
@@ -575,7 +758,7 @@ def settling_section(records, title, run):
                      f"{float(typical[0]['settle_us']):.3g}" if typical else "no figure",
                      worst("settle_us"), worst("cm_glitch_mv"), status_counts(entries)])
     return (heading("Range-switch settling", "-") + [
-        f"The output is recorded across a switch of the range pin on the macromodel and on the extracted core by "
+        f"The output is recorded across a switch of the range pin on the macromodel and on the extracted amplifier by "
         f"{run}. The table gives the typical and worst figures of each step, and every run with its status and the "
         f"reason for any failure is listed in the record *{title}*.",
         ""] + table("Range-switch settling", ["Netlist", "Step", "Corners", "Settling at tt (us)", "Worst settling (us)",
@@ -588,17 +771,16 @@ class Curve:
     caption: str
 
 
-def render(*, configuration, values, report, core_report, fixture, deck, diagram, ports, im3, im3_title, settling,
-           settling_title, curves, commit, im3_commit, settling_commit, config_path, core_config_path):
+def render(*, root, configuration, values, printed, runs, fixture, deck, diagram, ports, interface, interface_path,
+           im3, im3_title, settling, settling_title, curves, commit, im3_commit, settling_commit, config_path, cell_configs):
     if sorted(ports) != sorted(pin.strip() for pins, _, _ in PINS for pin in pins.split(",")):
-        raise DatasheetError(f"the pins of pga ({' '.join(ports)}) differ from the pin table of the datasheet")
+        raise DatasheetError(f"the pins of {TOP} ({' '.join(ports)}) differ from the pin table of the datasheet")
     every = [corner["name"] for corner in configuration.corners]
     items = characteristics(configuration, values)
     transistors = [item for item in items if not item.figure.startswith(MODEL_BENCH + ".")]
     model = [item for item in items if item.figure.startswith(MODEL_BENCH + ".")]
-    drawn, schematic = source_text(configuration)
+    netlists = netlist_text(configuration)
     run = f"make signoff at commit {commit}"
-    labels = sorted({value.netlist for value in values if not value.row.startswith(MODEL_BENCH)})
     samples = sorted({limit.samples for limit in configuration.limits if limit.samples})
 
     lines = [".. generated by make datasheet (pga/datasheet.py), do not edit", ""]
@@ -615,46 +797,43 @@ def render(*, configuration, values, report, core_report, fixture, deck, diagram
         ""]
     lines += heading("Block diagram", "-") + ["::", ""] + ["   " + line if line else "" for line in diagram] + [""]
     lines += heading("Pins", "-") + table("Pins", ["Pin", "Direction", "Description"], [list(pin) for pin in PINS])
+    lines += subcircuit_section(ports)
     lines += conditions_section(configuration, fixture, deck, config_path)
+    lines += interface_section(interface, interface_path, matched_value(fixture, ["rsourcep", "rsourcen"]))
 
     lines += heading("Electrical characteristics", "-") + [
         f"Every figure below comes from the whole sign-off run of the amplifier, ``signoff run {config_path}`` as "
-        f"``make signoff`` runs it, in the checkout at commit {commit}. The OTA core ({drawn}) is simulated from its "
-        f"extracted layout with its wiring capacitance, and the feedback network ({schematic}) from its schematic "
-        f"with its estimated wire loads. {label_sentence(labels, configuration)}",
+        f"``make signoff`` runs it, in the checkout at commit {commit}, with {netlists} (Magic's extraction of "
+        "each GDS with its wiring capacitance). The figures of that run are kept in doc/records/signoff_values.csv.",
         "",
         f"Min and max run over the corners {', '.join(every)}"
         + (f" and over the {', '.join(map(str, samples))} fixed-seed mismatch samples of the rows that have them" if samples else "")
         + f", and typical is the {TYPICAL} corner. For a row with mismatch samples, typical is the worst sample at "
-        f"{TYPICAL}, as the row is stated. Each limit is the specification's, and a stretch limit gates nothing. "
-        "A row that the run left without a figure is listed as not measured or missing.",
+        f"{TYPICAL}, as the row is stated, and only the worst sample over every corner is given beside it. Each limit "
+        "is the specification's, and a stretch limit gates nothing. A row that the run left without a figure is "
+        "listed as not measured or missing.",
         ""]
-    lines += run_verdict(report, config_path)
+    lines += run_verdict(runs, Path(config_path).stem, config_path)
     header = ["Parameter", "Min", "Typical", "Max", "Unit", "Limit", "Result", "Source and run"]
     lines += table("Electrical characteristics", header,
-                   characteristic_rows(transistors, every, "extracted core", run), [22, 10, 8, 10, 5, 16, 14, 15])
+                   characteristic_rows(transistors, every, "extracted core and network", run), [22, 10, 8, 10, 5, 16, 14, 15])
+    lines += offset_section(printed, every, run)
+    lines += startup_section(printed, every, run)
 
     lines += heading("Macromodel", "-") + [
         "The macromodel of the core (models/pga_ota.va) is fitted to the extracted core at each corner from its "
-        "open-loop DC-transfer and AC runs, and its HD3 at the condition of the HD3 row is compared with the "
-        "transistors' in the same run.",
+        "open-loop DC-transfer and AC runs, with the extracted network closing the loop, and its HD3 at the condition "
+        "of the HD3 row is compared with the transistors' in the same run.",
         ""]
-    lines += table("Macromodel", header, characteristic_rows(model, every, "macromodel against the extracted core", run),
+    lines += table("Macromodel", header, characteristic_rows(model, every, "macromodel against the extracted amplifier", run),
                    [22, 10, 8, 10, 5, 16, 14, 15])
 
     lines += im3_section(im3, im3_title, f"make im3-sweep (records {im3_commit})")
     lines += settling_section(settling, settling_title, f"make settling (records {settling_commit})")
-
-    lines += heading("Area", "-")
-    area = core_report.figures.get(f"{CORE}.area_um2")
-    if not isinstance(area, (int, float)):
-        lines += [f"The area of the drawn core is missing from the whole run of ``signoff run {core_config_path}``.", ""]
-    else:
-        lines += [f"The drawn OTA core ({CORE}) covers {area:,.0f} um2, from the whole run of "
-                  f"``signoff run {core_config_path}`` as ``make signoff`` runs it, in the checkout at commit {commit}. "
-                  "The feedback network is not drawn, so it is not counted.",
-                  ""]
-    lines += run_verdict(core_report, core_config_path)
+    lines += area_section(runs, cell_configs)
+    for config_path in cell_configs:
+        lines += run_verdict(runs, Path(config_path).stem, config_path)
+    lines += deliverables_section(root, DELIVERABLES)
 
     lines += heading("Curves", "-")
     for curve in curves:
@@ -667,25 +846,26 @@ def relative(path, folder):
     return path.relative_to(folder).as_posix() if path.is_relative_to(folder) else str(path)
 
 
-def curve_list(folder, out, layout_picture, commit, im3_commit, im3_title, settling_title):
-    """Captions of the curves, which make curves draws into folder, and of the picture of the drawn core."""
+def curve_list(folder, out, pictures, commit, im3_commit, settling_commit, im3_title, settling_title):
+    """Captions of the curves, which make curves draws into folder, and of the pictures of the drawn blocks."""
     base = Path(out).parent.resolve()
     listed = [
-        ("closed_loop.png", "Closed-loop gain in both ranges at tt, extracted core, from the closed_ac testbench of "
-                            f"make signoff at commit {commit}."),
-        ("hd3.png", "HD3 at 500 kHz against output amplitude at tt in the 12 dB range, extracted core, from "
-                    f"make hd3-sweep at commit {commit}."),
-        ("noise.png", "Input-referred noise density at tt in the 12 dB range, extracted core, from the noise testbench "
-                      f"of make signoff at commit {commit}."),
+        ("closed_loop.png", "Closed-loop gain in both ranges at tt, extracted core and network, from the closed_ac "
+                            f"testbench of make signoff at commit {commit}."),
+        ("hd3.png", "HD3 at 500 kHz against output amplitude at tt in the 12 dB range, extracted core and network and "
+                    f"the macromodel, from make hd3-sweep at commit {commit}."),
+        ("noise.png", "Input-referred noise density at tt in the 12 dB range, extracted core and network, from the "
+                      f"noise testbench of make signoff at commit {commit}."),
         ("im3.png", f"Two-tone IM3 against output amplitude, {IM3_SOURCE}, from make im3-sweep, records {im3_commit} "
                     f"(record *{im3_title}*)."),
-        ("settling.png", "Differential and common-mode output after a switch of the range pin at tt, macromodel and "
-                         f"extracted core, from make settling at commit {commit} (record *{settling_title}*)."),
+        ("settling.png", "Differential error and common mode about each switch of the range pin at tt, macromodel and "
+                         f"extracted amplifier, from make settling, records {settling_commit} (record *{settling_title}*)."),
     ]
     curves = [Curve(relative(require_file(Path(folder) / name, "curve (make curves draws it)"), base), caption)
               for name, caption in listed]
-    picture = require_file(layout_picture, "picture of the drawn core (make layout-picture draws it)")
-    curves.append(Curve(relative(picture, base), f"The drawn OTA core, from make layout-picture at commit {commit}."))
+    for (cell, label), picture in zip(DRAWN, pictures):
+        path = require_file(picture, f"picture of the drawn {label} (make layout-picture draws it)")
+        curves.append(Curve(relative(path, base), f"The drawn {label} ({cell}), from make layout-picture at commit {commit}."))
     return curves
 
 
@@ -704,48 +884,53 @@ def check_records(im3, settling, im3_path, settling_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="the datasheet from the figures of the sign-off runs and the records")
+    parser = argparse.ArgumentParser(description="the datasheet from the stamped figures of the sign-off runs and the records")
     parser.add_argument("--root", default=".")
     parser.add_argument("--config", required=True, help="sign-off configuration of the amplifier, relative to the root")
-    parser.add_argument("--values", required=True, help="values.csv of its whole run")
-    parser.add_argument("--report", required=True, help="report.json of its whole run")
-    parser.add_argument("--core-config", required=True, help="sign-off configuration of the drawn core")
-    parser.add_argument("--core-report", required=True, help="report.json of its whole run, with the area")
+    parser.add_argument("--cell-configs", nargs=len(DRAWN), required=True,
+                        help="sign-off configurations of the drawn core and network, with their areas")
+    parser.add_argument("--values", required=True, help="stamped record of the figures of the whole runs")
+    parser.add_argument("--verdicts", required=True, help="stamped record of the verdicts of the whole runs")
     parser.add_argument("--fixture", required=True)
     parser.add_argument("--deck", required=True, help="testbench that sets the input common mode")
     parser.add_argument("--readme", required=True)
     parser.add_argument("--circuits", required=True, help="folder of the circuit files, among them the pga subcircuit")
+    parser.add_argument("--interface", required=True, help="record of make interface")
     parser.add_argument("--im3", required=True)
     parser.add_argument("--im3-page", required=True)
     parser.add_argument("--settling", required=True)
     parser.add_argument("--settling-page", required=True)
     parser.add_argument("--curves", required=True, help="folder of the curves")
-    parser.add_argument("--layout-picture", required=True)
+    parser.add_argument("--layout-pictures", nargs=len(DRAWN), required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
     root = Path(args.root)
     try:
         configuration = read_configuration(args.config, root)
-        values = read_values(root / args.values)
-        report = read_report(root / args.report, root)
-        core_report = read_report(root / args.core_report, root)
+        top = Path(args.config).stem
+        values, printed = read_signoff_values(root / args.values, top)
+        runs = read_runs(root / args.verdicts)
+        commit = stamped_commit(root / args.values)
+        if stamped_commit(root / args.verdicts) != commit:
+            raise DatasheetError(f"{args.values} and {args.verdicts} come from runs at different commits")
+        interface = read_record(root / args.interface, "interface", INTERFACE_COLUMNS)
         im3 = read_record(root / args.im3, "im3-sweep", IM3_COLUMNS)
         settling = read_record(root / args.settling, "settling", SETTLING_COLUMNS)
         check_records(im3, settling, args.im3, args.settling)
         im3_title, settling_title = page_title(root / args.im3_page), page_title(root / args.settling_page)
-        commit = revision(root)
         im3_commit, settling_commit = record_commit(root / args.im3_page), record_commit(root / args.settling_page)
-        curves = curve_list(root / args.curves, root / args.out, root / args.layout_picture, commit, im3_commit,
-                            im3_title, settling_title)
+        curves = curve_list(root / args.curves, root / args.out, [root / picture for picture in args.layout_pictures],
+                            commit, im3_commit, settling_commit, im3_title, settling_title)
         text = render(
-            configuration=configuration, values=values, report=report, core_report=core_report,
+            root=root, configuration=configuration, values=values, printed=printed, runs=runs,
             fixture=root / args.fixture, deck=root / args.deck,
-            diagram=readme_diagram(root / args.readme), ports=subcircuit_ports(root / args.circuits, "pga"),
+            diagram=readme_diagram(root / args.readme), ports=subcircuit_ports(root / args.circuits, TOP),
+            interface=interface, interface_path=root / args.interface,
             im3=im3, im3_title=im3_title, settling=settling, settling_title=settling_title, curves=curves,
             commit=commit, im3_commit=im3_commit, settling_commit=settling_commit,
-            config_path=args.config, core_config_path=args.core_config)
-    except (DatasheetError, RevisionError) as error:
+            config_path=args.config, cell_configs=args.cell_configs)
+    except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     (root / args.out).write_text(text)

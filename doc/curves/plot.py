@@ -40,9 +40,10 @@ def plain_amplitude(axes, amplitudes):
     axes.set_xlabel("output amplitude (Vppd)")
 
 
-def save(fig, out):
+def save(fig, out, layout=True):
     # the picture is cut to a small palette, which keeps each curve to a few tens of kB in the repository
-    fig.tight_layout()
+    if layout:
+        fig.tight_layout()
     buffer = io.BytesIO()
     fig.savefig(buffer, format="png", dpi=DPI)
     plt.close(fig)
@@ -148,8 +149,13 @@ def im3(args):
         axes.set_title(f"{range_db:g} dB range", fontsize="medium")
         plain_amplitude(axes, [point[0] for key, points in series.items() if key[0] == range_db for point in points])
     panels[0][0].set_ylabel("IM3 (dBc)")
-    panels[0][0].legend(fontsize="x-small", ncol=2, loc="upper left")
-    save(fig, args.out)
+
+    # the legend goes beside the panels, where it hides no point
+    handles, labels = panels[0][0].get_legend_handles_labels()
+    fig.set_size_inches(SIZE[0] * 1.35, SIZE[1])
+    fig.tight_layout(rect=(0, 0, 0.74, 1))
+    fig.legend(handles, labels, fontsize="x-small", loc="center left", bbox_to_anchor=(0.75, 0.5))
+    save(fig, args.out, layout=False)
 
 
 def settling(args):
