@@ -1,5 +1,9 @@
 * pga function: gain in both ranges across one range edge
 .include $ROOT/circuits/pga_ota.spice
+.include $ROOT/circuits/pga_bias.spice
+.include $ROOT/circuits/pga_stage1.spice
+.include $ROOT/circuits/pga_stage2.spice
+.include $ROOT/circuits/pga_cmfb.spice
 .include $ROOT/circuits/pga.spice
 .include $ROOT/benches/fixture.spice
 

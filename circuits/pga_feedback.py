@@ -74,13 +74,6 @@ text.append("* over the resistor corners.")
 text.append("")
 text += side("p")
 text += side("n")
-text.append("* wire loads")
-loads = [("xp", 10), ("xn", 10), ("voutp", 20), ("voutn", 20), ("tapp", 5), ("tapn", 5),
-         ("endp", 5), ("endn", 5), ("feedbackp", 5), ("feedbackn", 5), ("gain0", 5),
-         ("gain12", 8)]
-for node, value in loads:
-    text.append(f"cwire{node} {node} vss {value}f ; estimated wire load")
-text.append("")
 text.append(".ends pga_feedback")
 output = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_suffix(".spice")
 output.write_text("\n".join(text) + "\n")

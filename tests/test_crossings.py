@@ -43,11 +43,11 @@ def test_configuration_without_crossings_fails():
         crossings.read_config("signoff/pga.toml", Path(__file__).parent.parent)
 
 
-def test_crossings_config_reads_its_own_corners_and_the_drawn_core():
+def test_crossings_config_reads_its_own_corners_and_the_drawn_cells():
     found, benches, rows, drawn = crossings.read_config("sim/crossings.toml", Path(__file__).parent.parent)
     assert len(found) == 10
     assert "cm_loop" in benches
-    assert drawn == ["pga_ota"]
+    assert drawn == ["pga_feedback", "pga_ota"]
     assert all(row.name != "power" for row in rows)
 
 

@@ -1,0 +1,88 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnum])?f?$", re.IGNORECASE)
+
+
+class CapacitanceError(ValueError):
+    pass
+
+
+def value(word):
+    match = NUMBER.match(word)
+    if match is None:
+        raise CapacitanceError(f"{word} is not a capacitance")
+    number, suffix = match.groups()
+    scale = 1e6 if suffix and suffix.lower() == "meg" else SUFFIXES.get((suffix or "").lower(), 1.0)
+    return float(number) * scale
+
+
+def wiring(path):
+    """Capacitance of the extracted wiring on each net, in F, summed over every capacitor that touches it."""
+    path = Path(path)
+    if not path.is_file():
+        raise CapacitanceError(f"{path}: no such netlist")
+    totals = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or not words[0][0] in "cC":
+            continue
+        if len(words) < 4:
+            raise CapacitanceError(f"{path}:{number}: a capacitor needs two nodes and a value")
+        try:
+            farads = value(words[3])
+        except CapacitanceError as error:
+            raise CapacitanceError(f"{path}:{number}: {error}") from None
+        if farads < 0:
+            raise CapacitanceError(f"{path}:{number}: negative capacitance")
+        for node in words[1:3]:
+            totals[node] = totals.get(node, 0.0) + farads
+    if not totals:
+        raise CapacitanceError(f"{path}: no capacitor in the netlist")
+    return totals
+
+
+def mismatch(first, second):
+    """Difference of two wiring loads in fF and in percent of the larger."""
+    difference = abs(first - second) * 1e15
+    larger = max(first, second)
+    return difference, 100.0 * abs(first - second) / larger if larger > 0 else 0.0
+
+
+def within(first, second, percent, femtofarads):
+    difference, relative = mismatch(first, second)
+    return difference <= femtofarads or relative <= percent
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="wiring capacitance of a matched pair of nets in an extracted netlist")
+    parser.add_argument("netlist")
+    parser.add_argument("--pair", nargs=2, required=True, metavar="NET")
+    parser.add_argument("--percent", type=float, default=2.0)
+    parser.add_argument("--femtofarads", type=float, default=1.0)
+    args = parser.parse_args(argv)
+    try:
+        totals = wiring(args.netlist)
+        missing = [net for net in args.pair if net not in totals]
+        if missing:
+            raise CapacitanceError(f"{args.netlist}: no wiring on {', '.join(missing)}")
+    except CapacitanceError as error:
+        print(f"capacitance: {error}", file=sys.stderr)
+        return 1
+    first, second = (totals[net] for net in args.pair)
+    difference, relative = mismatch(first, second)
+    print(f"{args.pair[0]} = {first * 1e15:.3f} fF")
+    print(f"{args.pair[1]} = {second * 1e15:.3f} fF")
+    print(f"difference = {difference:.3f} fF ({relative:.2f} %)")
+    if not within(first, second, args.percent, args.femtofarads):
+        print(f"capacitance: {args.pair[0]} and {args.pair[1]} differ by more than {args.percent:g} % "
+              f"and {args.femtofarads:g} fF", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
