@@ -28,6 +28,12 @@ circuits/pga_feedback.spice: circuits/pga_feedback.py
 build/layout/pga_feedback.gds: layout/pga_feedback.py pga/devices.py pga/spice.py circuits/pga_feedback.spice
 	$(PYTHON) -m layout.pga_feedback --out $@
 
+# wiring load of xp against xn on the drawn network, within 2 % or 1 fF of each other
+.PHONY: network-wiring
+network-wiring: layout
+	$(SIGNOFF) extract signoff/pga_feedback.toml pga_feedback
+	$(PYTHON) -m pga.capacitance build/extracted/pga_feedback.spice --pair xp xn --percent 2 --femtofarads 1
+
 # the picture of the drawn core in the README, committed with its generator layout/picture.py
 layout-picture: layout
 	$(PYTHON) layout/picture.py build/layout/pga_ota.gds --out doc/pga_ota_layout.png
