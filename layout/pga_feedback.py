@@ -370,7 +370,7 @@ class Link:
 
 
 def links(devices, slots, ports):
-    """Every net of the strings with its channel, and each unit's slot and its ends."""
+    """Every net of the strings with its channel and the unit ends that it joins."""
     found = {}
     for side, (input_string, feedback) in PAIRS.items():
         first = devices.get(f"xr1{side}")
