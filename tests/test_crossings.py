@@ -45,7 +45,8 @@ def test_configuration_without_crossings_fails():
 
 def test_crossings_config_reads_its_own_corners_and_the_drawn_cells():
     found, benches, rows, drawn = crossings.read_config("sim/crossings.toml", Path(__file__).parent.parent)
-    assert len(found) == 10
+    assert len(found) == 9
+    assert all(corner["name"] != "ss_cold_high" for corner in found)
     assert "cm_loop" in benches
     assert drawn == ["pga_feedback", "pga_ota"]
     assert all(row.name != "power" for row in rows)
