@@ -16,10 +16,25 @@ sizing: gmid
 	$(PYTHON) -m pga.sizing --tables build/gmid
 
 # the drawn OTA core; its sizes are read from the circuit files
-layout: build/layout/pga_ota.gds
+layout: build/layout/pga_ota.gds build/layout/pga_ota_wiring.csv
 
 build/layout/pga_ota.gds: layout/pga_ota.py pga/devices.py pga/spice.py circuits/pga_ota.spice circuits/pga_bias.spice circuits/pga_stage1.spice circuits/pga_stage2.spice circuits/pga_cmfb.spice
 	$(PYTHON) -m layout.pga_ota --out $@
+
+# wiring capacitance, rail junctions and source drops of the drawn core, measured on its GDS and its extraction
+build/layout/pga_ota_wiring.csv: build/layout/pga_ota.gds layout/pga_ota_metrics.py
+	$(SIGNOFF) extract signoff/pga_ota.toml
+	$(PYTHON) -m layout.pga_ota_metrics table --gds build/layout/pga_ota.gds --extracted build/extracted/pga_ota.spice --out $@
+
+# the committed copy of that table, which signoff/pga_ota.toml compares with the one just built
+.PHONY: layout-table check-layout
+layout-table: build/layout/pga_ota_wiring.csv
+	mkdir -p doc/layout
+	cp build/layout/pga_ota_wiring.csv doc/layout/pga_ota_wiring.csv
+
+# exits non-zero and names every budget of the drawn core that the table misses
+check-layout: build/layout/pga_ota_wiring.csv
+	$(PYTHON) -m layout.pga_ota_metrics check build/layout/pga_ota_wiring.csv
 
 # the picture of the drawn core in the README, committed with its generator layout/picture.py
 layout-picture: layout

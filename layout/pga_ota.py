@@ -79,8 +79,8 @@ class Row:
 
 # floorplan, bottom to top
 ROWS = [
-    Row("stage2_n", "vss", "D M N K L R L K N M D",
-        {"M": ("xstage2.xmnp", 4), "N": ("xstage2.xmnn", 4), "K": ("xstage1.xncas_p", 4), "L": ("xstage1.xncas_n", 4),
+    Row("stage2_n", "vss", "D K L N M M N M N N M R M N N M N M M N L K D",
+        {"M": ("xstage2.xmnp", 1), "N": ("xstage2.xmnn", 1), "K": ("xstage1.xncas_p", 4), "L": ("xstage1.xncas_n", 4),
          "R": ("xbias.xsink_cas", 3)},
         ["vss", "voutp", "o1p", "xstage1.fold_p", "vbn", "xbias.sink_ref", "vbn", "xstage1.fold_n", "o1n", "voutn", "vss"],
         ["o1p", "vbnc", "o1n"]),
@@ -160,7 +160,7 @@ AXIS = "vcmfb"
 SUPPLIES = ("vdd", "vss")
 
 # supply straps on metal 4, centres as fractions of the half width of the rows
-STRAPS = (0.45, 0.92)
+STRAPS = (0.15, 0.5, 0.92)
 
 # labelled beside the ports: the stage 1 outputs, which the model fit probes, and the nets that the wiring table
 # names, so that they keep their names in the extraction and in the table
@@ -352,16 +352,19 @@ class Unit:
     def height(self):
         return self.group.finger
 
+    def live(self):
+        return not self.dummy
+
     def columns(self):
         """Source and drain nets of the columns from left to right; a unit right of the axis is drawn mirrored."""
-        if self.dummy:
+        if not self.live():
             return [self.dummy] * (self.fingers + 1)
         drain, _, source = self.group.nets[:3]
         nets = [source if index % 2 == 0 else drain for index in range(self.fingers + 1)]
         return nets[::-1] if self.x + self.width() / 2 > 0.001 else nets
 
     def gate(self):
-        return self.dummy or self.group.nets[1]
+        return self.group.nets[1] if self.live() else self.dummy
 
 
 def n_type(model):
@@ -645,7 +648,7 @@ class Core:
                 left, right = pins.get(net, (x, x))
                 pins[net] = (min(left, x), max(right, x))
 
-        if unit.dummy:
+        if not unit.live():
             # a dummy's gate is tied to its contacts over the top of the diffusion
             canvas.box("m1", x0 + 0.125 - STRIPE / 2, top - 0.3, x0 + width - 0.125 + STRIPE / 2, contact_y + 0.145)
             return
