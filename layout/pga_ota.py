@@ -83,7 +83,7 @@ ROWS = [
         {"M": ("xstage2.xmnp", 1), "N": ("xstage2.xmnn", 1), "K": ("xstage1.xncas_p", 4), "L": ("xstage1.xncas_n", 4),
          "R": ("xbias.xsink_cas", 3)},
         ["vss", "voutp", "o1p", "xstage1.fold_p", "vbn", "xbias.sink_ref", "vbn", "xstage1.fold_n", "o1n", "voutn", "vss"],
-        ["o1p", "vbnc", "o1n"]),
+        ["vbnc", "o1p", "o1n", "vbnc"]),
     Row("sinks_a", "vss", "D P A B r B A P D",
         {"A": ("xstage1.xsink_p", 3), "B": ("xstage1.xsink_n", 3), "r": ("xbias.xsink_ref", 1), "P": ("xbias.xpull_pcas", 1)},
         ["vss", "xstage1.fold_p", "vbpc", "xbias.sink_ref", "vbpc", "xstage1.fold_n", "vss"],
@@ -639,7 +639,7 @@ class Core:
                 canvas.contact_column(x, baseline, top, strap, top)
             else:
                 canvas.contact_column(x, baseline, top, low, top)
-            reached = [y for y in sd.get(net, []) if (strap if net == row.body else low) + 0.16 <= y <= top - 0.16]
+            reached = [y for y in sd.get(net, []) if (strap if net == row.body else low) + 0.16 - 1e-6 <= y <= top - 0.16 + 1e-6]
             if net != row.body and not reached:
                 raise LayoutError(f"{row.name}: the track of {net} is out of reach of {group.name}")
             for y in reached:

@@ -1,0 +1,67 @@
+import dataclasses
+
+import pytest
+
+from layout import pga_ota
+from layout.pga_ota import Group, LayoutError, Row
+from pga.devices import subcircuits
+
+
+def found():
+    _, devices = pga_ota.flatten(subcircuits("circuits"), "pga_ota")
+    return pga_ota.groups(devices)
+
+
+def test_mirror_order_holds_for_the_floorplan():
+    for row in pga_ota.ROWS:
+        pga_ota.check_order(row.name, row.tracks)
+        pga_ota.check_order(row.name, row.gates)
+    pga_ota.check_order("passives", pga_ota.PASSIVE_TRACKS)
+
+
+@pytest.mark.parametrize("nets", [["vss", "o1p", "vbn", "vss", "o1n"], ["vss", "o1p", "o1n", "vbn", "vss"],
+                                  ["vss", "o1p", "vbn", "vbp", "o1n", "vss"]])
+def test_tracks_out_of_mirror_order_fail(nets):
+    with pytest.raises(LayoutError, match="mirror order"):
+        pga_ota.check_order("row", nets)
+
+
+def test_tracks_without_matched_nets_take_any_order():
+    pga_ota.check_order("row", ["vdd", "vbn", "vbnc", "vbcm"])
+
+
+def test_placement_counts_every_finger():
+    groups = found()
+    rows = {row.name: pga_ota.place(row, groups) for row in pga_ota.ROWS}
+    pga_ota.check_fingers(groups, rows)
+
+
+def test_a_missing_unit_names_its_device(monkeypatch):
+    groups = found()
+    short = [dataclasses.replace(row, units=row.units.replace("D T B A r A B T D", "D T B A r A B D"))
+             for row in pga_ota.ROWS]
+    monkeypatch.setattr(pga_ota, "ROWS", short)
+    rows = {row.name: pga_ota.place(row, groups) for row in short}
+    with pytest.raises(LayoutError, match="xbias.xpull_tail has 4 fingers in the circuits and 2 in the floorplan"):
+        pga_ota.check_fingers(groups, rows)
+
+
+@pytest.mark.parametrize("units", ["A B B A", "D A B B A", "D A X A D", "D A D B D"])
+def test_malformed_rows_fail(units):
+    group = Group("a", "sky130_fd_pr__nfet_01v8", ("d", "g", "vss"), 1.0, 4.0, 4)
+    row = Row("row", "vss", units, {"A": ("a", 1), "B": ("a", 1)}, ["vss"], ["g"])
+    with pytest.raises(LayoutError):
+        pga_ota.place(row, {"a": group})
+
+
+@pytest.mark.parametrize("units", ["D A A B B D", "D B B A A D"])
+def test_pairs_off_the_axis_fail(monkeypatch, units):
+    groups = {name: Group(name, "sky130_fd_pr__nfet_01v8", ("d", "g", "vss"), 1.0, 4.0, 2) for name in ("a", "b")}
+    row = Row("row", "vss", units, {"A": ("a", 1), "B": ("b", 1)}, ["vss"], ["g"])
+    monkeypatch.setattr(pga_ota, "ROWS", [row])
+    monkeypatch.setattr(pga_ota, "MATCHED", [("a", "b")])
+    rows = {"row": pga_ota.place(row, groups)}
+    with pytest.raises(LayoutError, match="common-centroid"):
+        pga_ota.check_centroids(rows, {"row": 0.0})
+    good = Row("row", "vss", "D A B B A D", row.legend, ["vss"], ["g"])
+    pga_ota.check_centroids({"row": pga_ota.place(good, groups)}, {"row": 0.0})
