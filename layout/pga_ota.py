@@ -507,7 +507,6 @@ class Core:
     # rows
 
     def draw(self):
-        canvas = self.canvas
         self.bottom_bus = (0.0, BUS)
         y = BUS + 1.0
         self.baselines = {}
@@ -517,12 +516,10 @@ class Core:
         self.draw_wells()
         top_bus = y + 0.5
         self.top_bus = (top_bus, top_bus + BUS)
-        y = self.draw_passives(top_bus + BUS + 1.0)
+        self.draw_passives(top_bus + BUS + 1.0)
         self.draw_trunks()
         self.draw_axis()
         self.draw_supplies()
-        self.top_edge = y
-        return canvas
 
     def draw_row(self, row, y):
         canvas, units = self.canvas, self.rows[row.name]
@@ -669,6 +666,9 @@ class Core:
     # trunks, axis and supplies
 
     def draw_trunks(self):
+        unlabelled = (set(self.ports) | set(PROBED)) - self.trunked - set(SUPPLIES) - {AXIS}
+        if unlabelled:
+            raise LayoutError(f"no trunk to label {', '.join(sorted(unlabelled))} on")
         for net in sorted(self.trunked):
             places = self.places.get(net, [])
             if not places:
@@ -736,7 +736,7 @@ class Core:
         base = y + PITCH * len(PASSIVE_TRACKS) + 2.0
         leads = {}
 
-        def down(net, x, layer):
+        def down(net, x):
             if net not in places:
                 raise LayoutError(f"passives: no track for {net}")
             leads.setdefault(net, []).append(x)
@@ -802,13 +802,13 @@ class Core:
             if straight and end is strap:
                 raise LayoutError(f"the upper end of {res.name} has no way down to the channel")
             x = snap(end.center().x)
-            places, floor = down(net, x, "m1")
+            places, floor = down(net, x)
             canvas.box("m1", x - STRIPE / 2, floor, x + STRIPE / 2, end.bottom + 0.2)
             for place in places:
                 canvas.via1(x, place)
         if not self.local(bottom, names):
             x = snap(cap_terminals["bottom"].center().x)
-            places, floor = down(bottom, x, "m3")
+            places, floor = down(bottom, x)
             canvas.box("m3", x - 0.2, floor, x + 0.2, cap_terminals["bottom"].bottom + 0.5)
             for place in places:
                 canvas.via2(x, place)

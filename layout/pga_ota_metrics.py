@@ -45,13 +45,13 @@ DENSITY = {
     "vbcm": 1.66e-6, "o1p": 8.333e-6, "o1n": 8.333e-6, "vbpc": 5.0e-6, "vbnc": 5.0e-6,
 }
 
-# matched devices fed from a supply, found by their gate and drain nets
+# matched devices fed from a supply, p side first, each found by its type, gate net and drain net
 MATCHED = [
-    ("xstage2.xmpp", "vbp", "voutp", "xstage2.xmpn", "vbp", "voutn"),
-    ("xstage2.xmnp", "o1p", "voutp", "xstage2.xmnn", "o1n", "voutn"),
-    ("xstage1.xsink_p", "vbn", "xstage1_fold_p", "xstage1.xsink_n", "vbn", "xstage1_fold_n"),
-    ("xstage1.xload_p", "vbp", "xstage1_load_p", "xstage1.xload_n", "vbp", "xstage1_load_n"),
-    ("xstage1.xctrl_p", "vcmfb", "xstage1_load_p", "xstage1.xctrl_n", "vcmfb", "xstage1_load_n"),
+    (("xstage2.xmpp", "PMOS", "vbp", "voutp"), ("xstage2.xmpn", "PMOS", "vbp", "voutn")),
+    (("xstage2.xmnp", "NMOS", "o1p", "voutp"), ("xstage2.xmnn", "NMOS", "o1n", "voutn")),
+    (("xstage1.xsink_p", "NMOS", "vbn", "xstage1_fold_p"), ("xstage1.xsink_n", "NMOS", "vbn", "xstage1_fold_n")),
+    (("xstage1.xload_p", "PMOS", "vbp", "xstage1_load_p"), ("xstage1.xload_n", "PMOS", "vbp", "xstage1_load_n")),
+    (("xstage1.xctrl_p", "PMOS", "vcmfb", "xstage1_load_p"), ("xstage1.xctrl_n", "PMOS", "vcmfb", "xstage1_load_n")),
 ]
 
 # budgets
@@ -390,11 +390,7 @@ def clusters(cuts):
 
 def rail_rows(layout, top):
     l2n, circuit, found = connectivity(layout, top)
-    names = {}
-    for p_name, p_gate, p_drain, n_name, n_gate, n_drain in MATCHED:
-        for name, gate, drain in ((p_name, p_gate, p_drain), (n_name, n_gate, n_drain)):
-            kind = "NMOS" if ".xmn" in name or ".xsink" in name else "PMOS"
-            names[(kind, gate, drain)] = name
+    names = {(kind, gate, drain): name for pair in MATCHED for name, kind, gate, drain in pair}
     fingers = sources(l2n, circuit, names)
     rows, drops = [], defaultdict(list)
     for supply in SUPPLIES:
@@ -443,8 +439,8 @@ def rail_rows(layout, top):
             density = max(density, abs(voltage(first) - voltage(second)) / ohm / width)
         rows += [("supply", supply, "via1 worst current", f"{worst * 1e3:.4f}", "mA"),
                  ("supply", supply, "metal 2 worst current density", f"{density * 1e3:.4f}", "mA/um")]
-    for p_name, _, _, n_name, _, _ in MATCHED:
-        for name in (p_name, n_name):
+    for pair in MATCHED:
+        for name, _, _, _ in pair:
             if name not in drops:
                 raise MetricsError(f"no supply-fed finger of {name} found in the layout")
             values = drops[name]
@@ -544,7 +540,7 @@ def misses(values):
         density = get("supply", supply, "metal 2 worst current density") * 1e-3
         if density > METAL2_LIMIT:
             found.append(f"supply {supply}: metal 2 carries {density * 1e3:.3f} mA/um, over {METAL2_LIMIT * 1e3:.1f} mA/um")
-    for p_name, _, _, n_name, _, _ in MATCHED:
+    for (p_name, _, _, _), (n_name, _, _, _) in MATCHED:
         for name in (p_name, n_name):
             worst = get("source drop", name, "worst")
             if worst > DROP:

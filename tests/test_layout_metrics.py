@@ -36,8 +36,8 @@ def budgets(**changes):
     for supply in metrics.SUPPLIES:
         values[("supply", supply, "via1 worst current")] = 0.01
         values[("supply", supply, "metal 2 worst current density")] = 0.1
-    for p_name, _, _, n_name, _, _ in metrics.MATCHED:
-        for name in (p_name, n_name):
+    for pair in metrics.MATCHED:
+        for name, _, _, _ in pair:
             values[("source drop", name, "worst")] = 0.5
             values[("source drop", name, "mean")] = 0.4
     values.update(changes)
