@@ -38,8 +38,8 @@ LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44)
 TEXTS = [(68, 5), (69, 5), (70, 5), (71, 5)]
 STACK = [("m1", "via1", "m2"), ("m2", "via2", "m3"), ("m3", "via3", "m4")]
 
-# design current of a supply-fed finger, A per um of gate width, by its gate net; every mirror of the core runs its
-# fingers at the density of its reference (circuit files)
+# design current of a supply-fed finger, A per um of gate width, by its gate net, from the circuit files; vbcm
+# takes the density of the CMFB tail units, which run 5 % under their reference
 DENSITY = {
     "vbp": 2.5e-6, "vbtail": 1.0e-6, "vbn": 1.875e-6, "iref": 0.625e-6, "vcmfb": 2.0e-6, "xcmfb_load": 2.0e-6,
     "vbcm": 1.66e-6, "o1p": 8.333e-6, "o1n": 8.333e-6, "vbpc": 5.0e-6, "vbnc": 5.0e-6,
