@@ -71,7 +71,7 @@ signoff:
 	@echo "pending items (signoff/pending):"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
-check: sizing layout model test signoff
+check: sizing layout check-layout network-wiring model test signoff
 
 # halving the output must lower hd3 by about 12 dB, which shows it lies above the simulator floor
 hd3-halving:

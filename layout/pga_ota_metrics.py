@@ -12,6 +12,9 @@ import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.linalg import spsolve
 
+from pga import capacitance
+from pga.capacitance import coupling
+
 
 class MetricsError(ValueError):
     pass
@@ -66,39 +69,10 @@ AREA = 25000.0                             # um2
 # extraction
 
 def capacitances(path):
-    """Wiring capacitance of every net and of every pair of nets, fF, from the Cw elements of an extraction."""
-    path = Path(path)
-    if not path.is_file():
-        raise MetricsError(f"{path}: no extraction")
-    totals, couplings, ended, found = defaultdict(float), defaultdict(float), False, 0
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".ends":
-            ended = True
-        if not words[0].lower().startswith("cw"):
-            continue
-        if len(words) != 4:
-            raise MetricsError(f"{path}:{number}: a wiring capacitor needs two nets and a value: {line.strip()}")
-        try:
-            value = float(words[3]) * 1e15
-        except ValueError:
-            raise MetricsError(f"{path}:{number}: {words[3]} is not a capacitance") from None
-        first, second = words[1], words[2]
-        totals[first] += value
-        totals[second] += value
-        couplings[tuple(sorted((first, second)))] += value
-        found += 1
-    if not found:
-        raise MetricsError(f"{path}: no wiring capacitor (Cw) in the extraction")
-    if not ended:
-        raise MetricsError(f"{path}: the extraction ends before its .ends")
-    return totals, couplings
-
-
-def coupling(couplings, first, second):
-    return couplings.get(tuple(sorted((first, second))), 0.0)
+    try:
+        return capacitance.capacitances(path)
+    except capacitance.CapacitanceError as error:
+        raise MetricsError(str(error)) from None
 
 
 def wiring_rows(totals, couplings):

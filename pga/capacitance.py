@@ -20,34 +20,49 @@ def value(word):
     return float(number) * scale
 
 
-def wiring(path):
-    """Capacitance of the extracted wiring on each net, in F, summed over every capacitor that touches it."""
+def capacitances(path):
+    """Wiring capacitance of every net and of every pair of nets, fF, from the capacitors of an extraction.
+
+    A net takes the whole of every capacitor that touches it."""
     path = Path(path)
     if not path.is_file():
         raise CapacitanceError(f"{path}: no such netlist")
-    totals = {}
+    totals, couplings, ended = {}, {}, False
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
-        if not words or not words[0][0] in "cC":
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".ends":
+            ended = True
+        if words[0][0] not in "cC":
             continue
         if len(words) < 4:
-            raise CapacitanceError(f"{path}:{number}: a capacitor needs two nodes and a value")
+            raise CapacitanceError(f"{path}:{number}: a capacitor needs two nodes and a value: {line.strip()}")
         try:
-            farads = value(words[3])
+            femtofarads = value(words[3]) * 1e15
         except CapacitanceError as error:
             raise CapacitanceError(f"{path}:{number}: {error}") from None
-        if farads < 0:
+        if femtofarads < 0:
             raise CapacitanceError(f"{path}:{number}: negative capacitance")
-        for node in words[1:3]:
-            totals[node] = totals.get(node, 0.0) + farads
+        first, second = words[1], words[2]
+        for node in (first, second):
+            totals[node] = totals.get(node, 0.0) + femtofarads
+        key = tuple(sorted((first, second)))
+        couplings[key] = couplings.get(key, 0.0) + femtofarads
     if not totals:
         raise CapacitanceError(f"{path}: no capacitor in the netlist")
-    return totals
+    if not ended:
+        raise CapacitanceError(f"{path}: the netlist ends before its .ends")
+    return totals, couplings
+
+
+def coupling(couplings, first, second):
+    return couplings.get(tuple(sorted((first, second))), 0.0)
 
 
 def mismatch(first, second):
-    """Difference of two wiring loads in fF and in percent of the larger."""
-    difference = abs(first - second) * 1e15
+    """Difference of two wiring loads in fF and in percent of the larger, both given in fF."""
+    difference = abs(first - second)
     larger = max(first, second)
     return difference, 100.0 * abs(first - second) / larger if larger > 0 else 0.0
 
@@ -65,7 +80,7 @@ def main(argv=None):
     parser.add_argument("--femtofarads", type=float, default=1.0)
     args = parser.parse_args(argv)
     try:
-        totals = wiring(args.netlist)
+        totals, _ = capacitances(args.netlist)
         missing = [net for net in args.pair if net not in totals]
         if missing:
             raise CapacitanceError(f"{args.netlist}: no wiring on {', '.join(missing)}")
@@ -74,8 +89,8 @@ def main(argv=None):
         return 1
     first, second = (totals[net] for net in args.pair)
     difference, relative = mismatch(first, second)
-    print(f"{args.pair[0]} = {first * 1e15:.3f} fF")
-    print(f"{args.pair[1]} = {second * 1e15:.3f} fF")
+    print(f"{args.pair[0]} = {first:.3f} fF")
+    print(f"{args.pair[1]} = {second:.3f} fF")
     print(f"difference = {difference:.3f} fF ({relative:.2f} %)")
     if not within(first, second, args.percent, args.femtofarads):
         print(f"capacitance: {args.pair[0]} and {args.pair[1]} differ by more than {args.percent:g} % "

@@ -8,10 +8,11 @@ CASES = Path(__file__).resolve().parent / "cases" / "capacitance"
 
 
 def test_each_capacitor_loads_both_its_nodes():
-    totals = capacitance.wiring(CASES / "pair.spice")
-    assert totals["xp"] == pytest.approx(3.5e-15, rel=1e-9)
-    assert totals["xn"] == pytest.approx(5.0e-15, rel=1e-9)
-    assert totals["a"] == pytest.approx(2e-15, rel=1e-9)
+    totals, couplings = capacitance.capacitances(CASES / "pair.spice")
+    assert totals["xp"] == pytest.approx(3.5, rel=1e-9)
+    assert totals["xn"] == pytest.approx(5.0, rel=1e-9)
+    assert totals["a"] == pytest.approx(2, rel=1e-9)
+    assert capacitance.coupling(couplings, "xn", "xp") == pytest.approx(1.5, rel=1e-9)
 
 
 def test_suffixes():
@@ -22,15 +23,15 @@ def test_suffixes():
 
 
 def test_mismatch_is_the_same_in_both_orders():
-    assert capacitance.mismatch(10e-15, 12e-15) == pytest.approx((2.0, 100 * 2 / 12))
-    assert capacitance.mismatch(12e-15, 10e-15) == pytest.approx((2.0, 100 * 2 / 12))
+    assert capacitance.mismatch(10, 12) == pytest.approx((2.0, 100 * 2 / 12))
+    assert capacitance.mismatch(12, 10) == pytest.approx((2.0, 100 * 2 / 12))
 
 
 def test_budget_takes_the_larger_of_percent_and_femtofarads():
-    assert capacitance.within(100e-15, 101.5e-15, 2.0, 1.0)
-    assert capacitance.within(10e-15, 10.9e-15, 2.0, 1.0)
-    assert not capacitance.within(10e-15, 11.5e-15, 2.0, 1.0)
-    assert not capacitance.within(11.5e-15, 10e-15, 2.0, 1.0)
+    assert capacitance.within(100, 101.5, 2.0, 1.0)
+    assert capacitance.within(10, 10.9, 2.0, 1.0)
+    assert not capacitance.within(10, 11.5, 2.0, 1.0)
+    assert not capacitance.within(11.5, 10, 2.0, 1.0)
 
 
 def test_pair_outside_the_budget_fails(capsys):
@@ -44,17 +45,17 @@ def test_pair_within_a_wider_budget_passes():
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(capacitance.CapacitanceError, match="no such netlist"):
-        capacitance.wiring(tmp_path / "none.spice")
+        capacitance.capacitances(tmp_path / "none.spice")
 
 
 def test_garbled_value_fails():
     with pytest.raises(capacitance.CapacitanceError, match="garbled.spice:3"):
-        capacitance.wiring(CASES / "garbled.spice")
+        capacitance.capacitances(CASES / "garbled.spice")
 
 
 def test_netlist_without_capacitors_fails():
     with pytest.raises(capacitance.CapacitanceError, match="no capacitor"):
-        capacitance.wiring(CASES / "bare.spice")
+        capacitance.capacitances(CASES / "bare.spice")
 
 
 def test_net_without_wiring_fails():
