@@ -49,9 +49,12 @@ layout-table: build/layout/pga_ota_wiring.csv
 check-layout: build/layout/pga_ota_wiring.csv
 	$(PYTHON) -m layout.pga_ota_metrics check build/layout/pga_ota_wiring.csv
 
-# the picture of the drawn core in the README, committed with its generator layout/picture.py
+# the pictures of the drawn blocks in the README and datasheet, committed with their generator layout/picture.py
 layout-picture: layout
-	$(PYTHON) layout/picture.py build/layout/pga_ota.gds --out doc/pga_ota_layout.png
+	$(PYTHON) layout/picture.py build/layout/pga_ota.gds --out doc/pga_ota_layout.png \
+	  --ports xp xn voutp voutn sensep sensen vcm iref vdd vss o1p o1n vcmfb
+	$(PYTHON) layout/picture.py build/layout/pga_feedback.gds --out doc/pga_feedback_layout.png \
+	  --ports vinp vinn xp xn voutp voutn range vdd vss
 
 # the verilog-a macromodel of the core, compiled for ngspice
 model: build/model/pga_ota.osdi

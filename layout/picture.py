@@ -61,6 +61,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--pixels", type=int, default=1200)
     parser.add_argument("--inches", type=float, default=8.0)
+    parser.add_argument("--ports", nargs="+", help="the labels to show, all of them if none are given")
     args = parser.parse_args(argv)
     try:
         if not Path(args.gds).is_file():
@@ -75,6 +76,9 @@ def main(argv=None):
         if box.empty() or box.width() <= 0 or box.height() <= 0:
             raise PictureError(f"{args.gds}: the top cell is empty")
         labels = port_labels(layout, top)
+        missing = sorted(set(args.ports or []) - set(labels))
+        if missing:
+            raise PictureError(f"no label {', '.join(missing)} in the top cell")
         image = render(args.gds, box, args.pixels)
     except PictureError as error:
         print(f"picture: {error}", file=sys.stderr)
@@ -83,8 +87,19 @@ def main(argv=None):
     aspect = box.height() / box.width()
     fig, axes = plt.subplots(figsize=(args.inches, args.inches * aspect + 0.6), dpi=100)
     axes.imshow(image, extent=(box.left, box.right, box.bottom, box.top), interpolation="bilinear")
-    for name, (x, y) in sorted(labels.items()):
-        axes.annotate(name, (x, y), fontsize=8, ha="center", va="center",
+    # a label that would cover another is moved down beside its point, with a leader line
+    height = 0.028 * box.height()
+    placed = []
+    for name, (x, y) in sorted(labels.items(), key=lambda item: (-item[1][1], item[1][0])):
+        if args.ports and name not in args.ports:
+            continue
+        half = 0.0075 * box.width() * (len(name) + 1) * 8 / args.inches
+        spot = y
+        while any(abs(x - other_x) < half + other_half and abs(spot - other_y) < height for other_x, other_y, other_half in placed):
+            spot -= height
+        placed.append((x, spot, half))
+        axes.annotate(name, (x, y), xytext=(x, spot), fontsize=8, ha="center", va="center",
+                      arrowprops={"arrowstyle": "-", "linewidth": 0.5} if spot != y else None,
                       bbox={"boxstyle": "round,pad=0.15", "facecolor": "white", "edgecolor": "black", "linewidth": 0.5})
 
     # scale bar under the lower left corner, about a fifth of the width
