@@ -59,8 +59,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="a small picture of a drawn cell with its port labels and a scale bar")
     parser.add_argument("gds")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--pixels", type=int, default=1200)
-    parser.add_argument("--inches", type=float, default=8.0)
+    parser.add_argument("--pixels", type=int, default=900)
+    parser.add_argument("--inches", type=float, default=7.0)
     parser.add_argument("--ports", nargs="+", help="the labels to show, all of them if none are given")
     args = parser.parse_args(argv)
     try:
@@ -116,7 +116,7 @@ def main(argv=None):
     plt.close(fig)
 
     # cut to a small palette, which keeps the picture small in the repository
-    Image.open(buffer).convert("RGB").quantize(colors=64).save(args.out, optimize=True)
+    Image.open(buffer).convert("RGB").quantize(colors=16).save(args.out, optimize=True)
     return 0
 
 
