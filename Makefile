@@ -32,7 +32,8 @@ build/model/pga_ota.osdi: models/pga_ota.va
 	mkdir -p build/model
 	openvaf models/pga_ota.va -o $@
 
-test: gmid
+# the model's tests run the compiled model in ngspice
+test: gmid model
 	$(PYTHON) -m pytest -q tests
 
 signoff:

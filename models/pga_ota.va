@@ -6,12 +6,18 @@ module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, vdd, 
     electrical xp, xn, voutp, voutn, sensep, sensen, vcm, iref, vdd, vss;
     electrical o1p, o1n, zp, zn;
 
+    // reference input
+    parameter real r_reference = 6e4 from (0:inf);
+    parameter real reference_current = 1e-5 from (0:inf);
+
     // input pair and stage 1
     parameter real input_capacitance = 1e-12 from [0:inf);
     parameter real gm_stage1 = 1e-3 from (0:inf);
     parameter real r_stage1 = 1e6 from (0:inf);
     parameter real c_stage1 = 1e-13 from [0:inf);
     parameter real stage1_level = 0.6;
+    parameter real stage1_low_headroom = 0.1 from [0:inf);
+    parameter real stage1_high_headroom = 0.1 from [0:inf);
 
     // stage 2, the current sunk from the output as a cubic law in the stage 1 swing u and the output swing v
     parameter real stage2_current = 0;
@@ -24,25 +30,34 @@ module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, vdd, 
     parameter real stage2_uuv = 0;
     parameter real stage2_uvv = 0;
     parameter real stage2_vvv = 0;
+    parameter real stage2_pullup_current = 4e-4 from (0:inf);
     parameter real c_stage2 = 1e-13 from [0:inf);
     parameter real output_level = 0.9;
 
     // the range of u and v that the law was fitted over
     parameter real swing_low = -0.05 from (-inf:0);
     parameter real swing_high = 0.05 from (0:inf);
-    parameter real output_low = -0.35 from (-inf:0);
-    parameter real output_high = 0.35 from (0:inf);
+    parameter real output_low = -0.3 from (-inf:0);
+    parameter real output_high = 0.3 from (0:inf);
 
-    // miller capacitor with its nulling resistor
-    parameter real c_miller = 1.6e-12 from (0:inf);
-    parameter real r_zero = 820 from (0:inf);
+    // output limits, each starting at a fixed headroom from its rail
+    parameter real limit_low_headroom = 0.6 from (0:inf);
+    parameter real limit_low_scale = 1e-4 from (0:inf);
+    parameter real limit_low_knee = 0.06 from (0:inf);
+    parameter real limit_high_headroom = 0.6 from (0:inf);
+    parameter real limit_high_scale = 1e-4 from (0:inf);
+    parameter real limit_high_knee = 0.06 from (0:inf);
 
-    // common-mode loop, reference input and supply
+    // effective miller capacitor and nulling resistor, which also carry the stage 2 gate-drain and wiring capacitance
+    parameter real c_miller_effective = 2e-12 from (0:inf);
+    parameter real r_zero_effective = 200 from (0:inf);
+
+    // common-mode loop and supply
     parameter real gm_cmfb = 4e-4 from [0:inf);
-    parameter real r_reference = 6e4 from (0:inf);
     parameter real supply_current = 1e-3 from [0:inf);
 
-    real differential, common_error, swing_p, swing_n, output_p, output_n;
+    real bias, room, powered, drive, differential, common_error;
+    real swing_p, swing_n, output_p, output_n, sink_p, sink_n, source_p, source_n;
 
     // Outside its fitted range the law is continued along its tangent plane at the edge.
     // A cubic carried further can fold over and give the operating point search a second, unstable root.
@@ -63,7 +78,59 @@ module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, vdd, 
         end
     endfunction
 
+    // The sinking device's current, law plus pull-up, floored at zero because that device turns off, so stage 2
+    // sources no more than its pull-up current. The floor has a knee of a tenth of the pull-up and is exact above it.
+    analog function real sinking;
+        input law, available;
+        real law, available, sink, knee;
+        begin
+            sink = law + available;
+            knee = 0.1 * available;
+            if (sink >= knee)
+                sinking = sink;
+            else if (sink <= -knee)
+                sinking = 0;
+            else
+                sinking = (sink + knee) * (sink + knee) / (4 * knee);
+        end
+    endfunction
+
+    // share of a device's current lost past its limit: zero with zero slope up to the limit, then rising to one
+    analog function real loss;
+        input excess, scale, knee;
+        real excess, scale, knee, x;
+        begin
+            x = min(excess / knee, 40);
+            if (x <= 0)
+                loss = 0;
+            else
+                loss = 1 - exp(-min(scale * (exp(x) - 1 - x), 100));
+        end
+    endfunction
+
+    // stage 1 output past a rail, held there with a conductance of gm_stage1 after a 10 mV knee
+    analog function real bound;
+        input excess, conductance;
+        real excess, conductance;
+        begin
+            if (excess <= 0)
+                bound = 0;
+            else if (excess < 0.01)
+                bound = conductance * excess * excess / 0.02;
+            else
+                bound = conductance * (excess - 0.005);
+        end
+    endfunction
+
     analog begin
+        // every current of the model follows the current into iref
+        bias = max(V(iref, vss), 0) / (r_reference * reference_current);
+
+        // the stages run while the output keeps at least half of its fitted window between its two limits
+        room = 2 * (V(vdd, vss) - limit_high_headroom - limit_low_headroom) / (output_high - output_low);
+        powered = room <= 0 ? 0 : (room >= 1 ? 1 : room * room * (3 - 2 * room));
+        drive = bias * powered;
+
         differential = V(xp, xn);
         common_error = (V(sensep, vss) + V(sensen, vss)) / 2 - V(vcm, vss);
         swing_p = V(o1p, vss) - stage1_level;
@@ -76,23 +143,33 @@ module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, vdd, 
         I(xn, vss) <+ input_capacitance * ddt(V(xn, vss));
 
         // stage 1 outputs, with the cmfb steering both alike
-        I(vss, o1p) <+ gm_stage1 * differential / 2 + gm_cmfb * common_error;
-        I(vss, o1n) <+ -gm_stage1 * differential / 2 + gm_cmfb * common_error;
+        I(vss, o1p) <+ drive * (gm_stage1 * differential / 2 + gm_cmfb * common_error);
+        I(vss, o1n) <+ drive * (-gm_stage1 * differential / 2 + gm_cmfb * common_error);
         I(o1p, vss) <+ swing_p / r_stage1 + c_stage1 * ddt(V(o1p, vss));
         I(o1n, vss) <+ swing_n / r_stage1 + c_stage1 * ddt(V(o1n, vss));
 
+        // stage 1 outputs within the rails
+        I(o1p, vss) <+ drive * (bound(V(o1p, vdd) + stage1_high_headroom, gm_stage1) - bound(V(vss, o1p) + stage1_low_headroom, gm_stage1));
+        I(o1n, vss) <+ drive * (bound(V(o1n, vdd) + stage1_high_headroom, gm_stage1) - bound(V(vss, o1n) + stage1_low_headroom, gm_stage1));
+
         // miller compensation
-        I(o1p, zp) <+ V(o1p, zp) / r_zero;
-        I(o1n, zn) <+ V(o1n, zn) / r_zero;
-        I(zp, voutp) <+ c_miller * ddt(V(zp, voutp));
-        I(zn, voutn) <+ c_miller * ddt(V(zn, voutn));
+        I(o1p, zp) <+ V(o1p, zp) / r_zero_effective;
+        I(o1n, zn) <+ V(o1n, zn) / r_zero_effective;
+        I(zp, voutp) <+ c_miller_effective * ddt(V(zp, voutp));
+        I(zn, voutn) <+ c_miller_effective * ddt(V(zn, voutn));
 
-        // stage 2
-        I(voutp, vss) <+ stage2(swing_p, output_p) + c_stage2 * ddt(V(voutp, vss));
-        I(voutn, vss) <+ stage2(swing_n, output_n) + c_stage2 * ddt(V(voutn, vss));
+        // stage 2, the sinking device losing its current near vss and the pull-up device near vdd
+        sink_p = sinking(stage2(swing_p, output_p), stage2_pullup_current)
+                 * (1 - loss(V(vss, voutp) + limit_low_headroom, limit_low_scale, limit_low_knee));
+        sink_n = sinking(stage2(swing_n, output_n), stage2_pullup_current)
+                 * (1 - loss(V(vss, voutn) + limit_low_headroom, limit_low_scale, limit_low_knee));
+        source_p = stage2_pullup_current * (1 - loss(V(voutp, vdd) + limit_high_headroom, limit_high_scale, limit_high_knee));
+        source_n = stage2_pullup_current * (1 - loss(V(voutn, vdd) + limit_high_headroom, limit_high_scale, limit_high_knee));
+        I(voutp, vss) <+ drive * (sink_p - source_p) + c_stage2 * ddt(V(voutp, vss));
+        I(voutn, vss) <+ drive * (sink_n - source_n) + c_stage2 * ddt(V(voutn, vss));
 
-        // reference diode and quiescent supply current
+        // reference resistance and quiescent supply current
         I(iref, vss) <+ V(iref, vss) / r_reference;
-        I(vdd, vss) <+ supply_current;
+        I(vdd, vss) <+ drive * supply_current;
     end
 endmodule

@@ -19,7 +19,7 @@ OSDI = ROOT / "build" / "model" / "pga_ota.osdi"
 MODULE = "pga_ota_macromodel"
 PORTS = "xp xn voutp voutn sensep sensen vcm iref vdd vss"
 
-# added loads and currents of benches/model_dc.sp, each traced by a ramp up and back down
+# added loads and currents of benches/model_dc.sp, each traced by a ramp up, down and back to zero
 DC_RUNS = [(load, inject) for load in ("1e12", "4e3") for inject in ("-40e-6", "0", "40e-6")]
 AC_RUNS = ("differential", "common", "output")
 
@@ -27,10 +27,45 @@ AC_RUNS = ("differential", "common", "output")
 STAGE2_TERMS = [("stage2_current", 0, 0), ("gm_stage2", 1, 0), ("output_conductance", 0, 1),
                 ("stage2_uu", 2, 0), ("stage2_uv", 1, 1), ("stage2_vv", 0, 2),
                 ("stage2_uuu", 3, 0), ("stage2_uuv", 2, 1), ("stage2_uvv", 1, 2), ("stage2_vvv", 0, 3)]
-# the fit spans the 1 Vppd swing of the hd3 row with room to spare
-FIT_SWING = 0.35
+# The law is fitted over the swing of the hd3 row alone (0.25 V a side at 1 Vppd), because the cubic that sets hd3
+# there moves when the fit reaches further out; the output limits take over beyond it.
+FIT_SWING = 0.30
 # the ac fit stops below the poles that the macromodel leaves out
 FIT_ABOVE_UNITY = 2.0
+# the limit fit weighs each point by its own residual, down to ten times the noise of the law inside the window
+# and never below a nanoampere, where the weights would follow rounding
+LIMIT_FLOOR = 10.0
+LEAST_FLOOR = 1e-9
+# the floor of the sinking current has a knee of a tenth of the pull-up current, as in models/pga_ota.va
+FLOOR_KNEE = 0.1
+
+# Ranges of the fitted and read values, outside which the fit is refused. The Miller capacitor and the nulling
+# resistor are effective values of the two-pole model: c_miller_effective takes in the stage 2 gate-drain and wiring
+# capacitance beside the drawn 1.6 pF MIM capacitor, and r_zero_effective falls well below the drawn 820 ohm.
+RANGES = {
+    "input_capacitance": (0.05e-12, 5e-12),
+    "gm_stage1": (0.2e-3, 5e-3),
+    "r_stage1": (0.1e6, 20e6),
+    "c_stage1": (0.02e-12, 3e-12),
+    "gm_stage2": (0.5e-3, 15e-3),
+    "stage2_pullup_current": (0.1e-3, 2e-3),
+    "r_stage2": (2e3, 500e3),
+    "c_stage2": (0.0, 2e-12),
+    "c_miller_effective": (1.2e-12, 3.2e-12),
+    "r_zero_effective": (30.0, 1640.0),
+    "gm_cmfb": (20e-6, 5e-3),
+    "r_reference": (10e3, 500e3),
+    "reference_current": (1e-6, 100e-6),
+    "supply_current": (0.3e-3, 3e-3),
+    "stage1_low_headroom": (0.0, 0.5),
+    "stage1_high_headroom": (0.0, 0.5),
+    "limit_low_headroom": (0.2, 1.0),
+    "limit_high_headroom": (0.2, 1.0),
+    "limit_low_scale": (1e-9, 0.1),
+    "limit_high_scale": (1e-9, 0.1),
+    "limit_low_knee": (0.01, 0.3),
+    "limit_high_knee": (0.01, 0.3),
+}
 
 
 class FitError(ValueError):
@@ -39,11 +74,15 @@ class FitError(ValueError):
 
 @dataclass
 class Parameters:
+    r_reference: float
+    reference_current: float
     input_capacitance: float
     gm_stage1: float
     r_stage1: float
     c_stage1: float
     stage1_level: float
+    stage1_low_headroom: float
+    stage1_high_headroom: float
     stage2_current: float
     gm_stage2: float
     r_stage2: float
@@ -54,16 +93,22 @@ class Parameters:
     stage2_uuv: float
     stage2_uvv: float
     stage2_vvv: float
+    stage2_pullup_current: float
     c_stage2: float
     output_level: float
     swing_low: float
     swing_high: float
     output_low: float
     output_high: float
-    c_miller: float
-    r_zero: float
+    limit_low_headroom: float
+    limit_low_scale: float
+    limit_low_knee: float
+    limit_high_headroom: float
+    limit_high_scale: float
+    limit_high_knee: float
+    c_miller_effective: float
+    r_zero_effective: float
     gm_cmfb: float
-    r_reference: float
     supply_current: float
 
     def card(self, name):
@@ -73,6 +118,19 @@ class Parameters:
     def poles_hz(self, load=0.0):
         """Dominant and non-dominant pole of the differential half circuit with a capacitive load."""
         return two_poles(self, load)
+
+
+def check_ranges(values):
+    """Refuses a fit with any of its values outside their ranges in RANGES, naming every one of them."""
+    outside = []
+    for name, (low, high) in RANGES.items():
+        if name not in values:
+            continue
+        value = values[name]
+        if not (np.isfinite(value) and low <= value <= high):
+            outside.append(f"{name} = {value:.4g} (range {low:.4g} to {high:.4g})")
+    if outside:
+        raise FitError("fitted values outside their ranges: " + ", ".join(outside))
 
 
 # stage 2 law
@@ -103,12 +161,129 @@ def fit_stage2(swing, output, current):
     return law
 
 
+def stage2_law(parameters, swing, output):
+    """The stage 2 law with its tangent-plane continuation outside the fitted range, as models/pga_ota.va has it."""
+    p = parameters
+    u, v = np.asarray(swing, dtype=float), np.asarray(output, dtype=float)
+    uc, vc = np.clip(u, p.swing_low, p.swing_high), np.clip(v, p.output_low, p.output_high)
+    law = (p.stage2_current + p.gm_stage2 * uc + vc / p.r_stage2
+           + p.stage2_uu * uc * uc + p.stage2_uv * uc * vc + p.stage2_vv * vc * vc
+           + p.stage2_uuu * uc ** 3 + p.stage2_uuv * uc * uc * vc + p.stage2_uvv * uc * vc * vc + p.stage2_vvv * vc ** 3)
+    slope_u = (p.gm_stage2 + 2 * p.stage2_uu * uc + p.stage2_uv * vc
+               + 3 * p.stage2_uuu * uc * uc + 2 * p.stage2_uuv * uc * vc + p.stage2_uvv * vc * vc)
+    slope_v = (1 / p.r_stage2 + p.stage2_uv * uc + 2 * p.stage2_vv * vc
+               + p.stage2_uuv * uc * uc + 2 * p.stage2_uvv * uc * vc + 3 * p.stage2_vvv * vc * vc)
+    return law + slope_u * (u - uc) + slope_v * (v - vc)
+
+
+# output limits
+
+def sinking(law, pullup):
+    """The sinking device's current, law plus pull-up, floored softly at zero over a tenth of the pull-up current
+    and exact above that, as models/pga_ota.va has it."""
+    sink = np.asarray(law, dtype=float) + pullup
+    knee = FLOOR_KNEE * pullup
+    return np.where(sink >= knee, sink, np.where(sink <= -knee, 0.0, (sink + knee) ** 2 / (4 * knee)))
+
+
+def loss(excess, scale, knee):
+    """Share of a device's current lost past its limit, with excess the distance past the limit's start:
+    zero with zero slope up to the start, then rising to one."""
+    x = np.asarray(excess, dtype=float) / knee
+    inner = scale * (np.exp(np.clip(x, 0.0, 40.0)) - 1 - np.clip(x, 0.0, 40.0))
+    return np.where(x <= 0, 0.0, 1 - np.exp(-np.minimum(inner, 100.0)))
+
+
+def output_limit(parameters, swing, output, vdd, vss=0.0):
+    """What the limits add to the law: the pull-up current that the upper one takes away, the sinking current that
+    the lower one takes away, and what the floor holds back. models/pga_ota.va has the same sum as
+    sink (1 - low loss) - pull-up (1 - high loss)."""
+    p = parameters
+    output_voltage = p.output_level + np.asarray(output, dtype=float)
+    high = loss(output_voltage - vdd + p.limit_high_headroom, p.limit_high_scale, p.limit_high_knee)
+    low = loss(vss - output_voltage + p.limit_low_headroom, p.limit_low_scale, p.limit_low_knee)
+    law = stage2_law(p, swing, output)
+    sink = sinking(law, p.stage2_pullup_current)
+    return p.stage2_pullup_current * high - sink * low + (sink - (law + p.stage2_pullup_current))
+
+
+def stage2_sunk(parameters, swing, output, vdd, vss=0.0):
+    """Current that stage 2 sinks from the output, the law with both limits."""
+    return stage2_law(parameters, swing, output) + output_limit(parameters, swing, output, vdd, vss)
+
+
+def fit_loss(excess, lost, current, floor):
+    """Scale, knee and error of one limit, from the current lost past the window out of the device's current.
+
+    Each point is weighed by its own lost current, so that the small currents near the window count as much as
+    the wall at the rail, and floor keeps the noise of the law from weighing more."""
+    excess, lost, current = (np.asarray(vector, dtype=float) for vector in (excess, lost, current))
+    if excess.size < 20 or np.any(excess <= 0):
+        raise FitError(f"{excess.size} points past the window are too few for an output limit (do the ramps reach the rails?)")
+    if excess.max() < 0.2:
+        raise FitError(f"the ramps reach only {excess.max():.3g} V past the window, too little for an output limit")
+    weight = 1 / (np.abs(lost) + floor)
+    share = lost / current
+    usable = (share > 0) & (share < 0.9)
+    if np.count_nonzero(usable) < 10:
+        raise FitError("too few points past the window lose a share of the device's current")
+
+    def error(logs):
+        scale, knee = np.exp(logs)
+        return (current * loss(excess, scale, knee) - lost) * weight
+
+    tries = []
+    for knee in (0.02, 0.04, 0.08, 0.16):
+        # the scale that meets the median share lost at that knee starts each try
+        x = np.minimum(excess[usable] / knee, 40.0)
+        scale = np.median(-np.log(1 - share[usable]) / np.maximum(np.exp(x) - 1 - x, 1e-30))
+        tries.append(least_squares(error, np.log([scale, knee]), method="lm", xtol=1e-12, ftol=1e-12, max_nfev=2000))
+    best = min(tries, key=lambda result: result.cost)
+    scale, knee = np.exp(best.x)
+    return float(scale), float(knee), float(np.sqrt(np.mean(best.fun ** 2)))
+
+
+def fit_high_limit(excess, sunk, law, floor):
+    """Pull-up current, and scale, knee and error of the upper limit, from the current sunk past the window.
+
+    Near the upper rail the sinking device turns off, so stage 2 sources at most its pull-up current, and that
+    current falls as the pull-up device loses its headroom. The pull-up current is the one that leaves the share
+    lost by every trace on one curve of the output alone, found on a grid and then fitted with the limit."""
+
+    def lost(pullup):
+        return sunk - sinking(law, pullup) + pullup
+
+    grid = np.geomspace(*RANGES["stage2_pullup_current"], 41)
+    found = []
+    for index, pullup in enumerate(grid):
+        try:
+            found.append((index, *fit_loss(excess, lost(pullup), np.full(excess.size, pullup), floor)))
+        except FitError:
+            continue
+    if not found:
+        raise FitError("no pull-up current on the grid gives the upper limit a curve to fit")
+    index, scale, knee, _ = min(found, key=lambda entry: entry[3])
+
+    def error(logs):
+        pullup, scale, knee = np.exp(logs)
+        missing = lost(pullup)
+        return (pullup * loss(excess, scale, knee) - missing) / (np.abs(missing) + floor)
+
+    # the refinement stays between the neighbours of the best point on the grid
+    near = np.log([grid[max(index - 1, 0)], grid[min(index + 1, grid.size - 1)]])
+    start = np.log([grid[index], scale, knee])
+    bounds = ([near[0], start[1] - 10, start[2] - 3], [near[1], start[1] + 10, start[2] + 3])
+    result = least_squares(error, start, bounds=bounds, method="trf", xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    pullup, scale, knee = np.exp(result.x)
+    return float(pullup), float(scale), float(knee), float(np.sqrt(np.mean(result.fun ** 2)))
+
+
 # small-signal responses of the macromodel, one side
 
 def _admittances(parameters, frequency, load):
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     stage1 = 1 / parameters.r_stage1 + s * parameters.c_stage1
-    miller = 1 / (parameters.r_zero + 1 / (s * parameters.c_miller))
+    miller = 1 / (parameters.r_zero_effective + 1 / (s * parameters.c_miller_effective))
     stage2 = 1 / parameters.r_stage2 + s * parameters.c_stage2 + load
     return stage1, miller, stage2
 
@@ -142,11 +317,11 @@ def common_response(parameters, frequency, load):
 def two_poles(parameters, load_capacitance):
     """The dominant and non-dominant pole of the differential half circuit with a capacitive load, in Hz.
 
-    The poles are the roots of the node determinant multiplied out by (1 + s r_zero c_miller)."""
+    The poles are the roots of the node determinant multiplied out by (1 + s r_zero_effective c_miller_effective)."""
     polynomial = np.polynomial.Polynomial
     s = polynomial([0, 1])
-    zero = 1 + s * parameters.r_zero * parameters.c_miller
-    miller = s * parameters.c_miller
+    zero = 1 + s * parameters.r_zero_effective * parameters.c_miller_effective
+    miller = s * parameters.c_miller_effective
     stage1 = (1 / parameters.r_stage1 + s * parameters.c_stage1) * zero + miller
     stage2 = (1 / parameters.r_stage2 + s * (parameters.c_stage2 + load_capacitance)) * zero + miller
     roots = (stage1 * stage2 + miller * (parameters.gm_stage2 * zero - miller)).roots()
@@ -160,12 +335,14 @@ def _log_ratio(model, data):
 
 
 def fit_differential(frequency, responses, load, known, start):
-    """Fits gm_stage1, r_stage1, c_stage1, c_miller, r_zero and c_stage2 to the measured responses:
+    """Fits gm_stage1, r_stage1, c_stage1, c_miller_effective and r_zero_effective to the measured responses:
     stage 1 and core output per volt of differential input, with load the admittance on each output,
     and the core's output impedance and stage 1 output per volt of output under a current drive.
 
-    known holds the stage 2 transconductance and output resistance from the dc fit, start the first guess."""
-    names = ["gm_stage1", "r_stage1", "c_stage1", "c_miller", "r_zero", "c_stage2"]
+    known holds the stage 2 transconductance and output resistance from the dc fit and c_stage2 from the netlist,
+    start the first guess. c_stage2 is not fitted: beside the load and the Miller path it moves the responses too
+    little to be told apart, and a free fit ran it down to 1e-24 F."""
+    names = ["gm_stage1", "r_stage1", "c_stage1", "c_miller_effective", "r_zero_effective"]
 
     def residual(logs):
         trial = _Namespace(known | dict(zip(names, np.exp(logs))))
@@ -198,31 +375,23 @@ class _Namespace:
 
 # measurements of the core
 
-def rising(table):
-    """The part of a trace where the drive ramps up."""
+def held(table, name):
+    """A vector at the end of the hold at zero drive that starts each trace."""
     drive = table["drive"]
-    start, stop = int(np.argmin(drive)), int(np.argmax(drive))
-    if stop - start < 10:
-        raise FitError("the trace has no rising ramp")
-    return slice(start, stop + 1)
-
-
-def at_zero(table, name):
-    """A vector where the rising ramp passes zero drive."""
-    part = rising(table)
-    drive = table["drive"][part]
-    if not (drive[0] < 0 < drive[-1]):
-        raise FitError("the ramp does not pass through zero drive")
-    return float(np.interp(0.0, drive, table[name][part]))
+    moving = np.nonzero(drive != 0)[0]
+    if drive[0] != 0 or moving.size == 0 or moving[0] < 2:
+        raise FitError("the trace does not start with a hold at zero drive")
+    return float(table[name][moving[0] - 1])
 
 
 def quiescent(table):
-    return ((at_zero(table, "o1p") + at_zero(table, "o1n")) / 2,
-            (at_zero(table, "outp") + at_zero(table, "outn")) / 2)
+    return ((held(table, "o1p") + held(table, "o1n")) / 2,
+            (held(table, "outp") + held(table, "outn")) / 2)
 
 
 def read_dc(folder):
-    names = ["time", "drive", "o1p", "o1n", "outp", "outn", "ip", "in", "supply", "reference", "reference_current"]
+    names = ["time", "drive", "o1p", "o1n", "outp", "outn", "ip", "in", "supply", "reference", "reference_current",
+             "high_rail", "low_rail"]
     return [read_table(Path(folder) / f"model_dc_{load}_{inject}.txt", names) for load, inject in DC_RUNS]
 
 
@@ -234,32 +403,68 @@ def read_ac(folder):
     return tables
 
 
-def stage2_points(tables, stage1_level, output_level):
+def side_points(tables, stage1_level, output_level):
+    """Stage 1 swing, output swing and current into the loads of both sides of every trace, one array each."""
     swing, output, current = [], [], []
     for table in tables:
         for side in "pn":
-            keep = np.abs(table[f"out{side}"] - output_level) <= FIT_SWING
-            swing.append(table[f"o1{side}"][keep] - stage1_level)
-            output.append(table[f"out{side}"][keep] - output_level)
-            current.append(table[f"i{side}"][keep])
+            swing.append(table[f"o1{side}"] - stage1_level)
+            output.append(table[f"out{side}"] - output_level)
+            current.append(table[f"i{side}"])
     return np.concatenate(swing), np.concatenate(output), np.concatenate(current)
 
 
-def fit(folder):
-    """Macromodel parameters from the dc and ac runs of the core in folder."""
-    dc = read_dc(folder)
-    bare = dc[DC_RUNS.index(("1e12", "0"))]
+def fit_dc(tables):
+    """The quiescent levels, the stage 2 law inside the window, the output limits beyond it and the stage 1 bounds."""
+    bare = tables[DC_RUNS.index(("1e12", "0"))]
     stage1_level, output_level = quiescent(bare)
-    supply_current, reference_level, reference_current = (at_zero(bare, name) for name in ("supply", "reference", "reference_current"))
+    supply_current, reference_level, reference_current, high_rail, low_rail = (
+        held(bare, name) for name in ("supply", "reference", "reference_current", "high_rail", "low_rail"))
     if not (supply_current > 0 and reference_level > 0 and reference_current > 0):
         raise FitError("the supply or reference current of the core is not positive at zero drive")
-    swing, output, current = stage2_points(dc, stage1_level, output_level)
-    law = fit_stage2(swing, output, current)
-    if not (swing.min() < 0 < swing.max() and output.min() < 0 < output.max()):
-        raise FitError("the traces do not reach both sides of the quiescent point")
-    fitted_range = {"swing_low": swing.min(), "swing_high": swing.max(), "output_low": output.min(), "output_high": output.max()}
+    if not low_rail < output_level < high_rail:
+        raise FitError(f"the quiescent output {output_level:.4g} V lies outside the rails")
 
-    differential, common, output_drive = read_ac(folder)
+    swing, output, current = side_points(tables, stage1_level, output_level)
+    window = np.abs(output) <= FIT_SWING
+    law = fit_stage2(swing[window], output[window], current[window])
+    if not (swing[window].min() < 0 < swing[window].max() and output[window].min() < 0 < output[window].max()):
+        raise FitError("the traces do not reach both sides of the quiescent point")
+    values = dict(law, swing_low=swing[window].min(), swing_high=swing[window].max(),
+                  output_low=output[window].min(), output_high=output[window].max())
+
+    # the limits take what the law, continued past the window, leaves over
+    law_current = stage2_law(_Namespace(values), swing, output)
+    law_error = float(np.sqrt(np.mean((current + law_current)[window] ** 2)))
+    floor = max(LIMIT_FLOOR * law_error, LEAST_FLOOR)
+    high = output > values["output_high"]
+    low = output < values["output_low"]
+    pullup, high_scale, high_knee, high_error = fit_high_limit(output[high] - values["output_high"], -current[high],
+                                                               law_current[high], floor)
+    if np.min(law_current[window]) + pullup <= FLOOR_KNEE * pullup:
+        raise FitError(f"a pull-up current of {pullup:.3g} A would floor the stage 2 law inside the window")
+    sink = sinking(law_current[low], pullup)
+    low_scale, low_knee, low_error = fit_loss(values["output_low"] - output[low], sink - pullup + current[low], sink, floor)
+
+    stage1 = np.concatenate([table[f"o1{side}"] for table in tables for side in "pn"])
+    values |= {
+        "r_reference": reference_level / reference_current, "reference_current": reference_current,
+        "supply_current": supply_current, "stage1_level": stage1_level, "output_level": output_level,
+        "stage1_low_headroom": stage1.min() - low_rail, "stage1_high_headroom": high_rail - stage1.max(),
+        "limit_high_headroom": high_rail - output_level - values["output_high"],
+        "limit_low_headroom": output_level + values["output_low"] - low_rail,
+        "stage2_pullup_current": pullup, "limit_high_scale": high_scale, "limit_high_knee": high_knee,
+        "limit_low_scale": low_scale, "limit_low_knee": low_knee,
+    }
+    check_ranges(values)
+    quality = {"law_error": law_error, "limit_high_error": high_error, "limit_low_error": low_error}
+    return values, quality
+
+
+def fit_ac(tables, values, c_stage2):
+    """The linear part of the model from the three ac runs, with the stage 2 law of the dc fit in values
+    and c_stage2 read from the netlist."""
+    differential, common, output_drive = tables
     frequency = differential["frequency"]
     drive = differential["xp"] - differential["xn"]
     inner = (differential["o1p"] - differential["o1n"]) / drive
@@ -271,13 +476,10 @@ def fit(folder):
     # the input capacitance is read a decade below the unity-gain frequency
     at = np.argmin(np.abs(frequency - unity / 10))
     input_capacitance = float((differential["inputp"][at] / differential["xp"][at]).imag / (2 * np.pi * frequency[at]))
-    if input_capacitance <= 0:
-        raise FitError(f"the input capacitance reads {input_capacitance:.3g} F")
 
-    known = {"gm_stage2": law["gm_stage2"], "r_stage2": law["r_stage2"]}
-    low = abs(inner[0])
-    start = {"gm_stage1": 1e-3, "r_stage1": low / 1e-3, "c_stage1": 1e-13,
-             "c_miller": 1e-3 / (2 * np.pi * unity), "r_zero": 1 / law["gm_stage2"], "c_stage2": 1e-13}
+    known = {"gm_stage2": values["gm_stage2"], "r_stage2": values["r_stage2"], "c_stage2": c_stage2}
+    start = {"gm_stage1": 1e-3, "r_stage1": abs(inner[0]) / 1e-3, "c_stage1": 1e-13,
+             "c_miller_effective": 1e-3 / (2 * np.pi * unity), "r_zero_effective": 1 / values["gm_stage2"]}
     impedance = (output_drive["outp"] - output_drive["outn"]) / (output_drive["in"] - output_drive["ip"])
     coupling = (output_drive["o1p"] - output_drive["o1n"]) / (output_drive["outp"] - output_drive["outn"])
     responses = [response[band] for response in (inner, outer, impedance, coupling)]
@@ -288,16 +490,88 @@ def fit(folder):
     common_unity = frequency[np.argmax(np.abs(common_mode) < 10 ** (-3.0103 / 20))]
     band = frequency <= FIT_ABOVE_UNITY * common_unity
     gm_cmfb, common_error = fit_common(frequency[band], common_mode[band], common_load[band],
-                                       known | linear, 2 * np.pi * common_unity * linear["c_miller"])
+                                       known | linear, 2 * np.pi * common_unity * linear["c_miller_effective"])
+    linear |= {"input_capacitance": input_capacitance, "c_stage2": c_stage2, "gm_cmfb": gm_cmfb}
+    check_ranges(linear)
+    return (linear, {"differential_fit_error": differential_error, "common_fit_error": common_error, "unity_gain_hz": unity})
 
-    parameters = Parameters(
-        input_capacitance=input_capacitance,
-        gm_stage1=linear["gm_stage1"], r_stage1=linear["r_stage1"], c_stage1=linear["c_stage1"],
-        stage1_level=stage1_level, **law, c_stage2=linear["c_stage2"], output_level=output_level, **fitted_range,
-        c_miller=linear["c_miller"], r_zero=linear["r_zero"], gm_cmfb=gm_cmfb,
-        r_reference=reference_level / reference_current, supply_current=supply_current)
-    return parameters, {"differential_fit_error": differential_error, "common_fit_error": common_error,
-                        "unity_gain_hz": unity}
+
+def fit(folder, c_stage2):
+    """Macromodel parameters from the dc and ac runs of the core in folder, with c_stage2 read from its netlist."""
+    values, quality = fit_dc(read_dc(folder))
+    linear, linear_quality = fit_ac(read_ac(folder), values, c_stage2)
+    return Parameters(**values, **linear), quality | linear_quality
+
+
+# the output node's capacitance in the netlist
+
+UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:(meg|[tgkmunpf])[a-z]*)?$")
+
+
+def spice_number(text):
+    found = NUMBER.match(text.lower())
+    if not found:
+        raise FitError(f"{text} is not a SPICE number")
+    return float(found.group(1)) * UNITS.get(found.group(2), 1.0)
+
+
+def subcircuit_lines(text, name):
+    """The element lines of one subcircuit, continuation lines joined and comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    body, inside, found = [], False, 0
+    for line in joined:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside, found = True, found + 1
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside:
+            body.append(words)
+    if found != 1 or inside:
+        raise FitError(f"the netlist holds {found} whole subcircuits {name}, where one was expected")
+    return body
+
+
+def output_capacitance(text):
+    """Capacitance of the core's output node in the netlist, the mean of both sides, for c_stage2.
+
+    Every capacitor on an output counts except those to its own stage 1 output and to the far plate of its Miller
+    capacitor, which belong to the Miller path, and the one between the outputs counts twice, as the differential
+    half circuit sees it. The device capacitances are left to the fitted values."""
+    body = subcircuit_lines(text, "pga_ota")
+    miller = {"voutp": {"o1p"}, "voutn": {"o1n"}}
+    capacitors = []
+    for words in body:
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0][0] in "xX" and "cap_mim" in nodes[-1].lower():
+            for plate, other in ((nodes[0], nodes[1]), (nodes[1], nodes[0])):
+                if plate in miller:
+                    miller[plate].add(other)
+        elif words[0][0] in "cC":
+            if len(nodes) < 3:
+                raise FitError(f"the capacitor line {' '.join(words)} has no value")
+            capacitors.append((nodes[0], nodes[1], spice_number(nodes[2])))
+    sides = []
+    for output, other_output in (("voutp", "voutn"), ("voutn", "voutp")):
+        total = 0.0
+        for first, second, value in capacitors:
+            if output not in (first, second) or first == second:
+                continue
+            other = second if first == output else first
+            if other == other_output:
+                total += 2 * value
+            elif other not in miller[output]:
+                total += value
+        sides.append(total)
+    return sum(sides) / 2
 
 
 # decks
@@ -309,8 +583,8 @@ def model_lines(parameters, name="pga_ota_fitted"):
 CELL_INCLUDE = re.compile(r"\.include\s+\$ROOT/circuits/(pga_ota|pga_feedback)\.spice\s*$")
 
 
-def deck(bench, header, core, osdi=None):
-    """A bench of benches/ with the core given as lines (its netlist include or the macromodel) and the network schematic.
+def deck(bench, header, cells, osdi=None):
+    """A bench of benches/ with its cells given as lines, the sign-off netlist or the macromodel with the network.
 
     The bench's own includes of the core and the network are dropped and $ROOT is filled in, as the sign-off does."""
     path = ROOT / bench
@@ -322,8 +596,7 @@ def deck(bench, header, core, osdi=None):
     body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:] if not CELL_INCLUDE.match(line)]
     if not any(line.strip().lower() == ".control" for line in body):
         raise FitError(f"{bench}: the deck has no .control section")
-    network = f".include {ROOT / 'circuits' / 'pga_feedback.spice'}"
-    text = [lines[0], f".include {header}", *core, network] + body
+    text = [lines[0], f".include {header}", *cells] + body
     if osdi is not None:
         # the compiled model must be loaded before the circuit is read
         at = next(index for index, line in enumerate(text) if line.strip().lower() == ".control")
@@ -331,16 +604,53 @@ def deck(bench, header, core, osdi=None):
     return "\n".join(text) + "\n"
 
 
+def without_core(text):
+    """The sign-off netlist with the core's subcircuit taken out, so that the network stays as the sign-off gives it."""
+    kept, inside, found, network = [], False, 0, False
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == "pga_ota"
+            found += inside
+            network = network or words[1].lower() == "pga_feedback"
+        if not inside:
+            kept.append(line)
+        elif keyword == ".ends":
+            inside = False
+    if found != 1 or inside:
+        raise FitError(f"the sign-off netlist holds {found} whole subcircuits pga_ota, where one was expected")
+    if not network:
+        raise FitError("the sign-off netlist has no subcircuit pga_feedback (list both cells in the bench)")
+    return "\n".join(kept) + "\n"
+
+
+def macromodel_cells(folder, netlist, parameters):
+    """Lines that put the macromodel in place of the core, with the network taken from the sign-off netlist."""
+    network = Path(folder) / "network.spice"
+    network.write_text(without_core(Path(netlist).read_text()))
+    return [f".include {network}", *model_lines(parameters)]
+
+
 def characterise(folder, header, netlist):
-    """Runs the dc and ac decks on the core's netlist in folder and fits the macromodel to them."""
-    core = [f".include {netlist}"]
+    """Runs the dc and ac decks on the sign-off netlist in folder and fits the macromodel to them."""
+    cells = [f".include {netlist}"]
     for bench in ("benches/model_dc.sp", "benches/model_ac.sp"):
-        run_deck(deck(bench, header, core), folder, Path(bench).stem)
-    return fit(folder)
+        run_deck(deck(bench, header, cells), folder, Path(bench).stem)
+    return fit(folder, output_capacitance(Path(netlist).read_text()))
 
 
-def hd3_dbc(folder, header, core, osdi, frequency, periods, stop):
-    run_deck(deck("benches/hd3.sp", header, core, osdi), folder)
+def run_checked(text, folder, name="run"):
+    """run_deck, failing also where ngspice ignored a parameter of the card, as it does with a stale model."""
+    log = run_deck(text, folder, name)
+    if "unrecognized parameter" in log:
+        raise SimulationError(f"ngspice ignored a parameter of the model card, see {Path(folder) / name}.log "
+                              "(is build/model/pga_ota.osdi older than models/pga_ota.va?)")
+    return log
+
+
+def hd3_dbc(folder, header, cells, osdi, frequency, periods, stop):
+    run_checked(deck("benches/hd3.sp", header, cells, osdi), folder)
     return third_harmonic(Path(folder) / "hd3.txt", frequency, periods, stop)[1]
 
 
@@ -366,9 +676,12 @@ def compiled_model():
 def fitted_core(folder, header, netlist):
     """Fits the macromodel to the core in folder/fit, keeps its card in folder, prints the fit and gives its lines."""
     parameters, quality = characterise(folder / "fit", header, netlist)
-    core = model_lines(parameters)
-    (folder / "pga_ota_model.spice").write_text("\n".join(core) + "\n")
+    core = macromodel_cells(folder, netlist, parameters)
+    (folder / "pga_ota_model.spice").write_text("\n".join(model_lines(parameters)) + "\n")
     print(f"fit: {parameters.card('pga_ota_fitted')}")
+    report("fit_error_law", quality["law_error"])
+    report("fit_error_limit_high", quality["limit_high_error"])
+    report("fit_error_limit_low", quality["limit_low_error"])
     report("fit_error_differential", quality["differential_fit_error"])
     report("fit_error_common", quality["common_fit_error"])
     sys.stdout.flush()
