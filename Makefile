@@ -32,6 +32,19 @@ build/model/pga_ota.osdi: models/pga_ota.va
 	mkdir -p build/model
 	openvaf models/pga_ota.va -o $@
 
+# a card of the macromodel for each corner, fitted and checked by the model bench, written into models/ by pga/cards.py
+CARD_CORNERS := tt ss_cold ss_hot ff_cold
+
+.PHONY: model-cards
+model-cards: layout model
+	rm -rf build/cards
+	@for corner in $(CARD_CORNERS); do \
+	  echo "signoff sim signoff/pga.toml model --corner $$corner"; \
+	  $(SIGNOFF) sim signoff/pga.toml model --corner $$corner --out build/cards/$$corner \
+	    || echo "model-cards: the run at $$corner failed"; \
+	done
+	$(PYTHON) -m pga.cards --config signoff/pga.toml --runs build/cards --corners $(CARD_CORNERS) --out models
+
 # the model's tests run the compiled model in ngspice
 test: gmid model
 	$(PYTHON) -m pytest -q tests
