@@ -108,16 +108,22 @@ im3-sweep: layout model
 	done
 	$(PYTHON) -m pga.im3 collect sim/im3.toml --runs build/records/im3 --corners $(IM3_CORNERS) --csv doc/records/im3.csv --rst doc/records/im3.rst
 
-# hd3 against output amplitude at tt on the extracted core; values.csv has the hd3 of each scale and each post log its output_vppd
-HD3_SCALES := 0.25,0.5,0.7,1,1.2
+# hd3 against output amplitude at tt, on the transistors through the hd3 bench one scale at a time and on the
+# macromodel fitted as the model bench fits it; a point that fails stays in the record as a failed row
+HD3_SCALES := 0.25 0.35 0.5 0.7 1 1.2 1.4 1.6 1.8 2 2.5 3 3.5
 
 .PHONY: hd3-sweep
-hd3-sweep: layout
+hd3-sweep: layout model
 	rm -rf build/records/hd3
-	mkdir -p build/records/hd3
-	$(SIGNOFF) sim signoff/pga.toml hd3 --corner tt --at scale=$(HD3_SCALES)
-	cp build/signoff/pga.sim.hd3/spec/values.csv build/records/hd3/values.csv
-	for run in build/signoff/pga.sim.hd3/spec/hd3/tt_scale_*; do cp $$run/post.log build/records/hd3/$$(basename $$run).log; done
+	@for scale in $(HD3_SCALES); do \
+	  echo "signoff sim signoff/pga.toml hd3 --corner tt --at scale=$$scale"; \
+	  $(SIGNOFF) sim signoff/pga.toml hd3 --corner tt --at scale=$$scale --out build/records/hd3/transistors/$$scale \
+	    || echo "hd3-sweep: the transistor run at scale $$scale failed"; \
+	done
+	$(SIGNOFF) sim sim/hd3_sweep.toml hd3_model --corner tt -D scales="$(HD3_SCALES)" --out build/records/hd3/model \
+	  || echo "hd3-sweep: the model run failed"
+	$(PYTHON) -m pga.hd3_sweep collect --scales $(HD3_SCALES) --transistors build/records/hd3/transistors \
+	  --model build/records/hd3/model --values build/records/hd3 --csv doc/records/hd3_sweep.csv --rst doc/records/hd3_sweep.rst
 
 # the curves of the datasheet, committed with their script doc/curves/plot.py
 SPEC_RUN := build/signoff/pga/spec
