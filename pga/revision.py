@@ -1,7 +1,8 @@
 import subprocess
 
 # outputs of the make targets, which the runs that they record leave changed behind them
-OUTPUTS = ["doc/records", "doc/curves/*.png", "doc/datasheet.rst", "doc/crossings.rst", "doc/pga_ota_layout.png"]
+OUTPUTS = ["doc/records", "doc/curves/*.png", "doc/datasheet.rst", "doc/crossings.rst", "doc/*_layout.png", "doc/layout",
+           "models/pga_ota_*.spice"]
 
 
 class RevisionError(RuntimeError):
