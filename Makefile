@@ -154,7 +154,7 @@ hd3-sweep: layout model
 	$(SIGNOFF) sim sim/hd3_sweep.toml hd3_model --corner tt -D scales="$(HD3_SCALES)" --out build/records/hd3/model \
 	  || echo "hd3-sweep: the model run failed"
 	$(PYTHON) -m pga.hd3_sweep collect --scales $(HD3_SCALES) --transistors build/records/hd3/transistors \
-	  --model build/records/hd3/model --values build/records/hd3 --csv doc/records/hd3_sweep.csv --rst doc/records/hd3_sweep.rst
+	  --model build/records/hd3/model --csv doc/records/hd3_sweep.csv --rst doc/records/hd3_sweep.rst
 
 # gain against source resistance, input resistance and input bias current, outside make check
 INTERFACE_CORNERS := tt ss_cold ss_hot ff_cold
@@ -181,20 +181,22 @@ PLOT := PYTHONPATH=. $(PYTHON) doc/curves/plot.py
 .PHONY: curves
 curves:
 	$(PLOT) closed-loop $(SPEC_RUN)/closed_ac/tt/closed_ac_0.txt $(SPEC_RUN)/closed_ac/tt/closed_ac_1.txt --out doc/curves/closed_loop.png
-	$(PLOT) hd3 build/records/hd3 --out doc/curves/hd3.png
+	$(PLOT) hd3 doc/records/hd3_sweep.csv --limit -58 --out doc/curves/hd3.png
 	$(PLOT) noise $(SPEC_RUN)/noise/tt/noise.txt --out doc/curves/noise.png
 	$(PLOT) im3 doc/records/im3.csv --out doc/curves/im3.png
-	$(PLOT) settling build/records/settling/waveforms/tt_model_up.txt build/records/settling/waveforms/tt_transistors_up.txt --out doc/curves/settling.png
+	$(PLOT) settling build/records/settling/waveforms --corner tt --edge 6.25e-6 --band 1e-3 --before 50e-9 --after 250e-9 \
+	  --out doc/curves/settling.png
 
-# the datasheet, from the whole sign-off runs of both configurations (the area is in the core's report), the records and the curves
+# the datasheet, from the stamped records of the whole sign-off runs and of the other targets, and the curves
 .PHONY: datasheet
 datasheet: curves
-	$(PYTHON) -m pga.datasheet --config signoff/pga.toml --values $(SPEC_RUN)/values.csv --report build/signoff/pga/report.json \
-	  --core-config signoff/pga_ota.toml --core-report build/signoff/pga_ota/report.json \
+	$(PYTHON) -m pga.datasheet --config signoff/pga.toml --cell-configs signoff/pga_ota.toml signoff/pga_feedback.toml \
+	  --values doc/records/signoff_values.csv --verdicts doc/records/signoff_runs.csv \
 	  --fixture benches/fixture.spice --deck benches/hd3.sp --readme README.md --circuits circuits \
+	  --interface doc/records/interface.csv --hd3-sweep doc/records/hd3_sweep.csv \
 	  --im3 doc/records/im3.csv --im3-page doc/records/im3.rst \
 	  --settling doc/records/settling.csv --settling-page doc/records/settling.rst \
-	  --curves doc/curves --layout-picture doc/pga_ota_layout.png --out doc/datasheet.rst
+	  --curves doc/curves --layout-pictures doc/pga_ota_layout.png doc/pga_feedback_layout.png --out doc/datasheet.rst
 
 clean:
 	rm -rf build

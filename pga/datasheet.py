@@ -19,6 +19,7 @@ VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 RECORD_COLUMNS = ["config", "bench", "where", "name", "value", "unit", "netlist"]
 RUN_COLUMNS = ["config", "verdict", "figure", "value"]
 INTERFACE_COLUMNS = ["corner", "range_db", "source_ohm", "gain_db", "input_kohm", "bias_ua"]
+HD3_SWEEP_COLUMNS = ["scale", "transistors_vppd", "transistors_dbc", "model_vppd", "model_dbc", "difference_db", "status"]
 IM3_COLUMNS = ["corner", "range_db", "spacing_khz", "output_vppd", "im3_dbc", "status"]
 SETTLING_COLUMNS = ["corner", "netlist", "from_db", "to_db", "edge_us", "settle_us", "cm_glitch_mv", "status"]
 SETTLING_NETLISTS = {"model": "macromodel", "transistors": "extracted core"}
@@ -661,6 +662,50 @@ def startup_section(printed, every, run):
         ""] + table("Settling to within 25 mV of vcm (us)", ["Case"] + every, rows))
 
 
+def crossing(points, level):
+    """Amplitude where a rising distortion curve first passes level, read on a log amplitude axis, or None."""
+    for (low, below), (high, above) in zip(points, points[1:]):
+        if below <= level < above:
+            share = (level - below) / (above - below)
+            return math.exp(math.log(low) + share * (math.log(high) - math.log(low)))
+    return None
+
+
+def swing_section(records, path, limit, parting_db):
+    rows, transistors, parted = [], [], None
+    for line, entry in enumerate(records, start=3):
+        amplitude = number(entry["transistors_vppd"] or entry["scale"], path, line, "amplitude")
+        figures = [entry[name] for name in ("transistors_dbc", "model_dbc", "difference_db")]
+        if entry["status"] == "ok":
+            transistor, model, difference = (number(text, path, line, "figure") for text in figures)
+            transistors.append((amplitude, transistor))
+            if parted is None and abs(difference) > parting_db:
+                parted = amplitude
+        rows.append([f"{amplitude:.3g}"] + [text or "no figure" for text in figures] + [entry["status"]])
+    if len(transistors) < 2:
+        raise DatasheetError(f"{path}: fewer than two points of the sweep gave a figure")
+    transistors.sort()
+    reach = crossing(transistors, limit.maximum)
+    if transistors[0][1] > limit.maximum:
+        swing = (f"HD3 on the transistors is above the specification's {limit.maximum:g} dBc already at "
+                 f"{transistors[0][0]:.3g} Vppd, the smallest output of the sweep.")
+    elif reach is not None:
+        swing = (f"HD3 on the transistors reaches the specification's {limit.maximum:g} dBc at about {reach:.2g} Vppd, "
+                 "read between the two sweep points about it, which is the largest output swing with that distortion.")
+    else:
+        swing = (f"HD3 on the transistors stays below the specification's {limit.maximum:g} dBc over the whole sweep, "
+                 f"up to {transistors[-1][0]:.3g} Vppd.")
+    agreement = (f"The model and the transistors part by more than {parting_db:g} dB first at {parted:.3g} Vppd."
+                 if parted is not None else
+                 f"The model and the transistors stay within {parting_db:g} dB of each other over the whole sweep.")
+    return (heading("Output swing", "-") + [
+        "HD3 at 500 kHz in the 12 dB range is swept over the output amplitude at tt with the hd3 testbench, on the "
+        f"extracted amplifier and on the macromodel fitted to it, by ``make hd3-sweep`` at commit {stamped_commit(path)}. "
+        f"{swing} {agreement}",
+        ""] + table("HD3 against output amplitude at tt", ["Output (Vppd)", "Transistors (dBc)", "Model (dBc)",
+                                                          "Model less transistors (dB)", "Status"], rows))
+
+
 def subcircuit_section(ports):
     return heading("Subcircuit", "-") + [
         f"The amplifier is the subcircuit {TOP} of circuits/{TOP}.spice, whose pins come in this order:",
@@ -772,7 +817,7 @@ class Curve:
 
 
 def render(*, root, configuration, values, printed, runs, fixture, deck, diagram, ports, interface, interface_path,
-           im3, im3_title, settling, settling_title, curves, commit, im3_commit, settling_commit, config_path, cell_configs):
+           hd3_sweep, hd3_sweep_path, im3, im3_title, settling, settling_title, curves, commit, im3_commit, settling_commit, config_path, cell_configs):
     if sorted(ports) != sorted(pin.strip() for pins, _, _ in PINS for pin in pins.split(",")):
         raise DatasheetError(f"the pins of {TOP} ({' '.join(ports)}) differ from the pin table of the datasheet")
     every = [corner["name"] for corner in configuration.corners]
@@ -817,6 +862,8 @@ def render(*, root, configuration, values, printed, runs, fixture, deck, diagram
     header = ["Parameter", "Min", "Typical", "Max", "Unit", "Limit", "Result", "Source and run"]
     lines += table("Electrical characteristics", header,
                    characteristic_rows(transistors, every, "extracted core and network", run), [22, 10, 8, 10, 5, 16, 14, 15])
+    hd3_limit = next(limit for limit in configuration.limits if limit.name == "hd3")
+    lines += swing_section(hd3_sweep, hd3_sweep_path, hd3_limit, parting_db=3.0)
     lines += offset_section(printed, every, run)
     lines += startup_section(printed, every, run)
 
@@ -896,6 +943,7 @@ def main(argv=None):
     parser.add_argument("--readme", required=True)
     parser.add_argument("--circuits", required=True, help="folder of the circuit files, among them the pga subcircuit")
     parser.add_argument("--interface", required=True, help="record of make interface")
+    parser.add_argument("--hd3-sweep", required=True, help="record of make hd3-sweep")
     parser.add_argument("--im3", required=True)
     parser.add_argument("--im3-page", required=True)
     parser.add_argument("--settling", required=True)
@@ -915,6 +963,7 @@ def main(argv=None):
         if stamped_commit(root / args.verdicts) != commit:
             raise DatasheetError(f"{args.values} and {args.verdicts} come from runs at different commits")
         interface = read_record(root / args.interface, "interface", INTERFACE_COLUMNS)
+        hd3_sweep = read_record(root / args.hd3_sweep, "hd3-sweep", HD3_SWEEP_COLUMNS)
         im3 = read_record(root / args.im3, "im3-sweep", IM3_COLUMNS)
         settling = read_record(root / args.settling, "settling", SETTLING_COLUMNS)
         check_records(im3, settling, args.im3, args.settling)
@@ -927,6 +976,7 @@ def main(argv=None):
             fixture=root / args.fixture, deck=root / args.deck,
             diagram=readme_diagram(root / args.readme), ports=subcircuit_ports(root / args.circuits, TOP),
             interface=interface, interface_path=root / args.interface,
+            hd3_sweep=hd3_sweep, hd3_sweep_path=root / args.hd3_sweep,
             im3=im3, im3_title=im3_title, settling=settling, settling_title=settling_title, curves=curves,
             commit=commit, im3_commit=im3_commit, settling_commit=settling_commit,
             config_path=args.config, cell_configs=args.cell_configs)

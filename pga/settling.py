@@ -273,11 +273,13 @@ def gather(records, corners, transistors, waveforms):
                     run.fail(f"no record of the run under {records / corner}" + (f" ({reason})" if reason else ""))
                     runs.append(run)
                     continue
-                waveform = folder / run.name / WAVEFORM
-                if waveform.is_file():
-                    shutil.copyfile(waveform, waveforms / f"{corner}_{run.name}.txt")
-                elif run.status == "ok":
-                    raise SettlingError(f"{waveform}: a run that settled left no waveform")
+                # the reference run goes beside the switched one, because the settling error is their difference
+                for suffix in ("", "_reference"):
+                    waveform = folder / f"{run.name}{suffix}" / WAVEFORM
+                    if waveform.is_file():
+                        shutil.copyfile(waveform, waveforms / f"{corner}_{run.name}{suffix}.txt")
+                    elif run.status == "ok":
+                        raise SettlingError(f"{waveform}: a run that settled left no waveform")
                 runs.append(run)
     return runs
 

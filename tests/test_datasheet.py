@@ -1,6 +1,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from pga import datasheet
@@ -89,14 +90,30 @@ def test_record_without_its_first_line_fails(tmp_path):
         datasheet.read_record(record, "im3-sweep", datasheet.IM3_COLUMNS)
 
 
+def settling_waveforms(folder, edge=6.25e-6):
+    """Switched and held runs about a range edge, the switched run settling exponentially onto the held one."""
+    folder.mkdir(parents=True, exist_ok=True)
+    time = np.linspace(0, 8e-6, 801)
+    held = 0.25 * np.cos(2 * np.pi * 200e3 * (time - edge))
+    for netlist, tau in (("model", 15e-9), ("transistors", 17e-9)):
+        for direction, step in (("up", 0.2), ("down", -0.1)):
+            switched = held + np.where(time >= edge, step * np.exp(-(time - edge) / tau), step)
+            for suffix, differential in (("", switched), ("_reference", held)):
+                rows = ["time differential common"] + [f"{t:.9e} {d:.9e} 1e-3" for t, d in zip(time, differential)]
+                (folder / f"tt_{netlist}_{direction}{suffix}.txt").write_text("\n".join(rows) + "\n")
+    return folder
+
+
 def draw_curves(folder):
     plot = load_plot()
+    waveforms = settling_waveforms(folder / "settling")
     commands = [
         ["closed-loop", CASES / "closed_ac_0.txt", CASES / "closed_ac_1.txt", "--out", folder / "closed_loop.png"],
-        ["hd3", CASES / "hd3", "--out", folder / "hd3.png"],
+        ["hd3", CASES / "hd3_sweep.csv", "--limit", "-58", "--out", folder / "hd3.png"],
         ["noise", CASES / "noise.txt", "--out", folder / "noise.png"],
         ["im3", CASES / "im3.csv", "--out", folder / "im3.png"],
-        ["settling", CASES / "tt_model_up.txt", CASES / "tt_transistors_up.txt", "--out", folder / "settling.png"],
+        ["settling", waveforms, "--corner", "tt", "--edge", "6.25e-6", "--band", "1e-3", "--before", "50e-9",
+         "--after", "250e-9", "--out", folder / "settling.png"],
     ]
     for command in commands:
         assert plot.main([str(word) for word in command]) == 0
@@ -107,7 +124,7 @@ def arguments(tmp_path, values):
     return ["--root", str(ROOT), "--config", CONFIG, "--cell-configs", "signoff/pga_ota.toml", "signoff/pga_feedback.toml",
             "--values", f"{case}/{values}", "--verdicts", f"{case}/signoff_runs.csv",
             "--fixture", "benches/fixture.spice", "--deck", "benches/hd3.sp", "--readme", "README.md",
-            "--circuits", "circuits", "--interface", f"{case}/interface.csv",
+            "--circuits", "circuits", "--interface", f"{case}/interface.csv", "--hd3-sweep", f"{case}/hd3_sweep.csv",
             "--im3", f"{case}/im3.csv", "--im3-page", f"{case}/im3.rst",
             "--settling", f"{case}/settling.csv", "--settling-page", f"{case}/settling.rst",
             "--curves", str(tmp_path), "--layout-pictures", "doc/pga_ota_layout.png", "doc/pga_ota_layout.png",
@@ -124,14 +141,26 @@ def test_datasheet_is_written_with_every_row(tmp_path):
     assert "SIGNOFF FAIL" in text and "5.1 mW" in text and "24,100" in text and "29,300" in text
     assert "12.58 (12.48 to 12.58)" in text and "31.9 uA in the 12 dB range" in text
     assert ".subckt pga vinp vinn voutp voutn vcm iref range vdd vss" in text
+    assert "-58 dBc at about 2.8 Vppd" in text and "within 3 dB of each other over the whole sweep" in text
 
 
 def test_missing_curve_fails(tmp_path):
     assert datasheet.main(arguments(tmp_path, "signoff_values.csv")) == 1
 
 
-def test_plot_refuses_a_garbled_waveform(tmp_path):
+def test_plot_refuses_a_garbled_or_missing_waveform(tmp_path):
     plot = load_plot()
-    garbled = str(CASES.parent / "garbled.txt")
-    assert plot.main(["settling", garbled, garbled, "--out", str(tmp_path / "settling.png")]) == 1
+    waveforms = settling_waveforms(tmp_path / "settling")
+    (waveforms / "tt_model_down_reference.txt").write_text((CASES.parent / "garbled.txt").read_text())
+    arguments = ["settling", str(waveforms), "--corner", "tt", "--edge", "6.25e-6", "--band", "1e-3",
+                 "--before", "50e-9", "--after", "250e-9", "--out", str(tmp_path / "settling.png")]
+    assert plot.main(arguments) == 1
+    (waveforms / "tt_model_down_reference.txt").unlink()
+    assert plot.main(arguments) == 1
     assert not (tmp_path / "settling.png").exists()
+
+
+def test_swing_reads_where_hd3_passes_its_limit_in_both_orders():
+    assert datasheet.crossing([(1.0, -90.0), (2.0, -80.0), (4.0, -50.0)], -58) == pytest.approx(2 * 2 ** (22 / 30))
+    assert datasheet.crossing([(1.0, -90.0), (2.0, -80.0)], -58) is None
+    assert datasheet.crossing([(1.0, -50.0), (2.0, -40.0)], -58) is None

@@ -58,12 +58,12 @@ def write_run(folder, scale, value, logged=None, where=None):
 
 def test_transistor_point_reads_its_run(tmp_path):
     write_run(tmp_path, 1.0, -96.9557)
-    point, row, log = hd3_sweep.transistor_point(tmp_path, 1.0)
+    point = hd3_sweep.transistor_point(tmp_path, 1.0)
     assert (point.output_vppd, point.hd3_dbc, point.status) == (1.0, -96.9557, "ok")
 
 
 def test_transistor_point_of_a_missing_run_fails_as_a_row(tmp_path):
-    point, _, _ = hd3_sweep.transistor_point(tmp_path / "missing", 0.5)
+    point = hd3_sweep.transistor_point(tmp_path / "missing", 0.5)
     assert point.hd3_dbc is None and point.status.startswith("failed: the run left no values table")
 
 

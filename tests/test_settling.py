@@ -102,9 +102,11 @@ def test_record_reads_back_and_collects(tmp_path):
     bad.fail("the error is still 0.2 % of the peak")
     settling.write_record(folder / settling.RECORD, [good, bad])
     write(folder / "model_up", TIME[:20], TIME[:20], TIME[:20])
+    write(folder / "model_up_reference", TIME[:20], TIME[:20], TIME[:20])
     runs = settling.gather(tmp_path / "records", ["ss_hot"], [], tmp_path / "waveforms")
     assert [run.row() for run in runs] == [good.row(), bad.row()]
     assert (tmp_path / "waveforms" / "ss_hot_model_up.txt").is_file()
+    assert (tmp_path / "waveforms" / "ss_hot_model_up_reference.txt").is_file()
     path = tmp_path / "settling.csv"
     settling.write_csv(path, runs)
     lines = path.read_text().splitlines()
@@ -117,5 +119,14 @@ def test_record_of_another_corner_fails(tmp_path):
     folder = tmp_path / "records" / "tt" / "spec" / "settling" / "tt"
     folder.mkdir(parents=True)
     settling.write_record(folder / settling.RECORD, [settling.Run("ff_cold", "model", "up", 11.25, 0.1, 1.0)])
+    with pytest.raises(settling.SettlingError):
+        settling.gather(tmp_path / "records", ["tt"], [], tmp_path / "waveforms")
+
+
+def test_settled_run_without_its_held_run_fails(tmp_path):
+    folder = tmp_path / "records" / "tt" / "spec" / "settling" / "tt"
+    folder.mkdir(parents=True)
+    settling.write_record(folder / settling.RECORD, [settling.Run("tt", "model", "up", 11.25, 0.1, 1.0)])
+    write(folder / "model_up", TIME[:20], TIME[:20], TIME[:20])
     with pytest.raises(settling.SettlingError):
         settling.gather(tmp_path / "records", ["tt"], [], tmp_path / "waveforms")

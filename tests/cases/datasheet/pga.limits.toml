@@ -53,3 +53,10 @@ figure = "model.hd3_delta_db"
 max = 3
 unit = "dB"
 about = "model HD3 against the transistors"
+
+[[spec]]
+name = "hd3"
+figure = "hd3.hd3_dbc"
+max = -58
+unit = "dBc"
+about = "HD3 at 500 kHz, 1.0 Vppd output, 12 dB range, transient"
