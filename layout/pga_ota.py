@@ -1,7 +1,6 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
@@ -9,15 +8,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from layout.kit import LAYERS, LayoutError, boxes, generate, region, um
 from pga.devices import NetlistError, subcircuits
-from pga.spice import SimulationError, kit_file
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
-    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "lvtn": (125, 44), "m3_label": (70, 5), "m4_label": (71, 5),
-}
 MOS = re.compile(r"sky130_fd_pr__([np])fet_01v8(_lvt)?$")
 RESISTOR = re.compile(r"sky130_fd_pr__res_high_po_\dp\d+$")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -42,12 +35,7 @@ BUS = 5.0
 STRAP = 3.0
 
 
-class LayoutError(ValueError):
-    pass
 
-
-def um(value):
-    return int(round(value * 1000))
 
 
 def grid(value):
@@ -850,43 +838,11 @@ def settings(passive):
     return found
 
 
-def generate(wanted, folder):
-    """Runs Magic once in folder over every distinct passive; wanted maps a cell name to its model and settings."""
-    try:
-        rcfile = kit_file("libs.tech", "magic", "sky130A.magicrc")
-    except SimulationError as error:
-        raise LayoutError(f"the kit's Magic generators cannot be found: {error}") from None
-    lines = []
-    for cell, (model, values) in wanted.items():
-        pairs = " ".join(f"{key} {value}" for key, value in values.items())
-        lines += [
-            f"load {cell} -quiet",
-            f"set parameters [sky130::{model}_defaults]",
-            f"foreach {{key value}} {{{pairs}}} {{dict set parameters $key $value}}",
-            f"sky130::{model}_draw $parameters",
-            f"gds write {cell}.gds",
-        ]
-    script = "if {[catch {\n" + "\n".join(lines) + "\n} message]} {puts stderr $message; exit 1}\nquit -noprompt\n"
-    (folder / "generate.tcl").write_text(script)
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "generate.tcl"],
-                          cwd=folder, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise LayoutError(f"magic failed: {done.stderr.strip() or done.stdout.strip()}")
-    for cell in wanted:
-        if not (folder / f"{cell}.gds").is_file():
-            raise LayoutError(f"magic wrote no {cell}.gds")
-
 
 def snap(value):
     return round(value / 0.01) * 0.01
 
 
-def region(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
-
-
-def boxes(layout, cell, layer):
-    return [polygon.bbox().to_dtype(layout.dbu) for polygon in region(layout, cell, layer).each()]
 
 
 def load_passive(layout, folder, name, model):
