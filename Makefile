@@ -18,14 +18,14 @@ sizing: gmid
 # the drawn OTA core and feedback network; their sizes are read from the circuit files
 layout: build/layout/pga_ota.gds build/layout/pga_ota_wiring.csv build/layout/pga_feedback.gds
 
-build/layout/pga_ota.gds: layout/pga_ota.py pga/devices.py pga/spice.py circuits/pga_ota.spice circuits/pga_bias.spice circuits/pga_stage1.spice circuits/pga_stage2.spice circuits/pga_cmfb.spice
+build/layout/pga_ota.gds: layout/pga_ota.py layout/kit.py pga/devices.py pga/spice.py circuits/pga_ota.spice circuits/pga_bias.spice circuits/pga_stage1.spice circuits/pga_stage2.spice circuits/pga_cmfb.spice
 	$(PYTHON) -m layout.pga_ota --out $@
 
 # the network's netlist is typed out by its script, so a change there reaches the layout too
 circuits/pga_feedback.spice: circuits/pga_feedback.py
 	$(PYTHON) circuits/pga_feedback.py $@
 
-build/layout/pga_feedback.gds: layout/pga_feedback.py pga/devices.py pga/spice.py circuits/pga_feedback.spice
+build/layout/pga_feedback.gds: layout/pga_feedback.py layout/kit.py pga/devices.py pga/spice.py circuits/pga_feedback.spice
 	$(PYTHON) -m layout.pga_feedback --out $@
 
 # wiring load of xp against xn on the drawn network, within 2 % or 1 fF of each other
