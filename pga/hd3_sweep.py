@@ -10,7 +10,7 @@ from pga import model
 from pga.measure import MeasurementError
 from pga.model import FitError
 from pga.post import report, third_harmonic
-from pga.revision import RevisionError, revision
+from pga.revision import RevisionError, revision, write_stamped
 from pga.spice import SimulationError
 from pga.waveform import WaveformError
 
@@ -213,13 +213,10 @@ def cell(value, digits=2):
 
 
 def write_csv(path, rows, stamp):
-    with open(path, "w", newline="") as stream:
-        stream.write(f"# {stamp}\n")
-        writer = csv.writer(stream, lineterminator="\n")
-        writer.writerow(COLUMNS)
-        for row in rows:
-            writer.writerow([f"{row['scale']:g}", cell(row["transistors_vppd"], 4), cell(row["transistors_dbc"]),
-                             cell(row["model_vppd"], 4), cell(row["model_dbc"]), cell(row["difference_db"]), row["status"]])
+    texts = [dict(zip(COLUMNS, [f"{row['scale']:g}", cell(row["transistors_vppd"], 4), cell(row["transistors_dbc"]),
+                               cell(row["model_vppd"], 4), cell(row["model_dbc"]), cell(row["difference_db"]), row["status"]]))
+             for row in rows]
+    write_stamped(path, COLUMNS, texts, stamp)
 
 
 def render(rows, version, verdict):

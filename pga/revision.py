@@ -1,3 +1,4 @@
+import csv
 import subprocess
 
 # outputs of the make targets, which the runs that they record leave changed behind them
@@ -21,3 +22,12 @@ def revision(root):
     head = git(root, "rev-parse", "--short", "HEAD")
     changed = git(root, "status", "--porcelain", "--", ".", *(f":(exclude){path}" for path in OUTPUTS))
     return f"{head} with uncommitted changes" if changed else head
+
+
+def write_stamped(path, columns, rows, stamp):
+    """A record table whose first line names what generated it, then a csv header and one row a dict."""
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# {stamp}\n")
+        writer = csv.DictWriter(stream, fieldnames=columns, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)

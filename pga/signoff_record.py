@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from pga.revision import RevisionError, revision
+from pga.revision import RevisionError, revision, write_stamped
 
 TARGET = "make signoff-record"
 VALUE_COLUMNS = ["config", "bench", "where", "name", "value", "unit", "netlist"]
@@ -88,14 +88,6 @@ def printed_values(folder, config):
     return rows
 
 
-def write(path, columns, rows, stamp):
-    with open(path, "w", newline="") as stream:
-        stream.write(f"# {stamp}\n")
-        writer = csv.DictWriter(stream, fieldnames=columns, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(rows)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="a stamped record of the figures of whole sign-off runs")
     parser.add_argument("--root", default=".")
@@ -121,8 +113,8 @@ def main(argv=None):
     except (RecordError, RevisionError, OSError) as error:
         print(f"signoff-record: {error}", file=sys.stderr)
         return 1
-    write(root / args.values, VALUE_COLUMNS, values, stamp)
-    write(root / args.verdicts, RUN_COLUMNS, verdicts, stamp)
+    write_stamped(root / args.values, VALUE_COLUMNS, values, stamp)
+    write_stamped(root / args.verdicts, RUN_COLUMNS, verdicts, stamp)
     return 0
 
 
