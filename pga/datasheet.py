@@ -655,8 +655,8 @@ def startup_section(printed, every, run):
     return (heading("Start-up", "-") + [
         "The start-up row starts the supply from zero with a linear ramp of 1 us and both ranges' outputs free, and "
         "counts from the start of the ramp until both outputs stay within 25 mV of vcm, so its figure includes the "
-        "ramp. The outputs settle before the ramp ends. In two more runs the supply is already up and both outputs are "
-        "held at one rail until 100 ns and then released. Those times are counted from the release.",
+        "ramp, which ends at 1 us. In two more runs the supply is already up and both outputs are held at one rail "
+        "until 100 ns and then released. Those times are counted from the release.",
         "",
         f"Figures from the startup testbench, {run}.",
         ""] + table("Settling to within 25 mV of vcm (us)", ["Case"] + every, rows))
