@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note below records a failure met while the first cut and then the drawn core were built, with its cause and the fix. In the notes up to Controlled-load range, figures come from ``signoff sim signoff/pga.toml BENCH --corner CORNER`` on the schematic, before the core was drawn, unless a note names a scratch bench, which is a block bench with ideal stand-ins for the blocks around it and is not kept in the project. The later notes name their runs and say whether each figure comes from the schematic or the extracted core.
+Each note below records a failure met while the first cut, the drawn core, the model and then the second cut of the core, the drawn network and the model repairs were built, with its cause and the fix. In the notes up to Controlled-load range, figures come from ``signoff sim signoff/pga.toml BENCH --corner CORNER`` on the schematic, before the core was drawn, unless a note names a scratch bench, which is a block bench with ideal stand-ins for the blocks around it and is not kept in the project. The later notes name their runs and say whether each figure comes from the schematic or the extracted core.
 
 Common-mode loop read as positive feedback
 ------------------------------------------
@@ -105,3 +105,68 @@ Stage 1 capacitance and the Miller capacitor
 --------------------------------------------
 
 Fitted to the responses under input drive alone, the model gave c_stage1 of 2.3 pF and c_miller of 2.2 pF, and -91.1 dBc against -97.0 dBc at tt in a scratch run of the same bench. The input-to-output response fixes gm_stage1 over c_miller well but the split of the stage 1 node capacitance between c_stage1 and c_miller only weakly, and that split sets how much of the output swing the Miller capacitor returns to the stage 2 input, which is the local loop that linearises stage 2. The AC characterisation now also pushes a current into the outputs and fits the output impedance of the core and the stage 1 swing per volt of output. The fit gives c_stage1 of 0.48 pF and c_miller of 1.97 pF, and the model row reads 1.8 dB at tt, between 1.6 dB (ff_cold) and 2.3 dB (ss_cold) over the four corners, the model being the more distorted at each (``signoff sim signoff/pga.toml model`` before the model was committed).
+
+Locked limits of the network missing
+------------------------------------
+
+``signoff run signoff/pga_ota.toml`` at commit f9d8ccb ended with SIGNOFF FAIL on its lock check, because the lock had gained the network's limits and the project held no copy of them. The copy was made with ``rsync -rl --exclude pending ../shared/lock/ .`` before any other change, and the lock check passes again.
+
+Second cut of the core: rule errors
+-----------------------------------
+
+The first DRC of the redrawn core (``signoff run signoff/pga_ota.toml --only drc,lvs``) reported off-grid vias and contacts, metal 1 notches between the via1 pads of the straps and the source columns, a wide-metal-1 spacing error and capm.2b_a. The strap centres were fractions of their half width, the dummies carried solid plates over their 4 um fingers, and a metal 3 trunk passed within 1.2 um of a MIM bottom plate. Every coordinate is now snapped to the 5 nm grid, the strap metal 1 is 0.32 um tall so that it holds the via1 pads, the dummies are tied across the top of their diffusion only, and a 2 um gap is left under the passive strip. Magic's LU.3 then flagged the input pair, whose 15 um fingers reached more than 15 um from the only n-tap, and an upper strapped tap strip above the gate tracks cleared it.
+
+vcmfb over its wiring budget
+----------------------------
+
+The first extraction of the second cut carried 42.6 fF on vcmfb against the 40 fF of the plan, because its gate tracks ran the full width of their rows. They now span only their pins and the axis, which leaves 26.0 fF with nothing measurable to either stage 1 output (doc/layout/pga_ota_wiring.csv).
+
+Source drops of the stage 2 NMOS
+--------------------------------
+
+With ABBA units of two fingers, the mean source drops of xmnp and xmnn were 24 uV apart in the table of ``make layout-table``, a second-order difference of the curved drop between two straps. The devices are now drawn as single-finger units in the order N M M N M N N M with an inner pair of straps, which leaves 6 uV.
+
+Stage 1 outputs against the rails
+---------------------------------
+
+o1p and o1n carried 1.63 fF of different wiring, because the gate track of o1n lay beside the vss rail of the sinks row while o1p lay beside a bias line. A vbnc track on each side of the stage 2 gate channel makes the neighbours of both alike, and the difference is now 0.21 fF.
+
+Sense nets joined in the metrics
+--------------------------------
+
+The first rail table merged sensep and sensen, because the connectivity of the metrics script conducted through the poly of the sense resistors. Only poly that crosses diffusion is now taken as a conductor, so the gates conduct and the resistor bodies do not.
+
+Network array channels
+----------------------
+
+In the first draw of the network, layout/pga_feedback.py stopped with "r2p6 and r2p4 meet on track 5 of channel 1", because links that overlap in x had been put on one track. The track lists were packed again from the spans of the links, with 7, 7 and 4 tracks in the three channels. A string of nine units always ends in a different channel from the one where it starts, so one end of R2 on each side lands in the middle or top channel, and metal 3 risers beside the array bring tapp, tapn and endn down to the bottom channel. That keeps the R2 and RF centroids of each side together.
+
+Tap contacts of the network
+---------------------------
+
+The first DRC of the network (``signoff run signoff/pga_feedback.toml --only drc,lvs``) gave 346 ct.2 errors in KLayout's deck and 701 mcon.2 errors in Magic's rules, because the tap strips put their mcons on the 0.34 um pitch of the licons. The mcons now sit on a 0.36 um pitch, and both decks report no error.
+
+Output capacitance of the model
+-------------------------------
+
+A free AC fit ran c_stage2 to 8.8e-25 F at ss_cold on the extraction of commit f9d8ccb, because the small output-node capacitance hides beside the 2 pF load and the Miller path. It is now read from the extracted output node (0.123 pF), and every fitted value is held to a range, with a clear error naming any value outside it. r_zero and c_miller fit to values far from the drawn 820 ohm and 1.6 pF, so they are named r_zero_effective and c_miller_effective.
+
+Fit window of the stage 2 law
+-----------------------------
+
+Fitted over 0.35 V a side, the cubic took in the start of the output limit, which moved the coefficients that set HD3 at 1 Vppd. Over 0.30 V a side, with the limit fitted separately beyond it, the model row went from 1.78, 2.26, 2.05 and 1.58 dB to 1.24, 1.64, 1.23 and 1.22 dB at tt, ss_cold, ss_hot and ff_cold (``signoff sim signoff/pga.toml model`` at each corner, extracted core of commit e2eeff5 with the schematic network).
+
+Output limits of the model
+--------------------------
+
+A first limit term, an exponential in the output added to the law, let the model swing to 1.814 V on a 1.8 V supply at 4 Vppd (tt), and to -0.012 V at ss_cold, because the tangent of the law let stage 2 source about 2 mA. The law's sinking current is now floored at zero, stage 2 sources no more than a fitted pull-up current, and each limit takes a share of a device's current, referred to its rail. The outputs then clip at 0.035 V and 1.764 V at tt, against 0.04 V and 1.76 V on the transistors. A sign slip in the first fit of the upper limit drove its scale to 1e-15 at ss_cold and ff_cold, where the new range check refused it, which is how it was found.
+
+Stale model parameters
+----------------------
+
+ngspice accepts a .model line with a parameter that the loaded OSDI model does not have and only prints a warning, so a card run against an older compiled model ran with defaults. The model runs now fail on that warning. OpenVAF also reserves the word pullup, so the parameter is named stage2_pullup_current.
+
+Parallel scales of the HD3 sweep
+--------------------------------
+
+``signoff sim ... --at scale=a,b`` runs the scales side by side, two ngspice processes at once, so ``make hd3-sweep`` now runs one scale a call.

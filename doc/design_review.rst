@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was read against the specification by reviewers who had no part in it. Each finding below was worked as a concrete case, and the plan was changed before any circuit was drawn. The table keeps the failing case, its severity, what was changed and the run that now covers it. Figures named as sign-off figures come from the whole sign-off run on the schematic that preceded the drawn core; the figures of the run on the extracted core are in the README. A second reading of the plan added cases 10 and 11, and a third reading, of the drawn core and the model, added the cases of the second table.
+The architecture was read against the specification by reviewers who had no part in it. Each finding below was worked as a concrete case, and the plan was changed before any circuit was drawn. The table keeps the failing case, its severity, what was changed and the run that now covers it. Figures named as sign-off figures come from the whole sign-off run on the schematic that preceded the drawn core; the figures of the run on the extracted core are in the README. A second reading of the plan added cases 10 and 11, and a third reading, of the drawn core and the model, added the cases of the second table. A fourth reading, of the drawn core, the model and the datasheet as an integrator would use them, added the last table.
 
 .. list-table::
    :header-rows: 1
@@ -133,17 +133,17 @@ Crossings, faults and the drawn core
    * - F1
      - First circuit fault: R2's unit count computed from the resistances with int() gives 8 units instead of 9, so the 0 dB range gains 12 / 11.
      - planted
-     - A patch applied to a copy, tests/faults/truncated_r2.patch, with the network generated again.
+     - A patch applied to a copy, tests/faults/truncated_r2.patch, with the network generated again. Once the network was drawn it was replaced (case 18).
      - the faults check of signoff/pga.toml, which must see spec:function fail; in the ``.ci/run`` of commit 8b9bf4f it failed at all four corners, 0.717 dB to 0.768 dB against 0.3 dB
    * - F2
      - Layout fault: the dummy at the right-hand end of each row takes the nets of the device beside it.
      - planted
-     - A patch to the layout script applied to a copy, tests/faults/live_dummy.patch, with the core drawn again by ``make layout``; lvs reports the widened devices.
+     - A patch to the layout script applied to a copy, tests/faults/live_dummy.patch, with the core drawn again by ``make layout``; lvs reports the widened devices. It was made again against the second cut (case 18).
      - the faults check of signoff/pga_ota.toml, which must see lvs fail; in the ``.ci/run`` of commit 8b9bf4f lvs found xpair_p at W 630 um against 600 um, and other devices widened alike
    * - F3
      - Second circuit fault: the cubic term of the stage 2 law in the output swing, which carries most of the third-order current along the network load, is entered in the model with a minus sign.
      - planted
-     - A patch to the model applied to a copy, tests/faults/flipped_cubic.patch, with the model compiled again by ``make model``. The core and its fit are unchanged, so only the model moves.
+     - A patch to the model applied to a copy, tests/faults/flipped_cubic.patch, with the model compiled again by ``make model``. The core and its fit are unchanged, so only the model moves. It was made again against the new law (case 18).
      - the faults check of signoff/pga.toml, which must see spec:model_hd3 fail; one ``signoff sim signoff/pga.toml model`` on a patched copy gave 4.8 dB (tt), 3.2 dB (ss_cold), 2.4 dB (ss_hot) and 8.9 dB (ff_cold) against 3 dB
    * - H1
      - On the first extraction, vcmfb carried 84 fF of wiring and pm_cm fell from 59.3 degrees (schematic) to 51.2 degrees at ff_cold.
@@ -158,7 +158,7 @@ Crossings, faults and the drawn core
    * - H3
      - The halves are mirror images in their devices, but the side trunks are not: the p-side nets and the shared nets run on the left, the n-side nets on the right, so the wiring capacitance of the two halves differs.
      - minor
-     - None; the difference is in every figure taken on the extraction.
+     - None in the first cut, so the difference was in every figure taken on its extraction. The second cut mirrors the routing (case L2).
      - hd3, vocm and the phase margins on the extracted core in ``.ci/run``
    * - H4
      - The crossings would simulate whatever GDS lay in the worker's copy, or none, since the GDS is not committed.
@@ -210,3 +210,108 @@ The model and its fit were read against the transistors at tt with the model ben
      - minor
      - Each switched run is repeated with the range held at its final value, and the settling time is read on the difference of the two, against 0.1 % of the held run's peak.
      - pytest of the settling measurement on a known exponential, and ``make settling``
+
+Second cut of the core, drawn network, model and datasheet
+----------------------------------------------------------
+
+The drawn core, the model and the datasheet of commit f9d8ccb were read as silicon and as an integrator would read them: the layout script and its extraction were measured, the model was driven from a deck of its own, and the datasheet was read for what a receiver needs. The plan of the second cut, the drawn network and the model repairs was then read against the specification, the sign-off manual and the project as built, with scratch runs. Cases 15 to 19 come from that reading of the plan. Unless a row says otherwise, "the whole run" below is ``make signoff`` at commit 5991995 on a clean clone, with both blocks extracted, and "the table" is doc/layout/pga_ota_wiring.csv from the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - xload_p and xload_n (two fingers each) were not interdigitated: their centroids lay 131 um apart at the two ends of their row, with xload_ref at the centre, and xctrl_p and xctrl_n were not common-centroid either, because the placement code put the odd leftover unit of a pair at the row ends.
+     - serious
+     - Every row is a placement string checked against the finger counts of the circuit files, with every matched pair common-centroid about the axis within 0.5 um, odd units on the axis and references beside their mirrors. xctrl_p and xctrl_n have five units each, so their centroids stay 0.13 um apart.
+     - the placement checks of layout/pga_ota.py at every ``make layout``, and tests/test_layout.py
+   * - L2
+     - The p and n halves were routed differently: xp 68.7 fF against xn 58.1 fF, o1p 88.7 against o1n 75.3, load_p 53.2 against 43.1, and o1p coupled 9.6 fF to vbp and 9.5 fF to vbn where o1n coupled under 1 fF. Tracks were ordered alphabetically and every shared trunk ran on the left.
+     - serious
+     - Every channel has a mirror-ordered track list, p trunks run on the left and n trunks on the right at equal distance from the axis, and shared nets have a trunk on each side.
+     - the table (every pair within 1.35 fF, xp/xn 60.8 and 60.9 fF, o1p/o1n 99.8 and 99.6 fF, bias coupling within 0.12 fF), ``make check-layout`` in ``.ci/run``, and the fault that moves one o1n track out of mirror order, caught by that check in the whole run
+   * - L3
+     - Each supply rail met its trunk through one via2, 870 uA on the loads_p vdd rail and 800 uA on the stage2_n vss rail against 0.48 mA a via2, and the rails were fed from the left end only: 8.1 mV of drop at the right end of the loads_p row, about 1.5 mV of input offset. The extraction is capacitance only, so no row of the sign-off could see it.
+     - serious
+     - vdd and vss come in on metal 4 and reach every rail from both ends through via2 and via3 arrays, and the metrics script computes each junction's current, via count and drop and the drop to each matched source from the drawn GDS.
+     - the table (264 junctions, the worst 0.19 mA through 18 via2; drops at most 0.26 mV, the halves within 6 uV) and ``make check-layout``
+   * - L4
+     - The pair's guard ring was contacted on its bottom side only with one tie to vss, and every tap strip was strapped to metal at its ends only, through li.
+     - minor
+     - The ring is contacted and strapped in metal 1 on all four sides, and every tap strip is strapped in metal 1 along its length.
+     - drc of signoff/pga_ota.toml in the whole run, Magic's LU.3 among its rules (design notes)
+   * - L5
+     - Devices took about 20 % of the 36,372 um2 box, and 35 % was empty beside rows narrower than the widest.
+     - minor
+     - Wide devices are split over two rows and the rows are balanced, within the area budget of 25,000 um2.
+     - pga_ota.area_um2 of the whole run, 19,359 um2, and the area row of the table
+   * - 15
+     - Routing rules that trunk every shared net to a side would take vcmfb off the axis. pm_cm at ff_cold is 57.9 degrees with its 30 fF of wiring, and 40, 60 and 80 fF added take it to 53.5, 51.5 and 49.6 degrees, under the 50 degree row.
+     - serious
+     - vcmfb runs up the axis on its own track, within 40 fF in all and 2 fF to each stage 1 output.
+     - the table (26.0 fF, under 0.01 fF to each stage 1 output), cm_loop at ff_cold in the whole run (57.0 degrees) and at the crossings (52.5 degrees at ff_hot_low)
+   * - 16
+     - A check that refuses a fitted value outside its physical range stops the model bench at ss_cold, where c_stage2 fits to 8.8e-25 F, and r_zero and c_miller fit to 77 to 301 ohm and 1.72 to 2.40 pF against 820 ohm and 1.6 pF drawn.
+     - serious
+     - c_stage2 is read from the extracted output node (0.123 pF), r_zero and c_miller are named as effective values, and only then is every fitted value held to a range.
+     - the model row at every corner in the whole run (r_zero_effective 76 to 320 ohm, c_miller_effective 1.75 to 2.29 pF), and pytest on ss_cold traces that fit and on the same traces garbled, which raise
+   * - 17
+     - A rail limit fitted jointly with the cubic out to the rails moves the cubic that sets HD3 at 1 Vppd: widening the fit window from 0.35 to 0.40 V a side takes the model row from 2.26 to 3.06 dB at ss_cold.
+     - serious
+     - The cubic is fitted over 0.30 V a side, and the output limit is a separate term, zero inside that window and smooth at its edge, fitted from the ramp beyond it.
+     - the model row in the whole run (1.28 dB at tt to 1.69 dB at ss_cold), pytest of the limit term inside the window, and ``make hd3-sweep`` at commit 5991995, where the model stays within 2.4 dB of the transistors from 0.25 to 3.5 Vppd
+   * - 18
+     - None of the three planted faults survives the change: truncated_r2 regenerates only a netlist that is no longer simulated, live_dummy patches a function that the redraw removes, flipped_cubic patches lines that the new law rewrites, and nothing catches a track moved out of mirror order.
+     - serious
+     - Each fault is planted again: R1 typed short in the network's generator, whose build regenerates the netlist and the layout (transposed_r1), a live dummy against the new script, the cubic term in v flipped in the new law, an o1n track moved out of mirror order for ``make check-layout``, and one RF unit bypassed by a strap in the drawn network.
+     - the faults check of all three configurations in the whole run: transposed_r1 by the function row at every corner (1.47 to 1.68 dB), flipped_cubic by the model row at every corner (3.55 to 10.6 dB), live_dummy and bypassed_rf_unit by lvs, o1n_track_order by ``make check-layout``
+   * - 19
+     - The model bench, the IM3 and settling records and the cards included the network's schematic themselves, so they would keep simulating it, without wire loads, while every other row ran on its extraction.
+     - serious
+     - The model bench and both records list cell = ["pga_ota", "pga_feedback"], the fit takes the network from the sign-off netlist, and the cards are fitted by the model bench.
+     - the model bench's transistor HD3 in the whole run, equal to the hd3 row at every corner (-96.99, -98.18, -90.74 and -102.20 dBc)
+   * - N1
+     - The network was simulated from its schematic with estimated wire loads, so no figure of the amplifier came wholly from an extraction.
+     - serious
+     - The network is drawn by layout/pga_feedback.py, loses its wire loads, is listed with its layout in signoff/pga.toml and gets signoff/pga_feedback.toml with the gain-error row on its extraction.
+     - signoff/pga_feedback.toml in the whole run (DRC, LVS, 0.117 dB at ss_cold, 4,553 um2), ``make network-wiring`` (xp and xn 17.50 fF each)
+   * - M5
+     - Driven from a deck outside the project at tt in the 12 dB range, the model gave HD3 of -86.0 dBc against -80.5 dBc at 2 Vppd and -83.7 against -52.7 at 3 Vppd, and at 4 Vppd swung from -0.10 V to 1.90 V on 1.8 V where the transistors clip at 0.04 V and 1.76 V.
+     - serious
+     - Stage 2 sources no more than a fitted pull-up current and each device loses its current within its headroom of a rail, fitted from the ramps out to the rails.
+     - ``make hd3-sweep`` at commit 5991995: -79.6 against -79.9 dBc at 2 Vppd and -52.6 against -52.1 dBc at 3 Vppd; pytest runs the compiled model overdriven in ngspice and its outputs stay inside the rails
+   * - M6
+     - The model ignored vdd and iref, so it amplified with neither.
+     - serious
+     - Every current follows the current into iref, and the stages stop smoothly when vdd leaves no room between the two limits.
+     - pytest runs the compiled model in ngspice: a loop gain of 4.00 with vdd and iref and 1.00 (the passive path) without either
+   * - M7
+     - The model had no card that a user could take: its parameters lived only in the run folders of the model bench.
+     - minor
+     - ``make model-cards`` writes a card for each corner with a pga_ota subcircuit of the core's ports, naming its run and commit, and the README gives the lines a deck needs.
+     - models/pga_ota_*.spice from ``make model-cards`` at commit 5991995, and pytest of the card writer
+   * - D1
+     - The gains are defined from the source voltage through 200 ohm per side, and R1 is sized with it: with 50 ohm sources the 12 dB gain is 12.58 dB, with 1 kohm 9.63 dB. The datasheet said neither, nor the input resistance, nor the DC current drawn from the input common mode (19.9 and 32.0 uA per side at tt).
+     - serious
+     - The datasheet defines the gains, and ``make interface`` records gain against source resistance, input resistance and input current in both ranges at every corner.
+     - doc/records/interface.csv at commit 5991995 (12.58, 12.04 and 9.63 dB; 9.85 and 2.30 kohm; 19.9 and 31.9 uA at tt)
+   * - D2
+     - The datasheet gave no maximum output swing, no input offset, no word that the start-up row includes a 1 us supply ramp, no pin order and no list of deliverables.
+     - minor
+     - Sections for output swing (from the HD3 sweep), input offset (30 samples at every corner, from the vocm bench), start-up (each case at every corner), the subcircuit with its pin order and the deliverables.
+     - doc/datasheet.rst from ``make datasheet`` at commit 5991995
+   * - D3
+     - The sign-off figures cited a run whose values were not in the repository, the area was cited from two commits, the crossing ss_cold_high was the corner ss_cold, the phase-margin row did not say it was the worse of both ranges, and the output common mode had a meaningless minimum.
+     - minor
+     - ``make signoff-record`` commits every figure and verdict of the whole runs with their commit, the datasheet reads only those records, the areas come from the same run, ss_cold_high is dropped, the phase-margin rows say "worse of the 0 dB and 12 dB ranges", and a row with mismatch samples gives its worst sample only.
+     - doc/records/signoff_values.csv and signoff_runs.csv at commit 5991995, pytest of the datasheet generator
+   * - D4
+     - The legend of the IM3 curve hid its worst points, the settling curve could not show an 81 ns settling on a 20 us span, and the layout picture had no scale and unreadable labels.
+     - minor
+     - The IM3 legend sits beside the panels, the settling curve zooms on both edges with the 0.1 % band, and the pictures carry a scale bar and port labels kept apart.
+     - doc/curves/ from ``make curves`` and the pictures from ``make layout-picture`` at commit 5991995

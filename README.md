@@ -29,17 +29,45 @@ A two-stage Miller OTA is closed by a res_high_po network. Stage 1 is a folded c
 | stage 1 | circuits/pga_stage1.spice | pfet_01v8 tail, pfet_01v8_lvt pair, nfet_01v8 sinks and cascodes, pfet_01v8_lvt cascodes, fixed and CMFB-controlled loads |
 | stage 2 | circuits/pga_stage2.spice | nfet_01v8 common-source devices, pfet_01v8 loads, MIM Cc with res_high_po Rz |
 | CMFB | circuits/pga_cmfb.spice | res_high_po sense with MIM bypass, nfet_01v8_lvt error pair (2 to 12 units), pfet_01v8_lvt diodes |
-| network | circuits/pga_feedback.spice | R1, R2, RF and CF per side, S12, S0 and SF, range decode (typed out by circuits/pga_feedback.py) |
+| network | circuits/pga_feedback.spice | R1, R2, RF and CF per side, S12, S0 and SF, range decode (typed out by circuits/pga_feedback.py), drawn by layout/pga_feedback.py |
 | OTA | circuits/pga_ota.spice | bias, both stages and CMFB, drawn by layout/pga_ota.py |
 | PGA | circuits/pga.spice | OTA and network |
 
-## Drawn core
+## Drawn blocks
+
+Both blocks of the amplifier are drawn with klayout.db, each by one script that reads W, L, fingers and resistor lengths from its circuit files, so a size changed in circuits/ reaches the layout at the next `make layout`. Each row of a floorplan is a placement string with a legend of its letters, and the script stops when the finger or unit counts of a string differ from the circuit. The resistors and MIM capacitors are drawn by the kit's Magic generators and placed by the scripts. Every port is labelled on metal in the top cell of each block.
+
+| Block | Script | Area | Configuration of its own |
+|---|---|---|---|
+| OTA core (pga_ota) | layout/pga_ota.py | 19,359 um2 | signoff/pga_ota.toml: DRC, LVS, the open-loop gain row on the extraction, the layout table, two layout faults |
+| feedback network (pga_feedback) | layout/pga_feedback.py | 4,553 um2 | signoff/pga_feedback.toml: DRC, LVS, the gain-error row on the extracted network around the schematic OTA, one layout fault |
+
+The areas are pga_ota.area_um2 and pga_feedback.area_um2 of the whole runs of `make signoff` at commit 5991995 (doc/records/signoff_runs.csv).
+
+### OTA core
 
 ![The drawn OTA core](doc/pga_ota_layout.png)
 
-layout/pga_ota.py draws pga_ota with klayout.db from the W, L and fingers of the five core circuit files, so a size changed in circuits/ reaches the layout at the next `make layout`. From the bottom, the rows are: stage 2 NMOS, folding sinks, NMOS cascodes, NMOS bias, input pair, CMFB tail, CMFB error pair, tail current source, CMFB and controlled loads, PMOS loads with stage 2 PMOS, PMOS cascodes, and above them the strip of passives (the CMFB sense capacitors and resistors at the centre, then the nulling resistors and Miller capacitors on each side). Matched pairs are placed ABBA about the centre line, shared devices are split about it, and each row has a dummy at each end tied to its body, so the two halves of the devices are mirror images. The input pair is common-centroid in its own well, tied to the tail, inside a grounded guard ring. Each row's tracks run on metal 2 to trunks on metal 3 at the sides (p-side and shared nets on the left, n-side nets on the right). vcmfb runs up the centre line, which the common-mode phase margin needs (design notes). The resistors and MIM capacitors are drawn by the kit's Magic generators and placed by the script. Every port, and each stage 1 output that the model fit probes, is labelled on metal 3 in the top cell.
+From the bottom, the rows are: stage 2 NMOS with the NMOS cascodes, two rows of folding sinks, the NMOS bias, the CMFB tail, the CMFB error pair, the input pair in its guard ring, the tail current source, the CMFB and controlled loads, the PMOS cascodes and two rows of stage 2 PMOS with the fixed loads, and above them the strip of passives (the CMFB sense capacitors and resistors at the centre, then the nulling resistors and Miller capacitors on each side). Every matched pair is common-centroid about the axis of the core, an odd unit sits on the axis, and each reference sits beside its mirrors at the centre. Each row has a dummy at each end tied to its body. The input pair is in its own well, tied to the tail, inside a guard ring that is contacted and strapped on all four sides, and every tap strip is strapped in metal 1 along its length.
 
-signoff/pga_ota.toml signs the core on its own: zero DRC errors in KLayout's deck and in Magic's rules, an LVS match, the open-loop gain on the extraction at its four corners, and the layout fault caught. The core's area is 36,372 um2 (pga_ota.area_um2 of the `.ci/run` of commit 8b9bf4f).
+Each channel between rows has a track list in mirror order, so a p net and its n net lie at equal distance from their rail and from every bias line. p trunks run on metal 3 on the left and n trunks on the right, at equal distance from the axis, and the shared nets have a trunk on each side. vcmfb runs up the axis on a track of its own, because its wiring sets the pole of the common-mode loop (design notes). vdd and vss come in on metal 4 buses, labelled on the axis, and reach every rail from both ends through straps with via2 and via3 arrays.
+
+`make layout-table` writes doc/layout/pga_ota_wiring.csv from the drawn GDS and its extraction. It holds the wiring capacitance of each matched pair, the coupling of o1p and o1n to each bias net, the wiring of vcmfb, and the current, via count and drop of every rail junction with the drop to the source of each matched device. signoff/pga_ota.toml holds the table as a rebuilt view, and `make check-layout` holds it to the budgets below. The drops are computed from the sheet and via resistances of the kit with the design currents of the circuit files, because the sign-off extracts capacitance only.
+
+| Budget | Limit | Drawn |
+|---|---|---|
+| matched wiring (xp/xn, o1p/o1n, voutp/voutn, sensep/sensen, zp/zn, fold, load) | within 2 % or 1 fF | at most 1.35 fF apart (fold, 197.1 against 195.8 fF); xp/xn 60.8 and 60.9 fF, o1p/o1n 99.8 and 99.6 fF |
+| coupling of o1p and o1n to each bias net | within 1 fF of each other | within 0.12 fF |
+| vcmfb wiring | at most 40 fF, 2 fF to each stage 1 output | 26.0 fF, under 0.01 fF to each |
+| rail junctions | at least twice the vias that their current needs | 264 junctions, the worst 0.19 mA through 18 via2 |
+| IR drop to a matched source | under 1 mV, equal on both halves | at most 0.26 mV (xmnp), the halves within 6 uV |
+| area | at most 25,000 um2 | 19,359 um2 |
+
+### Feedback network
+
+![The drawn feedback network](doc/pga_feedback_layout.png)
+
+The 42 unit resistors (res_high_po_2p85, 5.91 um) of R2 and RF of both sides form one array of two rows. The units of the p and n sides are interleaved, each side's R2 and RF centroids coincide, and each row has a dummy unit at each end. R1 of each side lies beside the array in the same width and orientation. Below the array sit the switches, S0 and SF of each side adjacent and S12 beside them, with the decode inverters between the sides, and the MIM capacitor CF of each side with its bottom plate on the output. The xp and xn runs are short and equal: `make network-wiring` reads 17.50 fF on each from the extraction, against the budget of 2 % or 1 fF. On the extraction R1 is 2250.4 ohm and a unit 816.4 ohm at 27 C, a ratio of 2.757 against the 2.754 of the design (a scratch ngspice run of the extracted lengths at tt).
 
 ## Macromodel
 
@@ -47,24 +75,44 @@ models/pga_ota.va is a Verilog-A model of pga_ota with the same ports. `make mod
 
 | Part | Parameters | Equation, each side |
 |---|---|---|
+| bias | r_reference, reference_current | iref sees r_reference, and every current and transconductance below is scaled by V(iref) / (r_reference reference_current), the current into iref over the current of the fit |
+| supply | limit_low_headroom, limit_high_headroom, supply_current | both stages run while vdd leaves the output at least half of its fitted window between its two limits, and stop smoothly below that; vdd draws supply_current |
 | input | input_capacitance | each input draws only its capacitance to vss |
-| stage 1 | gm_stage1, r_stage1, c_stage1, stage1_level | gm_stage1 (xp - xn) / 2 into r_stage1 and c_stage1 about stage1_level |
+| stage 1 | gm_stage1, r_stage1, c_stage1, stage1_level, stage1_low_headroom, stage1_high_headroom | gm_stage1 (xp - xn) / 2 into r_stage1 and c_stage1 about stage1_level, held within its headroom of each rail |
 | CMFB | gm_cmfb | gm_cmfb ((sensep + sensen) / 2 - vcm) into both stage 1 outputs alike |
-| compensation | c_miller, r_zero | r_zero in series with c_miller from the stage 1 output to the output |
-| stage 2 | stage2_current, gm_stage2, r_stage2, stage2_uu to stage2_vvv, c_stage2, output_level | current sunk from the output, a cubic in the stage 1 swing u and the output swing v, with c_stage2 on the output |
-| range of the law | swing_low, swing_high, output_low, output_high | outside the fitted range the law follows its tangent plane |
-| reference and supply | r_reference, supply_current | iref sees the diode's resistance at its bias point, vdd draws the quiescent current |
+| compensation | c_miller_effective, r_zero_effective | r_zero_effective in series with c_miller_effective from the stage 1 output to the output |
+| stage 2 | stage2_current, gm_stage2, r_stage2, stage2_uu to stage2_vvv, stage2_pullup_current, c_stage2, output_level | the sinking device carries a cubic in the stage 1 swing u and the output swing v plus the pull-up current, floored at zero, and the pull-up device sources stage2_pullup_current |
+| range of the law | swing_low, swing_high, output_low, output_high | outside the fitted window the law follows its tangent plane |
+| output limits | limit_low_scale, limit_low_knee, limit_high_scale, limit_high_knee | each device loses a share of its current as the output comes within its headroom of a rail; the share is exactly zero, with zero slope, inside that headroom |
 
-The stage 2 law sits inside the local Miller loop and the outer loop, as the first case of the design review requires. The dominant pole is set by c_miller across the stage 1 resistance and the non-dominant pole by stage 2 against its load, and r_zero places the zero. The output common mode is held to vcm by the CMFB term, a simple loop through both stages.
+The stage 2 law sits inside the local Miller loop and the outer loop, as the first case of the design review requires. The dominant pole is set by c_miller_effective across the stage 1 resistance and the non-dominant pole by stage 2 against its load, and r_zero_effective places the zero. The output common mode is held to vcm by the CMFB term, a simple loop through both stages. Without vdd or without iref the model does not amplify.
 
-pga/model.py fits the model at one corner from two characterisation decks, which run on the core's extracted netlist. They probe the ports and the stage 1 outputs o1p and o1n, which the layout labels so that they keep their names in the extraction.
+pga/model.py fits the model at one corner from two characterisation decks, which run on the extracted core with the extracted network closing the loop (the model bench lists both cells, so both come from the sign-off netlist). They probe the ports and the stage 1 outputs o1p and o1n, which the layout labels so that they keep their names in the extraction.
 
 | Deck | Drive | Fitted |
 |---|---|---|
-| benches/model_dc.sp | the input ramped up and back down over 400 us with the loop closed by the 12 dB network, in six traces (no added load and 4 kohm per side, each with -40, 0 and +40 uA pushed into the outputs) | the stage 2 law, by linear least squares on the current that the core drives into its loads over output swings of up to 0.35 V per side, and the quiescent levels, reference resistance and supply current at zero drive |
-| benches/model_ac.sp | open loop with the network closing the loop at DC only, in three runs (differential input, vcm, and a differential current pushed into the outputs) | gm_stage1, r_stage1, c_stage1, c_miller, r_zero and c_stage2 from the stage 1 and output responses, the output impedance and the Miller coupling up to twice the unity-gain frequency, gm_cmfb from the common-mode response, and the input capacitance a decade below the unity-gain frequency |
+| benches/model_dc.sp | the input held at zero, then ramped to +0.5 V, to -0.5 V and back, with the loop closed by the 12 dB network, in six traces (no added load and 4 kohm per side, each with -40, 0 and +40 uA pushed into the outputs); the outputs reach both rails | the stage 2 law by linear least squares over output swings of up to 0.30 V a side, the HD3 row's swing with a little room, then the pull-up current and the two output limits from the ramp beyond that window only, and the quiescent levels, reference resistance and supply current at zero drive |
+| benches/model_ac.sp | open loop with the network closing the loop at DC only, in three runs (differential input, vcm, and a differential current pushed into the outputs) | gm_stage1, r_stage1, c_stage1, c_miller_effective and r_zero_effective from the stage 1 and output responses, the output impedance and the Miller coupling up to twice the unity-gain frequency, gm_cmfb from the common-mode response, and the input capacitance a decade below the unity-gain frequency |
 
-The bench model of signoff/pga.toml fits the model at each corner, then runs the HD3 deck (benches/hd3.sp) twice at that corner, once with the extracted core and once with the model in its place, the network staying on transistors in both. It prints model.hd3_delta_db, the absolute difference of the two HD3 figures, with the two poles at 2 pF on each output and the RMS error of the AC fits.
+c_stage2 is not fitted. It is read from the extracted output node, every capacitance on it except those to its own stage 1 output and to the far plate of its Miller capacitor (0.123 pF), because a free fit ran it to 1e-24 F. c_miller_effective and r_zero_effective fit to 1.75 to 2.29 pF and 76 to 320 ohm over the corners, against the 1.6 pF and 820 ohm drawn, because they also carry the stage 1 node and the parasitics about the nulling resistor. Every fitted value is held to a range (RANGES in pga/model.py), and a fit outside one stops with an error that names it.
+
+The bench model of signoff/pga.toml fits the model at each corner, then runs the HD3 deck (benches/hd3.sp) twice at that corner, once with the extracted core and once with the model in its place, the extracted network in both. It prints model.hd3_delta_db, the absolute difference of the two HD3 figures, with the two poles at 2 pF on each output and the RMS error of each fit. Its transistor HD3 equals the hd3 row at every corner of the same run.
+
+### Model cards
+
+`make model-cards` writes models/pga_ota_CORNER.spice for tt, ss_cold, ss_hot and ff_cold. Each card holds the fitted .model line and a pga_ota subcircuit with the core's ports that wraps it, and its first lines name the run and commit that fitted it and the HD3 check at 1 Vppd. A deck of the user's takes the card and the compiled model like this:
+
+```
+.include models/pga_ota_tt.spice
+xota xp xn voutp voutn voutp voutn vcm iref vdd vss pga_ota
+iref 0 iref 10u
+.control
+pre_osdi build/model/pga_ota.osdi
+...
+.endc
+```
+
+sensep and sensen go to the outputs, as in pga, and the model's currents follow the current into iref. The stage 2 law of each card was fitted over 0.30 V a side about the quiescent output (about 0.60 V to 1.20 V at each output) and its limits from there out to the rails that the core reached (0.04 V to 1.77 V at tt). Each card is checked by the HD3 of the hd3 row at 1 Vppd, within 1.7 dB at every corner, and the tt card from 0.25 to 3.5 Vppd by `make hd3-sweep`, within 2.4 dB.
 
 ## Ports
 
@@ -79,37 +127,44 @@ The bench model of signoff/pga.toml fits the model at each corner, then runs the
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `make signoff` on a clean clone of commit 571e9ac with the shared lock beside it, with the OTA core simulated from its extracted layout (Magic's extraction of build/layout/pga_ota.gds with its wiring capacitance) and the feedback network from its schematic with its estimated wire loads. signoff labels these figures "schematic" because the network is not drawn, although every one of them was simulated with the extracted core. The model row compares the macromodel, fitted in the same run to the extracted core at each corner, with that core. The typical column is the tt corner (1.8 V, 27 C), and the worst column is the worst of tt, ss_cold, ss_hot and ff_cold. The output common mode is the worst of 30 fixed-seed mismatch samples at each corner. The ten crossings of the ranges that these corners leave out are on the Crossings page, where every figure is met. The datasheet (doc/datasheet.rst) gives the minimum and maximum of each row as well.
+Every figure below comes from one whole sign-off run, `make signoff` on a clean clone of commit 5991995 with the shared lock beside it, with both blocks simulated from their extracted layouts (Magic's extraction of build/layout/pga_ota.gds and build/layout/pga_feedback.gds with their wiring capacitance). The figures of that run are kept in doc/records/signoff_values.csv and its verdicts in doc/records/signoff_runs.csv, both written by `make signoff-record`. The model row compares the macromodel, fitted in the same run to the extracted core at each corner with the extracted network around it, with the transistors. The typical column is the tt corner (1.8 V, 27 C), and the worst column is the worst of tt, ss_cold, ss_hot and ff_cold. The output common mode is the worst of 30 fixed-seed mismatch samples, at tt in the typical column. The nine crossings of the ranges that these corners leave out are on the Crossings page. The datasheet (doc/datasheet.rst) gives the minimum and maximum of each row as well.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
 | OTA open-loop DC gain | at least 74 dB (80 dB stretch, typical) | 88.6 dB | 86.1 dB | ss_hot |
-| Differential phase margin, worse range | at least 55 deg | 65.5 deg | 62.6 deg | ff_cold |
-| Common-mode phase margin, worse range | at least 50 deg | 60.8 deg | 57.9 deg | ff_cold |
-| Bandwidth, 0 dB range | at least 5 MHz | 33.6 MHz | 25.2 MHz | ss_hot |
+| Differential phase margin, worse of both ranges | at least 55 deg | 64.8 deg | 62.0 deg | ff_cold |
+| Common-mode phase margin, worse of both ranges | at least 50 deg | 60.0 deg | 57.0 deg | ff_cold |
+| Bandwidth, 0 dB range | at least 5 MHz | 33.3 MHz | 25.0 MHz | ss_hot |
 | Bandwidth, 12 dB range | at least 5 MHz | 13.3 MHz | 10.4 MHz | ss_hot |
 | HD3, 500 kHz, 1 Vppd, 12 dB range | at most -58 dBc (-66 dBc stretch) | -97.0 dBc | -90.7 dBc | ss_hot |
 | Input noise, 10 kHz to 5 MHz, 12 dB range | at most 60 uVrms | 37.7 uVrms | 43.4 uVrms | ss_hot |
-| Output common mode from vcm | at most 25 mV | 13.1 mV | 16.9 mV | ss_cold |
+| Output common mode from vcm | at most 25 mV | 12.1 mV | 15.4 mV | ss_hot |
 | Supply power | at most 4.5 mW at typical | 2.03 mW | | |
-| Gain error, both ranges | at most 0.2 dB typical, 0.3 dB every corner | 0.039 dB | 0.119 dB | ss_cold |
-| Start-up to within 25 mV of vcm | at most 10 us | 0.93 us | 1.00 us | ss_cold |
-| Model HD3 against the transistors, absolute difference | at most 3 dB | 1.78 dB | 2.26 dB | ss_cold |
+| Gain error, both ranges | at most 0.2 dB typical, 0.3 dB every corner | 0.037 dB | 0.117 dB | ss_cold |
+| Start-up to within 25 mV of vcm, from the start of a 1 us supply ramp | at most 10 us | 0.94 us | 1.01 us | ss_cold |
+| Model HD3 against the transistors, absolute difference | at most 3 dB | 1.28 dB | 1.69 dB | ss_cold |
 
-The model is the more distorted of the two at every corner (-95.2 dBc against -97.0 dBc at tt, -88.7 dBc against -90.7 dBc at ss_hot). The run ended with SIGNOFF PASS. It caught the planted network fault (tests/faults/truncated_r2.patch) by the gain-error row at all four corners, 0.717 dB to 0.768 dB, and the planted model fault (tests/faults/flipped_cubic.patch) by the model row at three corners, 2.41 dB (ss_hot, still within the row) to 8.90 dB (ff_cold). `signoff run signoff/pga_ota.toml` in the same run also ended with SIGNOFF PASS: zero DRC errors, an LVS match, an open-loop gain on the extraction of 88.6 dB at tt and 86.1 dB at ss_hot, and the planted layout fault (tests/faults/live_dummy.patch) caught by lvs.
+The model is the more distorted of the two at every corner (-95.7 dBc against -97.0 dBc at tt). The run ended with SIGNOFF PASS. It caught the planted network fault (tests/faults/transposed_r1.patch, R1 typed 3.6 um short in the network's generator, so both its netlist and its layout follow) by the gain-error row at all four corners, 1.47 dB to 1.68 dB, and the planted model fault (tests/faults/flipped_cubic.patch, the cubic term of the law in the output swing entered with a minus sign) by the model row at all four corners, 3.55 dB to 10.6 dB. In the same `make signoff`:
+
+- `signoff run signoff/pga_ota.toml` ended with SIGNOFF PASS: zero DRC errors, an LVS match, an open-loop gain on the extraction of 88.6 dB at tt and 86.1 dB at ss_hot, the layout table rebuilt equal to doc/layout/pga_ota_wiring.csv, the live-dummy fault (tests/faults/live_dummy.patch) caught by lvs, and the o1n track moved out of mirror order (tests/faults/o1n_track_order.patch) caught by `make check-layout` ("missed: bias coupling o1p/o1n to vbn").
+- `signoff run signoff/pga_feedback.toml` ended with SIGNOFF PASS: zero DRC errors, an LVS match, a gain error on the extracted network of 0.037 dB at tt and 0.117 dB at ss_cold, and the RF unit bypassed by a metal 1 strap (tests/faults/bypassed_rf_unit.patch) caught by lvs (RF of 65.01 um drawn against 70.92 um).
 
 ### Records
 
-The records too long for CI run on the macromodel, fitted at each corner to the extracted core, with the network on transistors. Both were made at commit 571e9ac, and no point of either failed.
+The records too long for CI were made on a clean clone of commit 5991995, beside the whole run above, with both blocks extracted. The IM3 and settling records run on the macromodel fitted at each corner, and the settling record and the HD3 sweep on the extracted amplifier too. No point of any record failed.
 
 | Record | Page | Result |
 |---|---|---|
-| `make im3-sweep` | doc/records/im3.rst | two tones about 500 kHz, 20 kHz and 100 kHz apart, 0.25 Vppd to 1 Vppd, both ranges, four corners. The worst IM3 is -98.4 dBc (ss_hot, 12 dB range, 100 kHz, 1 Vppd), and IM3 rises by 2 dB for each dB of output. |
-| `make settling` | doc/records/settling.rst | the range pin switched both ways through its 1 kohm drive with a 200 kHz tone present. Settling to 0.1 % takes at most 104 ns (ss_hot, 0 dB to 12 dB), and the common-mode glitch is at most 5.6 mV on the model. At tt the extracted core settles within 1 ns of the model and its glitch is 6.4 mV (0 dB to 12 dB) and 4.6 mV (12 dB to 0 dB) against 5.6 mV and 3.3 mV on the model. |
+| `make im3-sweep` | doc/records/im3.rst | two tones about 500 kHz, 20 kHz and 100 kHz apart, 0.25 Vppd to 1 Vppd, both ranges, four corners, 64 points. The worst IM3 is -99.2 dBc (ss_hot, 12 dB range, 100 kHz, 1 Vppd), and IM3 rises by 2 dB for each dB of output. |
+| `make settling` | doc/records/settling.rst | the range pin switched both ways through its 1 kohm drive with a 200 kHz tone present. Settling to 0.1 % takes at most 104 ns (ss_hot, 0 dB to 12 dB), and the common-mode glitch is at most 5.7 mV on the model. At tt the extracted amplifier settles in 82.0 ns and 51.8 ns, within 1 ns of the model, and its glitch is 7.5 mV (0 dB to 12 dB) and 6.5 mV (12 dB to 0 dB) against 5.7 mV and 3.4 mV on the model. |
+| `make hd3-sweep` | doc/records/hd3_sweep.rst | HD3 at tt in the 12 dB range from 0.25 Vppd to 3.5 Vppd on the extracted amplifier and on the model, 13 points. HD3 on the transistors is -79.9 dBc at 2 Vppd and reaches the specification's -58 dBc near 2.8 Vppd, and the model stays within 2.4 dB of the transistors over the whole sweep, so they never part by 3 dB. |
+| `make interface` | doc/records/interface.csv | gain, input resistance and DC input current in both ranges with sources of 50, 200 and 1000 ohm, four corners. At tt the 12 dB range gives 12.58 dB, 12.04 dB and 9.63 dB, the input resistance of each side is 9.85 kohm (0 dB) and 2.30 kohm (12 dB), and 19.9 uA and 31.9 uA flow out of each input. |
+| `make model-cards` | models/pga_ota_*.spice | the four cards of the Model cards section. |
+| `make crossings` | doc/crossings.rst | the shortest benches at the nine crossings, 63 figures, all met. The closest are the differential phase margin, 55.5 deg at ss_hot_low against 55 deg, and the common-mode phase margin, 52.5 deg at ff_hot_low against 50 deg. |
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, OpenVAF (which compiles the macromodel), Magic (the layout script runs the kit's device generators in it), the SKY130 kit under `$PDK_ROOT` and Python 3 with the packages of requirements.txt, among them KLayout's Python module. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, OpenVAF (which compiles the macromodel), Magic (the layout scripts run the kit's device generators in it), the SKY130 kit under `$PDK_ROOT` and Python 3 with the packages of requirements.txt, among them KLayout's Python module. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Set up the Python packages once:
 
@@ -123,7 +178,7 @@ Then run the tests and the sign-off, which is also what .ci/run does after the s
 make check
 ```
 
-`make check` builds the gm/ID tables from the kit, prints the device sizes, draws the OTA core, compiles the macromodel, runs pytest and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `signoff sim signoff/pga.toml BENCH --corner tt`, and `make hd3-halving` checks that halving the output lowers HD3 by about 12 dB.
+`make check` builds the gm/ID tables from the kit, prints the device sizes, draws the OTA core and the feedback network, measures the core's layout table and holds both layouts to their wiring and rail budgets, compiles the macromodel, runs pytest and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `signoff sim signoff/pga.toml BENCH --corner tt`, and `make hd3-halving` checks that halving the output lowers HD3 by about 12 dB.
 
 | Target | Result |
 |---|---|
@@ -131,17 +186,23 @@ make check
 | `make sizing` | each sized device with its table width, drawn width, L, gm/ID and current |
 | `make test` | pytest |
 | `make signoff` | `signoff run` on each configuration, then the pending list |
+| `make signoff-record` | doc/records/signoff_values.csv and signoff_runs.csv, every figure and verdict of the whole runs, after `make signoff` |
 | `make hd3-halving` | HD3 at 1 Vppd and 0.5 Vppd at tt, and their difference |
-| `make layout` | the drawn OTA core, build/layout/pga_ota.gds, with W, L and fingers read from circuits/ |
-| `make layout-picture` | doc/pga_ota_layout.png from that GDS |
+| `make layout` | build/layout/pga_ota.gds and pga_feedback.gds with their sizes read from circuits/, and the core's layout table in build/layout/ |
+| `make layout-table` | doc/layout/pga_ota_wiring.csv, the committed copy of that table |
+| `make check-layout` | the core's table held to its budgets, every miss named |
+| `make network-wiring` | the wiring of xp and xn on the extracted network held to 2 % or 1 fF |
+| `make layout-picture` | doc/pga_ota_layout.png and doc/pga_feedback_layout.png from the GDS |
 | `make operating-point` | each device's margin over its saturation voltage, current and gm/ID, and the controlled-load currents, on the schematic at `CORNER` (tt unless given) |
-| `make crossings` | each of ol_gain, dm_loop, cm_loop, closed_ac, function and startup once at the ten crossings of sim/crossings.toml, written to doc/crossings.rst, outside `make check` |
+| `make crossings` | each of ol_gain, dm_loop, cm_loop, closed_ac, function and startup once at the nine crossings of sim/crossings.toml, written to doc/crossings.rst, outside `make check` |
 | `make model` | the macromodel compiled by OpenVAF into build/model/pga_ota.osdi |
+| `make model-cards` | a fitted card for each corner in models/, outside `make check` |
 | `make im3-sweep` | two-tone IM3 on the macromodel at each corner, written to doc/records/im3.rst and im3.csv, outside `make check` |
-| `make settling` | range-switch settling on the macromodel at each corner and on the extracted core at tt, written to doc/records/settling.rst and settling.csv, outside `make check` |
-| `make hd3-sweep` | HD3 against output amplitude at tt on the extracted core, kept in build/records/hd3/ |
-| `make curves` | the datasheet's curves in doc/curves/ from a whole sign-off run, the records and the HD3 sweep |
-| `make datasheet` | doc/datasheet.rst from the same inputs, after `make curves` |
+| `make settling` | range-switch settling on the macromodel at each corner and on the extracted amplifier at tt, written to doc/records/settling.rst and settling.csv, outside `make check` |
+| `make hd3-sweep` | HD3 against output amplitude at tt on the extracted amplifier and on the macromodel, written to doc/records/hd3_sweep.rst and hd3_sweep.csv, outside `make check` |
+| `make interface` | gain against source resistance, input resistance and DC input current, written to doc/records/interface.csv, outside `make check` |
+| `make curves` | the datasheet's curves in doc/curves/ from the whole sign-off run and the records |
+| `make datasheet` | doc/datasheet.rst from the stamped records, after `make curves` |
 
 Each record target fits the macromodel at its corner with the code of the model bench before it runs, and writes a failed point as a row that says why, never dropping it.
 
@@ -151,10 +212,10 @@ Each record target fits the macromodel at its corner with the code of the model 
 |---|---|
 | circuits/ | one subcircuit a file |
 | benches/ | one ngspice deck a row, the shared fixture, the operating-point deck and its generated save list, the model's characterisation decks and the decks of the records |
-| models/ | the Verilog-A macromodel of the OTA core |
-| layout/ | the klayout.db script that draws the OTA core, and the script of its picture |
+| models/ | the Verilog-A macromodel of the OTA core and its fitted cards |
+| layout/ | the klayout.db scripts that draw the core and the network, the metrics of the drawn core, and the script of the pictures |
 | sim/ | the configurations of the crossings and of the records, outside signoff/ so that `make check` does not run them |
-| pga/ | gm/ID tables, sizing, waveform reading, the HD3, bandwidth, noise, phase-margin and worst-case measurements, the model fit, the records and the datasheet generator |
-| signoff/ | the two sign-off configurations (the amplifier, and the OTA core of kind analog), the copies of the locked limits and the pending list |
+| pga/ | gm/ID tables, sizing, waveform reading, the HD3, bandwidth, noise, phase-margin and worst-case measurements, the wiring reader, the model fit and cards, the records and the datasheet generator |
+| signoff/ | the three sign-off configurations (the amplifier, and the core and the network of kind analog), the copies of the locked limits and the pending list |
 | tests/ | pytest, with cases/ for inputs written here and faults/ for the planted faults |
-| doc/ | datasheet, design review, design notes, the crossings page, the picture of the drawn core, the records (records/) and the curves with their plot script (curves/) |
+| doc/ | datasheet, design review, design notes, the crossings page, the pictures of the drawn blocks, the core's layout table (layout/), the records (records/) and the curves with their plot script (curves/) |
