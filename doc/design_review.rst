@@ -234,7 +234,7 @@ The drawn core, the model and the datasheet of commit f9d8ccb were read as silic
      - The p and n halves were routed differently: xp 68.7 fF against xn 58.1 fF, o1p 88.7 against o1n 75.3, load_p 53.2 against 43.1, and o1p coupled 9.6 fF to vbp and 9.5 fF to vbn where o1n coupled under 1 fF. Tracks were ordered alphabetically and every shared trunk ran on the left.
      - serious
      - Every channel has a mirror-ordered track list, p trunks run on the left and n trunks on the right at equal distance from the axis, and shared nets have a trunk on each side.
-     - the table (every pair within 1.35 fF, xp/xn 60.8 and 60.9 fF, o1p/o1n 99.8 and 99.6 fF, bias coupling within 0.12 fF), ``make check-layout`` in ``.ci/run``, and the fault that moves one o1n track out of mirror order, caught by that check in the whole run
+     - the table (every pair within 1.34 fF, xp/xn 60.8 and 60.9 fF, o1p/o1n 99.8 and 99.6 fF, bias coupling within 0.12 fF), ``make check-layout`` in ``.ci/run``, and the fault that moves one o1n track out of mirror order, caught by that check in the whole run
    * - L3
      - Each supply rail met its trunk through one via2, 870 uA on the loads_p vdd rail and 800 uA on the stage2_n vss rail against 0.48 mA a via2, and the rails were fed from the left end only: 8.1 mV of drop at the right end of the loads_p row, about 1.5 mV of input offset. The extraction is capacitance only, so no row of the sign-off could see it.
      - serious

@@ -56,7 +56,7 @@ Each channel between rows has a track list in mirror order, so a p net and its n
 
 | Budget | Limit | Drawn |
 |---|---|---|
-| matched wiring (xp/xn, o1p/o1n, voutp/voutn, sensep/sensen, zp/zn, fold, load) | within 2 % or 1 fF | at most 1.35 fF apart (fold, 197.1 against 195.8 fF); xp/xn 60.8 and 60.9 fF, o1p/o1n 99.8 and 99.6 fF |
+| matched wiring (xp/xn, o1p/o1n, voutp/voutn, sensep/sensen, zp/zn, fold, load) | within 2 % or 1 fF | at most 1.34 fF apart (fold, 197.1 against 195.8 fF); xp/xn 60.8 and 60.9 fF, o1p/o1n 99.8 and 99.6 fF |
 | coupling of o1p and o1n to each bias net | within 1 fF of each other | within 0.12 fF |
 | vcmfb wiring | at most 40 fF, 2 fF to each stage 1 output | 26.0 fF, under 0.01 fF to each |
 | rail junctions | at least twice the vias that their current needs | 264 junctions, the worst 0.19 mA through 18 via2 |
