@@ -397,8 +397,11 @@ def rail_rows(layout, top):
         # junctions of the supply's rails and straps
         junctions = []
         for kind, members in clusters([cut for cut in cuts if cut[0] != "via1"]):
-            cx = sum(box.center().x for _, box, _, _ in members) / len(members)
-            cy = sum(box.center().y for _, box, _, _ in members) / len(members)
+            # The centre is taken in whole nanometres and the cuts in the order of their places, because a float sum
+            # in the order that the layout gives them can land either side of a rounding tie from one run to the next.
+            members = sorted(members, key=lambda cut: (round(cut[1].center().y * 1000), round(cut[1].center().x * 1000)))
+            cx = sum(round(box.center().x * 1000) for _, box, _, _ in members) / len(members) / 1000
+            cy = sum(round(box.center().y * 1000) for _, box, _, _ in members) / len(members) / 1000
             junctions.append((kind, round(cy, 2), round(cx, 2), members))
         for kind, cy, cx, members in sorted(junctions, key=lambda junction: junction[:3]):
             amps = sum((voltage(lower) - voltage(upper)) / VIAS[kind][0] for _, _, lower, upper in members)
