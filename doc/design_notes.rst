@@ -170,3 +170,8 @@ Parallel scales of the HD3 sweep
 --------------------------------
 
 ``signoff sim ... --at scale=a,b`` runs the scales side by side, two ngspice processes at once, so ``make hd3-sweep`` now runs one scale a call.
+
+Layout table that changed from run to run
+-----------------------------------------
+
+The first ``.ci/run`` of the second cut, on a fresh clone with an empty HOME, ended with SIGNOFF FAIL in signoff/pga_ota.toml, because its rebuilt check found the layout table different from the committed one. No figure differed. Some rail junctions were named at 118.53 um instead of 118.52 um, and so sorted elsewhere, because each junction's centre was a float sum of its via centres in the order that the layout database gave them, and a centre that lies on a rounding tie fell on either side of it. The centre is now summed in whole nanometres over the cuts sorted by place, and the table came out the same under both Python versions of the machine and under several hash seeds. The committed table was made again, with the same figures.

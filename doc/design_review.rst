@@ -214,7 +214,7 @@ The model and its fit were read against the transistors at tt with the model ben
 Second cut of the core, drawn network, model and datasheet
 ----------------------------------------------------------
 
-The drawn core, the model and the datasheet of commit f9d8ccb were read as silicon and as an integrator would read them: the layout script and its extraction were measured, the model was driven from a deck of its own, and the datasheet was read for what a receiver needs. The plan of the second cut, the drawn network and the model repairs was then read against the specification, the sign-off manual and the project as built, with scratch runs. Cases 15 to 19 come from that reading of the plan. Unless a row says otherwise, "the whole run" below is ``make signoff`` at commit 5991995 on a clean clone, with both blocks extracted, and "the table" is doc/layout/pga_ota_wiring.csv from the same commit.
+The drawn core, the model and the datasheet of commit f9d8ccb were read as silicon and as an integrator would read them: the layout script and its extraction were measured, the model was driven from a deck of its own, and the datasheet was read for what a receiver needs. The plan of the second cut, the drawn network and the model repairs was then read against the specification, the sign-off manual and the project as built, with scratch runs. Cases 15 to 19 come from that reading of the plan. Unless a row says otherwise, "the whole run" below is ``make signoff`` at commit 5991995 on a clean clone, with both blocks extracted, and "the table" is doc/layout/pga_ota_wiring.csv, whose figures are those of the same commit (commit 13f71c7 renamed some of its rail junctions, and no figure changed).
 
 .. list-table::
    :header-rows: 1
