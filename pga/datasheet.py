@@ -15,7 +15,6 @@ class DatasheetError(ValueError):
     pass
 
 
-VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 RECORD_COLUMNS = ["config", "bench", "where", "name", "value", "unit", "netlist"]
 RUN_COLUMNS = ["config", "verdict", "figure", "value"]
 INTERFACE_COLUMNS = ["corner", "range_db", "source_ohm", "gain_db", "input_kohm", "bias_ua"]
@@ -111,23 +110,6 @@ class Value:
     @property
     def point(self):
         return self.corner, self.sample
-
-
-def read_values(path):
-    """A values.csv of signoff, where a blank value is a figure that the run did not give."""
-    path = require_file(path, "values table")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise DatasheetError(f"{path}: the values table is empty")
-    values = []
-    for line, entry in csv_rows(path, VALUE_COLUMNS, lines, 1):
-        match = WHERE.match(entry["where"])
-        if not entry["row"] or not match:
-            raise DatasheetError(f"{path}:{line}: the row or place is not understood: {entry['row']!r} at {entry['where']!r}")
-        value = None if entry["value"] == "" else number(entry["value"], path, line, f"{entry['row']} value")
-        sample = int(match.group(2)) if match.group(2) else None
-        values.append(Value(entry["row"], match.group(1), sample, value, entry["unit"], entry["netlist"], match.group(3)))
-    return values
 
 
 def read_record(path, target, columns):

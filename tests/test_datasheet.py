@@ -47,10 +47,6 @@ def test_missing_unmeasured_and_missed_rows_are_written_down():
     assert verdicts(found["power.supply_mw"]) == ["missed at tt (worst 5.1 mW)"]
 
 
-@pytest.mark.parametrize("name", ["datasheet/values_garbled.csv", "datasheet/values_short.csv", "empty.txt", "none.csv"])
-def test_bad_values_table_fails(name):
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_values(CASES.parent / name)
 
 
 @pytest.mark.parametrize("text", ["", "config,verdict,figure,value\npga,PASS,,\n",

@@ -1,10 +1,13 @@
 import hashlib
 import json
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from pga import interface, signoff_record
+
+CASES = Path(__file__).parent / "cases"
 
 POST = """gain_0db_{source}ohm_db = {gain0}
 input_0db_{source}ohm_kohm = 9.85
@@ -76,3 +79,9 @@ def test_signoff_record_refuses_a_garbled_values_table(tmp_path, text):
     (tmp_path / "build" / "signoff" / "pga" / "spec" / "values.csv").write_text(text)
     assert signoff_record.main(["--root", str(tmp_path), "--configs", "pga", "--values", str(tmp_path / "v.csv"),
                                 "--verdicts", str(tmp_path / "r.csv")]) == 1
+
+
+@pytest.mark.parametrize("name", ["records/values_garbled.csv", "records/values_short.csv", "empty.txt", "none.csv"])
+def test_bad_values_table_fails(name):
+    with pytest.raises(signoff_record.RecordError):
+        signoff_record.row_values(CASES / name, "pga")
