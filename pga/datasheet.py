@@ -875,14 +875,14 @@ def relative(path, folder):
     return path.relative_to(folder).as_posix() if path.is_relative_to(folder) else str(path)
 
 
-def curve_list(folder, out, pictures, commit, im3_commit, settling_commit, im3_title, settling_title):
+def curve_list(folder, out, pictures, commit, hd3_commit, im3_commit, settling_commit, im3_title, settling_title):
     """Captions of the curves, which make curves draws into folder, and of the pictures of the drawn blocks."""
     base = Path(out).parent.resolve()
     listed = [
         ("closed_loop.png", "Closed-loop gain in both ranges at tt, extracted core and network, from the closed_ac "
                             f"testbench of make signoff at commit {commit}."),
         ("hd3.png", "HD3 at 500 kHz against output amplitude at tt in the 12 dB range, extracted core and network and "
-                    f"the macromodel, from make hd3-sweep at commit {commit}."),
+                    f"the macromodel, from make hd3-sweep at commit {hd3_commit}."),
         ("noise.png", "Input-referred noise density at tt in the 12 dB range, extracted core and network, from the "
                       f"noise testbench of make signoff at commit {commit}."),
         ("im3.png", f"Two-tone IM3 against output amplitude, {IM3_SOURCE}, from make im3-sweep, records {im3_commit} "
@@ -952,7 +952,8 @@ def main(argv=None):
         im3_title, settling_title = page_title(root / args.im3_page), page_title(root / args.settling_page)
         im3_commit, settling_commit = record_commit(root / args.im3_page), record_commit(root / args.settling_page)
         curves = curve_list(root / args.curves, root / args.out, [root / picture for picture in args.layout_pictures],
-                            commit, im3_commit, settling_commit, im3_title, settling_title)
+                            commit, stamped_commit(root / args.hd3_sweep), im3_commit, settling_commit, im3_title,
+                            settling_title)
         text = render(
             root=root, configuration=configuration, values=values, printed=printed, runs=runs,
             fixture=root / args.fixture, deck=root / args.deck,
