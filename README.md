@@ -52,7 +52,7 @@ From the bottom, the rows are: stage 2 NMOS with the NMOS cascodes, two rows of 
 
 Each channel between rows has a track list in mirror order, so a p net and its n net lie at equal distance from their rail and from every bias line. p trunks run on metal 3 on the left and n trunks on the right, at equal distance from the axis, and the shared nets have a trunk on each side. vcmfb runs up the axis on a track of its own, because its wiring sets the pole of the common-mode loop (design notes). vdd and vss come in on metal 4 buses, labelled on the axis, and reach every rail from both ends through straps with via2 and via3 arrays.
 
-`make layout-table` writes doc/layout/pga_ota_wiring.csv from the drawn GDS and its extraction. It holds the wiring capacitance of each matched pair, the coupling of o1p and o1n to each bias net, the wiring of vcmfb, and the current, via count and drop of every rail junction with the drop to the source of each matched device. signoff/pga_ota.toml holds the table as a rebuilt view, and `make check-layout` holds it to the budgets below. The drops are computed from the sheet and via resistances of the kit with the design currents of the circuit files, because the sign-off extracts capacitance only.
+`make layout-table` writes doc/layout/pga_ota_wiring.csv from the drawn GDS and its extraction. It holds the wiring capacitance of each matched pair, the coupling of o1p and o1n to each bias net, the wiring of vcmfb, and the current, via count and drop of every rail junction with the drop to the source of each matched device. signoff/pga_ota.toml holds the table as a rebuilt view, and `make check-layout` holds it to the budgets below. The figures below are those of the committed table, made at commit 13f71c7 from the drawn core of commit 5991995 (the GDS has not changed since), on its extracted layout. The drops are computed from the sheet and via resistances of the kit with the design currents of the circuit files, because the sign-off extracts capacitance only.
 
 | Budget | Limit | Drawn |
 |---|---|---|
@@ -67,7 +67,7 @@ Each channel between rows has a track list in mirror order, so a p net and its n
 
 ![The drawn feedback network](doc/pga_feedback_layout.png)
 
-The 42 unit resistors (res_high_po_2p85, 5.91 um) of R2 and RF of both sides form one array of two rows. The units of the p and n sides are interleaved, each side's R2 and RF centroids coincide, and each row has a dummy unit at each end. R1 of each side lies beside the array in the same width and orientation. Below the array sit the switches, S0 and SF of each side adjacent and S12 beside them, with the decode inverters between the sides, and the MIM capacitor CF of each side with its bottom plate on the output. The xp and xn runs are short and equal: `make network-wiring` reads 17.50 fF on each from the extraction, against the budget of 2 % or 1 fF. On the extraction R1 is 2250.4 ohm and a unit 816.4 ohm at 27 C, a ratio of 2.757 against the 2.754 of the design (a scratch ngspice run of the extracted lengths at tt).
+The 42 unit resistors (res_high_po_2p85, 5.91 um) of R2 and RF of both sides form one array of two rows. The units of the p and n sides are interleaved, each side's R2 and RF centroids coincide, and each row has a dummy unit at each end. R1 of each side lies beside the array in the same width and orientation. Below the array sit the switches, S0 and SF of each side adjacent and S12 beside them, with the decode inverters between the sides, and the MIM capacitor CF of each side with its bottom plate on the output. The xp and xn runs are short and equal: `make network-wiring` reads 17.50 fF on each from the extraction, against the budget of 2 % or 1 fF (the `.ci/run` of commit 5fcc703). On the extraction R1 is 2250.4 ohm and a unit 816.4 ohm at 27 C, a ratio of 2.757 against the 2.754 of the design (a scratch ngspice run of the extracted lengths at tt).
 
 ## Macromodel
 
