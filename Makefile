@@ -64,17 +64,18 @@ build/model/pga_ota.osdi: models/pga_ota.va
 	openvaf models/pga_ota.va -o $@
 
 # a card of the macromodel for each corner, fitted and checked by the model bench, written into models/ by pga/cards.py
-CARD_CORNERS := tt ss_cold ss_hot ff_cold
+# the sign-off corners of the locked limits, at which every record runs
+CORNERS := tt ss_cold ss_hot ss_hot_low ff_hot_low
 
 .PHONY: model-cards
 model-cards: layout model
 	rm -rf build/cards
-	@for corner in $(CARD_CORNERS); do \
+	@for corner in $(CORNERS); do \
 	  echo "signoff sim signoff/pga.toml model --corner $$corner"; \
 	  $(SIGNOFF) sim signoff/pga.toml model --corner $$corner --out build/cards/$$corner \
 	    || echo "model-cards: the run at $$corner failed"; \
 	done
-	$(PYTHON) -m pga.cards --config signoff/pga.toml --runs build/cards --corners $(CARD_CORNERS) --out models
+	$(PYTHON) -m pga.cards --config signoff/pga.toml --runs build/cards --corners $(CORNERS) --out models
 
 # the model's tests run the compiled model in ngspice
 test: gmid model
@@ -113,31 +114,29 @@ crossings:
 	$(PYTHON) -m pga.crossings sim/crossings.toml --benches ol_gain dm_loop cm_loop closed_ac function startup --signoff $(SIGNOFF) --out doc/crossings.rst
 
 # range-switch settling on the macromodel at every corner, and at tt on the extracted core too, outside make check
-SETTLING_CORNERS := tt ss_cold ss_hot ff_cold
 
 # a corner that fails is recorded in the table and does not stop the others, and the collector exits non-zero for it
 .PHONY: settling
 settling: layout model
-	@for corner in $(SETTLING_CORNERS); do \
+	@for corner in $(CORNERS); do \
 	  if [ $$corner = tt ]; then netlists="model transistors"; else netlists=model; fi; \
 	  echo "signoff sim sim/settling.toml settling --corner $$corner -D netlists=\"$$netlists\" --out build/records/settling/$$corner"; \
 	  $(SIGNOFF) sim sim/settling.toml settling --corner $$corner -D netlists="$$netlists" --out build/records/settling/$$corner \
 	    || echo "settling: signoff sim ended with an error at $$corner"; \
 	done
-	$(PYTHON) -m pga.settling collect build/records/settling --corners $(SETTLING_CORNERS) --transistors tt --band 1e-3 \
+	$(PYTHON) -m pga.settling collect build/records/settling --corners $(CORNERS) --transistors tt --band 1e-3 \
 	  --waveforms build/records/settling/waveforms --csv doc/records/settling.csv --rst doc/records/settling.rst
 
 # two-tone im3 with the macromodel fitted at each corner, outside make check; a corner that fails leaves failed rows and the others still run
-IM3_CORNERS := tt ss_cold ss_hot ff_cold
 
 .PHONY: im3-sweep
 im3-sweep: layout model
 	rm -rf build/records/im3
-	@for corner in $(IM3_CORNERS); do \
+	@for corner in $(CORNERS); do \
 	  echo "signoff sim sim/im3.toml im3 --corner $$corner"; \
 	  $(SIGNOFF) sim sim/im3.toml im3 --corner $$corner --out build/records/im3/$$corner || echo "im3-sweep: the run at $$corner failed"; \
 	done
-	$(PYTHON) -m pga.im3 collect sim/im3.toml --runs build/records/im3 --corners $(IM3_CORNERS) --csv doc/records/im3.csv --rst doc/records/im3.rst
+	$(PYTHON) -m pga.im3 collect sim/im3.toml --runs build/records/im3 --corners $(CORNERS) --csv doc/records/im3.csv --rst doc/records/im3.rst
 
 # hd3 against output amplitude at tt, on the transistors through the hd3 bench one scale at a time and on the
 # macromodel fitted as the model bench fits it; a point that fails stays in the record as a failed row
@@ -157,16 +156,15 @@ hd3-sweep: layout model
 	  --model build/records/hd3/model --csv doc/records/hd3_sweep.csv --rst doc/records/hd3_sweep.rst
 
 # gain against source resistance, input resistance and input bias current, outside make check
-INTERFACE_CORNERS := tt ss_cold ss_hot ff_cold
 
 .PHONY: interface
 interface: layout
 	rm -rf build/records/interface
-	@for corner in $(INTERFACE_CORNERS); do \
+	@for corner in $(CORNERS); do \
 	  echo "signoff sim sim/interface.toml interface --corner $$corner"; \
 	  $(SIGNOFF) sim sim/interface.toml interface --corner $$corner --out build/records/interface/$$corner || echo "interface: the run at $$corner failed"; \
 	done
-	$(PYTHON) -m pga.interface --runs build/records/interface --corners $(INTERFACE_CORNERS) --sources 50 200 1000 --csv doc/records/interface.csv
+	$(PYTHON) -m pga.interface --runs build/records/interface --corners $(CORNERS) --sources 50 200 1000 --csv doc/records/interface.csv
 
 # the stamped figures of the whole sign-off runs, which the datasheet reads; run after make signoff
 .PHONY: signoff-record
