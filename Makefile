@@ -63,6 +63,20 @@ build/model/pga_ota.osdi: models/pga_ota.va
 	mkdir -p build/model
 	openvaf models/pga_ota.va -o $@
 
+# phase margin of each loop at its worst corner with one group of nets at a time freed of its drawn wiring
+WIRING_NETS := o1p,o1n xstage2_zp,xstage2_zn voutp,voutn xstage1_fold_p,xstage1_fold_n \
+  xstage1_load_p,xstage1_load_n xp,xn xstage1_tail vcmfb xcmfb_sense
+
+.PHONY: wiring-cost
+wiring-cost: layout
+	rm -rf build/wiring_cost
+	$(SIGNOFF) sim signoff/pga.toml dm_loop --corner ss_hot_low --out build/wiring_cost/dm
+	$(PYTHON) -m pga.wiring_cost build/wiring_cost/dm/spec/dm_loop/ss_hot_low --bench dm_loop \
+	  --groups $(WIRING_NETS) --scratch build/wiring_cost/dm_freed
+	$(SIGNOFF) sim signoff/pga.toml cm_loop --corner ff_hot_low --out build/wiring_cost/cm
+	$(PYTHON) -m pga.wiring_cost build/wiring_cost/cm/spec/cm_loop/ff_hot_low --bench cm_loop \
+	  --groups $(WIRING_NETS) --scratch build/wiring_cost/cm_freed
+
 # a card of the macromodel for each corner, fitted and checked by the model bench, written into models/ by pga/cards.py
 # the sign-off corners of the locked limits, at which every record runs
 CORNERS := tt ss_cold ss_hot ss_hot_low ff_hot_low

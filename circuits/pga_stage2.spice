@@ -11,8 +11,8 @@ xmpn voutn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 
 
 * miller compensation
 * The bottom plate of each cap is placed on the output, where its parasitic only adds to the load.
-xrzp o1p zp vss sky130_fd_pr__res_high_po_1p41 l=2.35 ; 820 ohm, zero near the output pole
+xrzp o1p zp vss sky130_fd_pr__res_high_po_1p41 l=4 ; 1.2 kohm, its left-half-plane zero wins back the phase of the drawn fold and input wiring
 xccp zp voutp sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; 1.6 pF, 73 MHz unity gain with gm1 of 0.82 mS
-xrzn o1n zn vss sky130_fd_pr__res_high_po_1p41 l=2.35 ; 820 ohm, zero near the output pole
+xrzn o1n zn vss sky130_fd_pr__res_high_po_1p41 l=4 ; 1.2 kohm, its left-half-plane zero wins back the phase of the drawn fold and input wiring
 xccn zn voutn sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; 1.6 pF, 73 MHz unity gain with gm1 of 0.82 mS
 .ends pga_stage2

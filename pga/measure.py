@@ -136,14 +136,40 @@ def unity_frequency(frequency, gain):
     return _falling_crossing(frequency, np.abs(gain), 1.0)[2]
 
 
-def phase_margin(frequency, gain):
-    """Phase margin at the first unity crossing of a negative-feedback loop gain, and that crossing."""
+def _loop_gain(frequency, gain):
     frequency, gain = _response(frequency, np.asarray(gain, dtype=complex), "loop gain")
     if abs(gain[0]) <= 1:
         raise MeasurementError("the loop gain is below unity at the lowest frequency")
     if abs(np.angle(gain[0])) > np.pi / 2:
         raise MeasurementError("the loop gain at the lowest frequency is not positive, so the feedback sign is wrong")
+    return frequency, gain
+
+
+def phase_margin(frequency, gain):
+    """Phase margin at the unity crossing of a negative-feedback loop gain, and that crossing.
+
+    A loop gain that rises through unity again above its first crossing has no single margin, so it fails."""
+    frequency, gain = _loop_gain(frequency, gain)
     index, share, crossing = _falling_crossing(frequency, np.abs(gain), 1.0)
+    again = np.nonzero(np.abs(gain[index:]) > 1.0)[0]
+    if again.size:
+        raise MeasurementError(f"the loop gain crosses unity again near {frequency[index + again[0]]:.4g} Hz, "
+                               f"above its first crossing at {crossing:.4g} Hz")
     phase = np.unwrap(np.angle(gain))
     at_crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
     return float(180.0 + np.degrees(at_crossing)), crossing
+
+
+def gain_margin(frequency, gain):
+    """Gain margin in dB where the loop's phase first reaches -180 degrees, and that frequency."""
+    frequency, gain = _loop_gain(frequency, gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    beyond = np.nonzero(phase <= -180.0)[0]
+    if beyond.size == 0:
+        raise MeasurementError(f"the loop's phase never reaches -180 degrees up to {frequency[-1]:.4g} Hz")
+    index = beyond[0]
+    share = (-180.0 - phase[index - 1]) / (phase[index] - phase[index - 1])
+    x0, x1 = np.log10(frequency[[index - 1, index]])
+    y0, y1 = np.log10(np.maximum(np.abs(gain[[index - 1, index]]), 1e-300))
+    magnitude = 10.0 ** (y0 + share * (y1 - y0))
+    return float(-20.0 * np.log10(magnitude)), float(10.0 ** (x0 + share * (x1 - x0)))

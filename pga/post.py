@@ -64,20 +64,25 @@ def probe_margin(folder, prefix, level, driver, load, current, injected_unit):
     tv = -voltage[driver] / voltage[load]
     into_driver = injected[current] / injected_unit
     ti = into_driver / (1 - into_driver)
-    return measure.phase_margin(voltage["frequency"], measure.loop_gain(tv, ti))
+    frequency, gain = voltage["frequency"], measure.loop_gain(tv, ti)
+    margin, crossing = measure.phase_margin(frequency, gain)
+    return margin, crossing, measure.gain_margin(frequency, gain)[0]
 
 
 def loop(args):
     folder = run_folder()
     # the differential probe injects +1 and -1, so its network current counts two units
     names = {"dm_loop": ("vnetwork", "vota", "inetwork", 2.0), "cm_loop": ("vdrive", "vload", "idrive", 1.0)}[args.bench]
-    margins = []
+    margins, gain_margins = [], []
     for level, label in [(0, "0db"), (1, "12db")]:
-        margin, crossing = probe_margin(folder, args.bench, level, *names)
+        margin, crossing, gain_margin = probe_margin(folder, args.bench, level, *names)
         report(f"pm_{label}_deg", margin)
         report(f"crossing_{label}_mhz", crossing / 1e6)
+        report(f"gm_{label}_db", gain_margin)
         margins.append(margin)
+        gain_margins.append(gain_margin)
     report("pm_deg", measure.worst(margins, "min"))
+    report("gm_db", measure.worst(gain_margins, "min"))
 
 
 def closed_ac(args):

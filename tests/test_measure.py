@@ -123,6 +123,42 @@ def test_phase_margin_of_two_poles():
     assert margin == pytest.approx(expected, abs=0.5)
 
 
+def three_equal_poles(frequency, gain, pole):
+    return gain / (1 + 1j * frequency / pole) ** 3
+
+
+def test_gain_margin_of_three_equal_poles():
+    # each pole gives 60 degrees at sqrt(3) times its frequency, where |T| is gain / 8
+    frequency = np.logspace(0, 10, 4001)
+    margin, where = measure.gain_margin(frequency, three_equal_poles(frequency, 4.0, 1e6))
+    assert where == pytest.approx(np.sqrt(3) * 1e6, rel=0.005)
+    assert margin == pytest.approx(20 * np.log10(2.0), abs=0.05)
+
+
+def test_gain_margin_needs_the_phase_to_reach_180_degrees():
+    frequency = np.logspace(0, 10, 201)
+    with pytest.raises(MeasurementError, match="never reaches"):
+        measure.gain_margin(frequency, two_pole(frequency, 1e4, 1e3, 20e6))
+
+
+def resonance(frequency, height, centre, quality):
+    s = 1j * frequency / centre
+    return height * (s / quality) / (1 + s / quality + s ** 2)
+
+
+@pytest.mark.parametrize("height, fails", [(3.0, True), (0.3, False)])
+def test_second_unity_crossing_fails_the_phase_margin(height, fails):
+    # a resonance at 1 GHz, far above the first crossing near 3 MHz, lifts the loop back over unity
+    frequency = np.logspace(0, 10, 4001)
+    loop = two_pole(frequency, 1e4, 1e3, 20e6) + resonance(frequency, height, 1e9, 5.0)
+    if fails:
+        with pytest.raises(MeasurementError, match="crosses unity again"):
+            measure.phase_margin(frequency, loop)
+    else:
+        margin, crossing = measure.phase_margin(frequency, loop)
+        assert crossing < 1e8
+
+
 def test_positive_feedback_is_refused():
     frequency = np.logspace(0, 10, 201)
     with pytest.raises(MeasurementError):
