@@ -41,7 +41,7 @@ FLOOR_KNEE = 0.1
 
 # Ranges of the fitted and read values, outside which the fit is refused. The Miller capacitor and the nulling
 # resistor are effective values of the two-pole model: c_miller_effective takes in the stage 2 gate-drain and wiring
-# capacitance beside the drawn 1.6 pF MIM capacitor, and r_zero_effective falls well below the drawn 820 ohm.
+# capacitance beside the drawn 1.6 pF MIM capacitor, and r_zero_effective falls well below the drawn 1.2 kohm.
 RANGES = {
     "input_capacitance": (0.05e-12, 5e-12),
     "gm_stage1": (0.2e-3, 5e-3),
@@ -52,7 +52,7 @@ RANGES = {
     "r_stage2": (2e3, 500e3),
     "c_stage2": (0.0, 2e-12),
     "c_miller_effective": (1.2e-12, 3.2e-12),
-    "r_zero_effective": (30.0, 1640.0),
+    "r_zero_effective": (30.0, 2400.0),
     "gm_cmfb": (20e-6, 5e-3),
     "r_reference": (10e3, 500e3),
     "reference_current": (1e-6, 100e-6),
