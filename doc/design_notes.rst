@@ -175,3 +175,46 @@ Layout table that changed from run to run
 -----------------------------------------
 
 The first ``.ci/run`` of the second cut, on a fresh clone with an empty HOME, ended with SIGNOFF FAIL in signoff/pga_ota.toml, because its rebuilt check found the layout table different from the committed one. No figure differed. Some rail junctions were named at 118.53 um instead of 118.52 um, and so sorted elsewhere, because each junction's centre was a float sum of its via centres in the order that the layout database gave them, and a centre that lies on a rounding tie fell on either side of it. The centre is now summed in whole nanometres over the cuts sorted by place, and the table came out the same under both Python versions of the machine and under several hash seeds. The committed table was made again, with the same figures.
+
+Phase margin lost to the drawn wiring
+-------------------------------------
+
+Once both blocks were drawn, the differential loop had 55.5 degrees at ss_hot_low against 61.8 degrees on the schematic, and the common-mode loop 52.5 degrees at ff_hot_low. ``python3 -m pga.wiring_cost`` took the dm_loop run at ss_hot_low and the cm_loop run at ff_hot_low of ``signoff run signoff/pga.toml`` at commit cecf484 (the drawn blocks of commit 5991995, nulling resistor 820 ohm), took out every extracted capacitor of one group of nets at a time and ran the same deck again. The table gives the 0 dB margin with each group freed and what that wins, in degrees.
+
+================================  ======  =============  ======  =============
+Nets freed of their wiring        pm_dm   won at         pm_cm   won at
+                                          ss_hot_low             ff_hot_low
+================================  ======  =============  ======  =============
+none                              55.51                  52.46
+fold_p, fold_n                    58.97   3.46           52.01   -0.45
+xp, xn                            57.54   2.04           52.28   -0.17
+stage 1 tail                      57.42   1.92           55.04   2.58
+o1p, o1n                          56.11   0.60           52.40   -0.06
+load_p, load_n                    55.42   -0.09          53.63   1.17
+vcmfb                             55.52   0.01           56.21   3.76
+CMFB sense                        55.57   0.06           53.68   1.23
+voutp, voutn                      54.64   -0.87          52.69   0.24
+zp, zn                            54.28   -1.23          51.35   -1.10
+================================  ======  =============  ======  =============
+
+The folding nodes carry 197 fF of wiring, 91 fF of it to the stage 1 tail along the interleaved drain and source columns of the input pair, and the tail carries 223 fF to vss, most of it the well of the pair, which is tied to the tail and has no counterpart in the schematic. Both lower the folding pole, which costs the differential loop most. The common-mode loop loses most on vcmfb and the tail. Freeing the outputs or zp and zn lowers both margins, so their wiring was left as it is.
+
+The nulling resistor was lengthened from 2.35 um (820 ohm) to 4 um (1.2 kohm at tt), which moves its left-half-plane zero below the output pole and wins back both losses without a layout change. In a copy of the same runs with only that resistor changed, pm_dm went to 57.4, 58.8, 60.3 and 63.1 degrees at ss_hot_low for 3, 3.5, 4 and 5 um, and pm_cm at ff_hot_low to 53.9, 55.0, 56.2 and 58.4 degrees, with no corner losing margin. With 4 um drawn, ``signoff sim signoff/pga.toml dm_loop --corner ss_hot_low`` gives 60.3 degrees with a 20.0 dB gain margin, and cm_loop at ff_hot_low gives 56.2 degrees. The margin goals of signoff/pga.toml (58 and 53 degrees) hold these gains. A longer resistor raises the loop gain above the zero towards gm1 Rz times the feedback factor, so the phase-margin measurement now fails on a second unity crossing, and none was found.
+
+The model bench failed at ss_hot_low and ff_hot_low before the change, because the AC fit ran r_zero_effective to about 1e-8 ohm. With the zero inside the fitted band, the fit gives 201 ohm at ss_hot_low and the model row reads 0.82 dB there and 0.90 dB at ff_hot_low (``signoff sim signoff/pga.toml model``).
+
+Input offset of the drawn network
+---------------------------------
+
+On 30 fixed-seed samples at tt in the 12 dB range, the output offset sigma read 7.0 mV with the core extracted and the network schematic (commit f9d8ccb) and 10.6 mV with both extracted (commit de256f5). Three runs of ``signoff sim ... vocm --corner tt --samples 300`` on the extracted core of commit 6cafa7e separate the causes:
+
+==========================================================  ================  ================
+Run                                                         Output, 12 dB     Input referred
+==========================================================  ================  ================
+network schematic (scratch configuration without its GDS)   8.86 mV           2.22 mV
+network extracted (signoff/pga.toml)                        8.81 mV           2.20 mV
+network extracted, input common mode at 0.9 V (no DC
+current through the network, scratch copy of the deck)      8.53 mV           2.13 mV
+==========================================================  ================  ================
+
+The drawn network adds no offset. The 7.0 and 10.6 mV were two sets of 30 draws, and the extraction changes the order of the network's devices and so which draws they take, while a sigma from 30 samples spreads by about 13 %. The DC current from the output common mode to the input common mode turns the mismatch of RF and R1 into about 2.2 mV at the output (the root of the difference of squares of the second and third rows). The rest is the core's own mismatch, about 1.7 mV at its input in both ranges (3.47 mV at the output in the 0 dB range of the second run, where the noise gain is 2). The offset was not reduced in this cut.
