@@ -6,10 +6,11 @@ vsourcep sp 0 dc 0.5
 vsourcen sn 0 dc 0.5
 .param level=0
 vrange rangedrive 0 {vdd * level}
+venable enabledrive 0 {vdd}
 
 ; ota opened between stage 2 and the cmfb sense
 ; Both common-mode paths cross the break, the cmfb sense and the network back to the pair and its tail.
-xota xp xn drivep driven voutp voutn vcm iref vdd vss pga_ota
+xota xp xn drivep driven voutp voutn vcm iref ena vdd vss pga_ota
 xnetwork vinp vinn xp xn voutp voutn range vdd vss pga_feedback
 
 ; middlebrook probe in common mode, stage 2 side drive* and load side vout*

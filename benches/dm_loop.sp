@@ -5,10 +5,11 @@
 vsourcep sp 0 dc 0.5
 vsourcen sn 0 dc 0.5
 vrange rangedrive 0 {vdd * level}
+venable enabledrive 0 {vdd}
 .param level=0
 
 xnetwork vinp vinn netp netn voutp voutn range vdd vss pga_feedback
-xota xp xn voutp voutn voutp voutn vcm iref vdd vss pga_ota
+xota xp xn voutp voutn voutp voutn vcm iref ena vdd vss pga_ota
 
 ; middlebrook probe, network side net* and ota side x*
 vinjectp xp netp dc 0 ac 0

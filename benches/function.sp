@@ -11,8 +11,9 @@
 vsourcep sp 0 dc 0.5 sin(0.5 {amplitude} {frequency})
 vsourcen sn 0 dc 0.5 sin(0.5 {-amplitude} {frequency})
 vrange rangedrive 0 pwl(0 0 15u 0 15.001u {vdd})
+venable enabledrive 0 {vdd}
 
-xdut vinp vinn voutp voutn vcm iref range vdd vss pga
+xdut vinp vinn voutp voutn vcm iref range ena vdd vss pga
 
 .options method=gear reltol=1e-5
 .control

@@ -15,8 +15,9 @@ vupperp tonep 0 dc 0.5 sin(0.5 {amplitude} {upper})
 vlowern sn tonen dc 0 sin(0 {-amplitude} {lower})
 vuppern tonen 0 dc 0.5 sin(0.5 {-amplitude} {upper})
 vrange rangedrive 0 {range_db > 6 ? vdd : 0}
+venable enabledrive 0 {vdd}
 
-xdut vinp vinn voutp voutn vcm iref range vdd vss pga
+xdut vinp vinn voutp voutn vcm iref range ena vdd vss pga
 
 .options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15
 .tran 1n {stop} 0 1n

@@ -7,9 +7,10 @@
 vsourcep sp 0 dc 0.5
 vsourcen sn 0 dc 0.5
 vrange rangedrive 0 {vdd}
+venable enabledrive 0 {vdd}
 
 xnetwork vinp vinn netp netn voutp voutn range vdd vss pga_feedback
-xota xp xn corep coren corep coren vcmcore iref vdd vss pga_ota
+xota xp xn corep coren corep coren vcmcore iref ena vdd vss pga_ota
 
 ; the network closes the loop at dc only, and the ac drive reaches the core inputs alone
 lclosep netp xp 1e9

@@ -10,9 +10,10 @@ vdrive drive 0 pwl(0 0 10u 0 110u 0.5 310u -0.5 410u 0)
 bsourcep sp 0 v = 0.5 + v(drive) / 2
 bsourcen sn 0 v = 0.5 - v(drive) / 2
 vrange rangedrive 0 {vdd}
+venable enabledrive 0 {vdd}
 
 xnetwork vinp vinn xp xn voutp voutn range vdd vss pga_feedback
-xota xp xn corep coren corep coren vcm iref vdd vss pga_ota
+xota xp xn corep coren corep coren vcm iref ena vdd vss pga_ota
 
 ; the current that the core drives into its loads, sense resistors excluded
 voutmeasp corep voutp 0

@@ -9,8 +9,9 @@ vcommon common 0 0.5
 esourcep sp common drive 0 0.5
 esourcen sn common drive 0 -0.5
 vrange rangedrive 0 {vdd}
+venable enabledrive 0 {vdd}
 
-xdut vinp vinn voutp voutn vcm iref range vdd vss pga
+xdut vinp vinn voutp voutn vcm iref range ena vdd vss pga
 
 .control
 set num_threads=1

@@ -6,9 +6,10 @@
 vsourcep sp 0 dc 0.5
 vsourcen sn 0 dc 0.5
 vrange rangedrive 0 {vdd}
+venable enabledrive 0 {vdd}
 
 xnetwork vinp vinn netp netn voutp voutn range vdd vss pga_feedback
-xota xp xn voutp voutn voutp voutn vcm iref vdd vss pga_ota
+xota xp xn voutp voutn voutp voutn vcm iref ena vdd vss pga_ota
 
 ; the network closes the loop at dc only, and the ac drive reaches the ota inputs alone
 lclosep netp xp 1e9

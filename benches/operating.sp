@@ -7,8 +7,9 @@ vsourcep sp 0 dc 0.5
 vsourcen sn 0 dc 0.5
 .param level=0
 vrange rangedrive 0 {vdd * level}
+venable enabledrive 0 {vdd}
 
-xdut vinp vinn voutp voutn vcm iref range vdd vss pga
+xdut vinp vinn voutp voutn vcm iref range ena vdd vss pga
 .include $ROOT/benches/operating_devices.spice
 
 .control

@@ -13,8 +13,9 @@
 vsourcep sp 0 dc 0.5 sin(0.5 {amplitude} {frequency})
 vsourcen sn 0 dc 0.5 sin(0.5 {-amplitude} {frequency})
 vrange rangedrive 0 pwl(0 {vdd * initial} {edge} {vdd * initial} {edge + transition} {vdd * up})
+venable enabledrive 0 {vdd}
 
-xdut vinp vinn voutp voutn vcm iref range vdd vss pga
+xdut vinp vinn voutp voutn vcm iref range ena vdd vss pga
 
 .options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15
 .control

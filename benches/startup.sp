@@ -7,8 +7,9 @@ vsourcep sp 0 dc 0.5
 vsourcen sn 0 dc 0.5
 .param level=0 force=0 forcelevel=0
 vrange rangedrive 0 {vdd * level}
+venable enabledrive 0 pwl(0 {vdd * (1 - ramp)} 1u {vdd})
 
-xdut vinp vinn voutp voutn vcm iref range vdd vss pga
+xdut vinp vinn voutp voutn vcm iref range ena vdd vss pga
 .save v(voutp) v(voutn) v(vcm)
 
 ; outputs held at a rail until 100 ns where force is 1

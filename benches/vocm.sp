@@ -5,10 +5,11 @@
 vsourcep sp 0 dc 0.5
 vsourcen sn 0 dc 0.5
 vrange rangedrive 0 pwl(0 0 10u 0 10.001u {vdd})
+venable enabledrive 0 {vdd}
 
 ; ota at the top level, where its inner nets keep their names in an extracted netlist
 ; The mismatch draws follow the instance order. Keep xota ahead of xnetwork, as in pga, to repeat its samples.
-xota xp xn voutp voutn voutp voutn vcm iref vdd vss pga_ota
+xota xp xn voutp voutn voutp voutn vcm iref ena vdd vss pga_ota
 xnetwork vinp vinn xp xn voutp voutn range vdd vss pga_feedback
 
 .control

@@ -1,4 +1,9 @@
-.subckt pga_bias iref vbn vbnc vbp vbpc vbtail vbcm vdd vss
+.subckt pga_bias iref ena enb vbn vbnc vbp vbpc vbtail vbcm vdd vss
+
+* enable
+xinv_p enb ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives only the nmos off devices
+xinv_n enb ena vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 0.5 for low leakage while ena is low
+xshunt_iref iref enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds iref under 15 mV at 10 uA, far below the master's threshold
 
 * master and nmos pulls
 xmaster iref iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 10 uA, 4 um fingers shared with every pull
@@ -31,4 +36,14 @@ xncas_diode vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.
 
 * cmfb tail reference
 xcm_ref vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cmfb tail unit at 7 uA
+
+* off rails
+* vbpc and vbnc must be released no later than vbp and vbn. vbp falls about twice as fast as vbpc, and with
+* xload_cas still off the loop through xload_ref is open, so vbp would run to vss and turn every stage 2 load hard on.
+xoff_tail vbtail ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, the line carries no current once iref is shunted
+xoff_load vbp ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, as xoff_tail
+xoff_pcas vbpc ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, as xoff_tail
+xoff_sink vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, as xoff_tail
+xoff_ncas vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, as xoff_tail
+xoff_cm vbcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, as xoff_tail
 .ends pga_bias

@@ -1,4 +1,4 @@
-.subckt pga_cmfb voutp voutn vcm vcmfb vbcm vdd vss
+.subckt pga_cmfb voutp voutn vcm vcmfb vbcm ena vdd vss
 
 * output common-mode sense
 xrsp voutp sense vss sky130_fd_pr__res_high_po_0p69 l=105 ; 50 kohm, light load beside the 10 kohm feedback
@@ -50,4 +50,7 @@ xmtail5 tail vbcm vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd
 xmtail6 tail vbcm vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 xmtail7 tail vbcm vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 xmtail8 tail vbcm vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+
+* off rail
+xoff_cmfb vcmfb ena vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width, as vcmfb sets a pole of the common-mode loop
 .ends pga_cmfb
