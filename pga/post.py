@@ -177,6 +177,88 @@ def startup(args):
     report("settle_us", measure.worst(times, "max"))
 
 
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of values from start to stop."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError(f"too few samples from {start:.4g} s to {stop:.4g} s")
+    return float(np.trapezoid(values[window], time[window]) / np.ptp(time[window]))
+
+
+def off_current(args):
+    folder = run_folder()
+    currents = []
+    start = args.fall + args.delay
+    stop = start + args.average
+    for level, label in [(0, "0db"), (1, "12db")]:
+        path = folder / f"off_current_{level}.txt"
+        table = read_table(path, ["time", "supply", "inputp", "inputn", "reference", "v(voutp)", "v(voutn)"])
+        time = table["time"]
+        require_span(path, time, 0, stop)
+        running = window_mean(time, table["supply"], args.fall - args.average, args.fall)
+        current = window_mean(time, table["supply"], start, stop)
+        # a supply current that does not drop shows an enable edge of the wrong sense or a current of the wrong sign
+        if not current < running:
+            raise MeasurementError(f"{label} range: the supply current does not fall after the enable edge "
+                                   f"({running:.4g} A before it, {current:.4g} A after)")
+        report(f"vdd_{label}_na", 1e9 * current)
+        inputs = [abs(window_mean(time, table[name], start, stop)) for name in ("inputp", "inputn")]
+        report(f"input_{label}_na", 1e9 * max(inputs))
+        report(f"vcm_{label}_na", 1e9 * abs(window_mean(time, table["reference"], start, stop)))
+        common = (table["v(voutp)"] + table["v(voutn)"]) / 2
+        report(f"output_common_{label}_v", window_mean(time, common, start, stop))
+        currents.append(current)
+    report("vdd_na", 1e9 * measure.worst(currents, "max"))
+
+
+def wake_time(time, differential, common, reference, edge, settled, relative, band, expected):
+    """Time from the edge until the differential output stays within relative of its settled value and the
+    common mode within band of its own, both taken as the mean over the last settled seconds of the run.
+
+    The settled differential output must lie within 10 % of expected, and the outputs must lie outside the bands
+    just before the edge, so a run in which the amplifier never stopped or never woke is refused."""
+    if not time[0] < edge < time[-1] - settled:
+        raise MeasurementError(f"the edge at {edge:.4g} s does not lie inside the run with {settled:.4g} s to spare")
+    final_differential = window_mean(time, differential, time[-1] - settled, time[-1])
+    final_common = window_mean(time, common - reference, time[-1] - settled, time[-1])
+    if abs(final_differential - expected) > 0.1 * abs(expected):
+        raise MeasurementError(f"the differential output settles at {final_differential:.4g} V, not near {expected:.4g} V")
+    if abs(final_common) > band:
+        raise MeasurementError(f"the output common mode settles {1e3 * final_common:.3g} mV from vcm")
+    outside = (np.abs(differential - final_differential) > relative * abs(final_differential)) | \
+              (np.abs(common - reference - final_common) > band)
+    before = np.nonzero(time < edge)[0]
+    if not outside[before[-1]]:
+        raise MeasurementError("the outputs already sit at their settled values before the edge")
+    if outside[-1]:
+        raise MeasurementError("the outputs are not settled at the end of the run")
+    last = np.nonzero(outside)[0][-1]
+    return max(time[last + 1] - edge, 0.0)
+
+
+def wake_up(args):
+    folder = run_folder()
+    times, peaks = [], []
+    for name in args.runs:
+        path = folder / f"wake_up_{name}.txt"
+        table = read_table(path, ["time", "v(voutp)", "v(voutn)", "v(vcm)", "supply"])
+        time = table["time"]
+        require_span(path, time, 0, args.stop)
+        differential = table["v(voutp)"] - table["v(voutn)"]
+        common = (table["v(voutp)"] + table["v(voutn)"]) / 2
+        settle = wake_time(time, differential, common, table["v(vcm)"], args.edge, args.settled, args.relative,
+                           args.band, args.output)
+        peak = float(np.max(table["supply"][time >= args.edge]))
+        if peak <= 0:
+            raise MeasurementError(f"{name}: the supply current after the edge is never positive (a current of the wrong sign?)")
+        report(f"settle_{name}_us", 1e6 * settle)
+        report(f"peak_{name}_ma", 1e3 * peak)
+        times.append(settle)
+        peaks.append(peak)
+    report("settle_us", 1e6 * measure.worst(times, "max"))
+    report("peak_ma", 1e3 * measure.worst(peaks, "max"))
+
+
 def operating(args):
     folder = run_folder()
     margins = []
@@ -281,6 +363,22 @@ def main(argv=None):
     command.add_argument("--release", type=float, required=True)
     command.add_argument("--band", type=float, required=True)
     command.set_defaults(handler=startup)
+
+    command = commands.add_parser("off_current")
+    command.add_argument("--fall", type=float, required=True, help="time of the falling enable edge")
+    command.add_argument("--delay", type=float, required=True, help="wait after the edge before the current is read")
+    command.add_argument("--average", type=float, required=True)
+    command.set_defaults(handler=off_current)
+
+    command = commands.add_parser("wake_up")
+    command.add_argument("--runs", nargs="+", required=True)
+    command.add_argument("--edge", type=float, required=True, help="time of the rising enable edge")
+    command.add_argument("--stop", type=float, required=True)
+    command.add_argument("--settled", type=float, required=True, help="span at the end of each run that gives the settled outputs")
+    command.add_argument("--relative", type=float, required=True, help="band of the differential output, a share of its settled value")
+    command.add_argument("--band", type=float, required=True, help="band of the output common mode, in V")
+    command.add_argument("--output", type=float, required=True, help="the settled differential output that the input gives, in V")
+    command.set_defaults(handler=wake_up)
 
     args = parser.parse_args(argv)
     try:
