@@ -1,14 +1,17 @@
 `include "disciplines.vams"
 
 // two-stage miller macromodel of pga_ota, fitted at one corner by pga.model
-module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, vdd, vss);
-    inout xp, xn, voutp, voutn, sensep, sensen, vcm, iref, vdd, vss;
-    electrical xp, xn, voutp, voutn, sensep, sensen, vcm, iref, vdd, vss;
+module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, ena, vdd, vss);
+    inout xp, xn, voutp, voutn, sensep, sensen, vcm, iref, ena, vdd, vss;
+    electrical xp, xn, voutp, voutn, sensep, sensen, vcm, iref, ena, vdd, vss;
     electrical o1p, o1n, zp, zn;
 
     // reference input
     parameter real r_reference = 6e4 from (0:inf);
     parameter real reference_current = 1e-5 from (0:inf);
+
+    // enable, with the iref shunt that takes the reference while ena is low
+    localparam real r_shunt = 1e3;
 
     // input pair and stage 1
     parameter real input_capacitance = 1e-12 from [0:inf);
@@ -56,7 +59,7 @@ module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, vdd, 
     parameter real gm_cmfb = 4e-4 from [0:inf);
     parameter real supply_current = 1e-3 from [0:inf);
 
-    real bias, room, powered, drive, differential, common_error;
+    real switched, enabled, bias, room, powered, drive, differential, common_error;
     real swing_p, swing_n, output_p, output_n, sink_p, sink_n, source_p, source_n;
 
     // Outside its fitted range the law is continued along its tangent plane at the edge.
@@ -123,8 +126,12 @@ module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, vdd, 
     endfunction
 
     analog begin
-        // every current of the model follows the current into iref
-        bias = max(V(iref, vss), 0) / (r_reference * reference_current);
+        // ena switches between a third and two thirds of the supply, as the core's inverter does
+        switched = V(ena, vss) / max(V(vdd, vss), 0.1) * 3 - 1;
+        enabled = switched <= 0 ? 0 : (switched >= 1 ? 1 : switched * switched * (3 - 2 * switched));
+
+        // every current of the model follows the current into iref, which the shunt takes while ena is low
+        bias = enabled * max(V(iref, vss), 0) / (r_reference * reference_current);
 
         // the stages run while the output keeps at least half of its fitted window between its two limits
         room = 2 * (V(vdd, vss) - limit_high_headroom - limit_low_headroom) / (output_high - output_low);
@@ -168,8 +175,8 @@ module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, vdd, 
         I(voutp, vss) <+ drive * (sink_p - source_p) + c_stage2 * ddt(V(voutp, vss));
         I(voutn, vss) <+ drive * (sink_n - source_n) + c_stage2 * ddt(V(voutn, vss));
 
-        // reference resistance and quiescent supply current
-        I(iref, vss) <+ V(iref, vss) / r_reference;
+        // reference resistance or shunt, and quiescent supply current
+        I(iref, vss) <+ V(iref, vss) * (enabled / r_reference + (1 - enabled) / r_shunt);
         I(vdd, vss) <+ drive * supply_current;
     end
 endmodule

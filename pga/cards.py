@@ -93,6 +93,7 @@ def card(name, corner, parameters, figures, reach, version):
         f"{figures['hd3_model_dbc']:.2f} dBc against {figures['hd3_transistors_dbc']:.2f} dBc on the transistors, "
         f"{figures['hd3_delta_db']:.2f} dB apart",
         "* needs the compiled model, loaded by pre_osdi before the circuit is read",
+        "* ena low stops both stages, shunts iref and leaves the outputs high impedance, as in the core",
         f".subckt pga_ota {model.PORTS}",
         f"nmacro {model.PORTS} {model_name}",
         ".ends pga_ota",

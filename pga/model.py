@@ -17,7 +17,7 @@ from pga.waveform import WaveformError, read_table
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "pga_ota.osdi"
 MODULE = "pga_ota_macromodel"
-PORTS = "xp xn voutp voutn sensep sensen vcm iref vdd vss"
+PORTS = "xp xn voutp voutn sensep sensen vcm iref ena vdd vss"
 
 # added loads and currents of benches/model_dc.sp, each traced by a ramp up, down and back to zero
 DC_RUNS = [(load, inject) for load in ("1e12", "4e3") for inject in ("-40e-6", "0", "40e-6")]

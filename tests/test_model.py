@@ -375,13 +375,14 @@ vdd vdd 0 {supply}
 vss vss 0 0
 iref 0 iref {reference}
 vcm vcm 0 0.9
+vena ena 0 {supply}
 vinp inp 0 dc {0.9 + drive / 2} ac 0.5
 vinn inn 0 dc {0.9 - drive / 2} ac -0.5
 r1p inp xp 2.3k
 r1n inn xn 2.3k
 rfp voutp xp 9.2k
 rfn voutn xn 9.2k
-x1 xp xn voutp voutn voutp voutn vcm iref vdd vss pga_ota
+x1 xp xn voutp voutn voutp voutn vcm iref ena vdd vss pga_ota
 .control
 pre_osdi OSDI
 RUNS
