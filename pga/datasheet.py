@@ -46,6 +46,7 @@ PINS = [
     ("vcm", "input", "output common-mode reference, drives gates only"),
     ("iref", "input", "reference current into a diode-connected nfet_01v8"),
     ("range", "input", "static CMOS level, 1 selects the 12 dB range and 0 the 0 dB range"),
+    ("ena", "input", "static CMOS level, 1 enables the amplifier and 0 turns every bias current off"),
     ("vdd, vss", "supply", "supply and ground"),
 ]
 

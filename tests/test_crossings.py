@@ -45,8 +45,11 @@ def test_configuration_without_crossings_fails():
 
 def test_crossings_config_reads_its_own_corners_and_the_drawn_cells():
     found, benches, rows, drawn = crossings.read_config("sim/crossings.toml", Path(__file__).parent.parent)
-    assert len(found) == 9
-    assert all(corner["name"] != "ss_cold_high" for corner in found)
+    assert len(found) == 8
+    names = [corner["name"] for corner in found]
+    # the sign-off corners are not run again as crossings
+    assert not {"ss_cold_high", "ss_hot_low", "ff_hot_low"} & set(names)
+    assert "ff_cold" in names
     assert "cm_loop" in benches
     assert drawn == ["pga_feedback", "pga_ota"]
     assert all(row.name != "power" for row in rows)

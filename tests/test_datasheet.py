@@ -136,7 +136,7 @@ def test_datasheet_is_written_with_every_row(tmp_path):
     assert "Supply power" in text and "record *Two-tone intermodulation*" in text and "1 failed" in text
     assert "SIGNOFF FAIL" in text and "5.1 mW" in text and "24,100" in text and "29,300" in text
     assert "12.58 (12.48 to 12.58)" in text and "31.9 uA in the 12 dB range" in text
-    assert ".subckt pga vinp vinn voutp voutn vcm iref range vdd vss" in text
+    assert ".subckt pga vinp vinn voutp voutn vcm iref range ena vdd vss" in text
     assert "-58 dBc at about 2.8 Vppd" in text and "within 3 dB of each other over the whole sweep" in text
 
 
