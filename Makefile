@@ -28,11 +28,14 @@ circuits/pga_feedback.spice: circuits/pga_feedback.py
 build/layout/pga_feedback.gds: layout/pga_feedback.py layout/kit.py pga/devices.py pga/spice.py circuits/pga_feedback.spice
 	$(PYTHON) -m layout.pga_feedback --out $@
 
-# wiring load of xp against xn on the drawn network, within 2 % or 1 fF of each other
+# wiring of the matched nodes of the drawn network, each p net within 2 % or 1 fF of its n net, and the couplings
+# of xp and xn to each range line within 0.2 fF of each other; every miss is named
 .PHONY: network-wiring
 network-wiring: layout
 	$(SIGNOFF) extract signoff/pga_feedback.toml pga_feedback
-	$(PYTHON) -m pga.capacitance build/extracted/pga_feedback.spice --pair xp xn --percent 2 --femtofarads 1
+	$(PYTHON) -m pga.capacitance build/extracted/pga_feedback.spice --percent 2 --femtofarads 1 \
+	  --pair xp xn --pair tapp tapn --pair endp endn --pair feedbackp feedbackn \
+	  --coupling xp xn gain0 --coupling xp xn gain12 --coupling-femtofarads 0.2
 
 # wiring capacitance, rail junctions and source drops of the drawn core, measured on its GDS and its extraction
 build/layout/pga_ota_wiring.csv: build/layout/pga_ota.gds layout/pga_ota_metrics.py

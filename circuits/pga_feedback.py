@@ -1,9 +1,9 @@
 import sys
 from pathlib import Path
 
-# res_high_po_2p85 segments of 817 ohm, r1 of 2250 ohm, cf of 0.41 pF
+# res_high_po_2p85 segments of 817 ohm, r1 of two 1125 ohm halves, cf of 0.41 pF
 unit_l = 5.91
-r1_l = 18.495
+r1_half_l = 8.62
 cf_side = 14.17
 wn = 6
 wp = 1
@@ -35,7 +35,8 @@ def side(s):
     vin, x, vout = f"vin{s}", f"x{s}", f"vout{s}"
     tap, end, feedback = f"tap{s}", f"end{s}", f"feedback{s}"
     lines = [f"* input string, {s} side"]
-    lines.append(f"xr1{s} {vin} {tap} vss {resistor} l={r1_l:g} ; 2250 ohm, r1 + r(s12) = 2300 ohm")
+    lines.append(f"xr1{s}1 {vin} r1{s} vss {resistor} l={r1_half_l:g} ; two halves of 1125 ohm, 1.378 units each")
+    lines.append(f"xr1{s}2 r1{s} {tap} vss {resistor} l={r1_half_l:g} ; r1 2250 ohm, 2.756 units, r1 + r(s12) = 2300 ohm")
     lines += chain(f"r2{s}", tap, end, r2_units, "9 units of 817 ohm, 3 (r1 + 200), w 2.85 for matching")
     lines.append("")
     lines.append(f"* feedback resistor, {s} side")
@@ -68,7 +69,8 @@ text.append(mos("xdecode0p", "gain0", "range", "vdd", "vdd", "pfet_01v8", 2, 0.1
 text.append(mos("xdecode12n", "gain12", "gain0", "vss", "vss", "nfet_01v8", 1, 0.15))
 text.append(mos("xdecode12p", "gain12", "gain0", "vdd", "vdd", "pfet_01v8", 2, 0.15))
 text.append("")
-text.append("* R1 is a single segment because R1 + 200 ohm, not R1, is the multiple of the unit.")
+text.append("* R1 is 2.756 units, because R1 + 200 ohm, not R1, is the multiple of the unit. It is drawn as two")
+text.append("* halves of 1.378 units placed about the centre of the array, so its centroid is that of the units.")
 text.append("* The 200 ohm source does not track the poly, so the 12 dB gain moves by about 0.1 dB")
 text.append("* over the resistor corners.")
 text.append("")

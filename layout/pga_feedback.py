@@ -2,7 +2,7 @@ import argparse
 import re
 import sys
 import tempfile
-from dataclasses import dataclass, field
+from collections import namedtuple
 from pathlib import Path
 
 import klayout.db as db
@@ -13,56 +13,74 @@ from pga.devices import NetlistError, subcircuits
 RESISTOR = "sky130_fd_pr__res_high_po_2p85"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
-# resistor array, bottom row first; every row is checked against the unit counts of the circuit
-LEGEND = {"Rp": "xr2p", "Rn": "xr2n", "Fp": "xrfp", "Fn": "xrfn", "D": "dummy"}
+# resistor array, bottom row first, one column a letter counted from the axis at the centre; H is a half of R1,
+# D a dummy unit and d a dummy of the half's length, and every string has its centroid at the middle of the array
+LEGEND = {"Hp": "xr1p", "Hn": "xr1n", "Rp": "xr2p", "Rn": "xr2n", "Fp": "xrfp", "Fn": "xrfn"}
 ROWS = [
-    "D Fn Rn Fp Fn Rn Fp Fn Rn Rp Fn Rp Fn Rp Rn Fn Fp Rn Fn Fp Rn Fn D",
-    "D Fp Rp Fn Fp Rp Fn Fp Rp Rn Fp Rn Fp Rn Rp Fp Fn Rp Fp Fn Rp Fp D",
+    "d Hp Fn Fp Fp Fn Rn Rp Rp D Rn Rn Rp Fp Fn Fn Fp Hn d",
+    "D D  Fn Fp Fp Fn Rn Rp Rp D Rn Rn Rp Fp Fn Fn Fp D  D",
+    "d Hn Fn Fp Fp Fn Rn Rp Rp D Rn Rn Rp Fp Fn Fn Fp Hp d",
 ]
-# order in which each string visits its units: row, direction, and how many units (all when omitted)
-WALKS = {"Rp": "1> 0<", "Rn": "1< 0>", "Fp": "0>1 1> 0<", "Fn": "0<1 1< 0>"}
-PAIRS = {"p": ("Rp", "Fp"), "n": ("Rn", "Fn")}
 
-# channels under, between and over the rows, lowest track first; "Fp.1" is a link of the Fp string between
-# two units of row 1 and "Fp.x" one between the rows; a track holds several nets only where they never meet
+# each p string from its first net: its columns in order, ^ upward and v downward; the n strings are mirror images
+STRINGS = {"Hp": ("vinp", "8v -8v"), "Rp": ("tapp", "-2^ 3^ -1v"), "Fp": ("voutp", "-5^ 4v 7^ -6v")}
+
+# metal 2 tracks under, between and over the rows, lowest first from a height over the centre of a row; "a | b"
+# holds a left of the axis and its mirror b right of it, a link across the axis has its mirror on the next track,
+# and Fp.1 is the link after the first column of Fp. A track may pass over unit ends, and meets its own by a via.
 CHANNELS = [
-    ["vss", "voutp | Rp.0 | voutn", "feedbackp | feedbackn", "endp | endn", "tapp | tapn", "Fn.0 | Fp.0", "Rn.0"],
-    ["tapp | Rn.0 | Rp.0 | endn", "Fn.0 | Fn.x", "Fp.1 | Fp.x", "Fn.1", "Fp.0", "Rp.1 | Rn.1", "Rn.x | Rp.x"],
-    ["tapn", "Fp.1", "Fn.1 | Rn.1", "Rp.1"],
+    (0, -6.5, ["tapp | tapn", "endp | endn", "voutp | voutn", "feedbackp | feedbackn", "Fn.2 | Fp.2"]),
+    (0, 0.0, []),
+    (2, -4.4, ["Hp.1", "Hn.1"]),
+    (2, 3.3, ["Rp.1", "Rn.1", "Rp.2", "Rn.2", "Fp.1", "Fn.1", "Fp.3", "Fn.3"]),
 ]
 
-# switch band under the array: each device token is a column with its nfet above its pfet, ^net a strap in
-# metal 3 that joins the tracks of net; S0 and SF of a side sit together, and the band is mirrored about its axis
-BAND = ("^tapp ^endp ^feedbackp S12p S12p S12p S12p S0p SFp ^gain0 ^vss I0 ^range I12 ^vdd ^gain12 "
-        "SFn S0n S12n S12n S12n S12n ^feedbackn ^endn ^tapn")
-DEVICES = {"S12p": r"xs12p\d+", "S0p": "xs0p", "SFp": "xsfp", "S12n": r"xs12n\d+", "S0n": "xs0n", "SFn": "xsfn",
+# switch band under the array, mirrored about the axis but for the two inverters: a device letter is a column with
+# its nfet above its pfet and its drain towards the axis, and ^net a metal 3 strap joining every track of net
+BAND = ("^tapp ^endp ^feedbackp S12p S12p S12p S12p S0p SFp ^vss ^vdd ^gain12 ^gain0 I0 ^range I12 "
+        "^gain0 ^gain12 ^vdd ^vss SFn S0n S12n S12n S12n S12n ^feedbackn ^endn ^tapn")
+DEVICES = {"S12p": r"xs12p\d", "S0p": "xs0p", "SFp": "xsfp", "S12n": r"xs12n\d", "S0n": "xs0n", "SFn": "xsfn",
            "I0": "xdecode0", "I12": "xdecode12"}
-MIRRORED = {"S12n", "S0n", "SFn"}
 BAND_CHANNELS = {
-    "pgate": ["gain12", "gain0", "vss", "range"],
-    "drain": ["xp | vdd | xn", "feedbackp | gain12 | feedbackn", "endp | gain0 | endn", "tapp | vss | tapn"],
-    "ngate": ["range", "vdd", "gain0", "gain12"],
+    "pgate": ["gain0", "gain12", "vss", "range"],
+    "drain": ["tapp | vdd | tapn", "endp | gain0 | endn", "xp | xn", "feedbackp | gain12 | feedbackn", "vss"],
+    "ngate": ["gain12", "gain0", "vdd", "range"],
 }
 
-# pitches, um
+# ports labelled on a track; vinp and vinn are labelled on their end of R1
+LABELS = {"xp": "drain", "xn": "drain", "voutp": 0, "voutn": 0, "range": "pgate", "vdd": "vdd", "vss": "vss"}
+
+# pitches, um; 0.48 um of poly lies between units and between rows
 UNIT_PITCH = 3.33
+ROW_PITCH = 10.55
 TRACK = 0.6
 COLUMN = 1.5
 STRAP = 0.9
-STUB = 0.7          # offset of a unit end's stub from the unit axis, bottom ends right and top ends left
-RISER = 0.9
+
+Device = namedtuple("Device", "name model nets parameters")
+Part = namedtuple("Part", "cell terminals box")
+VIAS = {"via1": (0.15, "m1", 0.145, 0.16, "m2", 0.16, 0.15), "via2": (0.2, "m2", 0.185, 0.15, "m3", 0.2, 0.2),
+        "via3": (0.2, "m3", 0.2, 0.3, "m4", 0.2, 0.2)}
 
 
+def mirror(name):
+    stem, dot, rest = name.partition(".")
+    if stem[-1:] in ("p", "n"):
+        stem = stem[:-1] + {"p": "n", "n": "p"}[stem[-1]]
+    return stem + dot + rest
 
 
+def check_mirror(owner, lines):
+    for index, line in enumerate(lines):
+        parts = [part.strip() for part in line.split("|")]
+        if parts != [mirror(part) for part in reversed(parts)] and len(parts) > 1:
+            raise LayoutError(f"{owner}: track {line!r} is not its own mirror image")
+        near = [lines[other].strip() for other in (index - 1, index + 1) if 0 <= other < len(lines)]
+        if len(parts) == 1 and mirror(parts[0]) != parts[0] and mirror(parts[0]) not in near:
+            raise LayoutError(f"{owner}: {parts[0]} has no mirror on the next track")
 
-@dataclass
-class Device:
-    name: str
-    model: str
-    nets: list
-    parameters: dict
 
+# netlist to floorplan
 
 def devices_of(cells):
     if "pga_feedback" not in cells:
@@ -73,11 +91,69 @@ def devices_of(cells):
     found = {}
     for name, model, nets, parameters in network.instances:
         try:
-            values = {key: float(value) for key, value in parameters.items()}
+            found[name] = Device(name, model, nets, {key: float(value) for key, value in parameters.items()})
         except ValueError:
             raise LayoutError(f"pga_feedback: {name} has a parameter that is not a number") from None
-        found[name] = Device(name, model, nets, values)
     return network.ports, found
+
+
+def chain(devices, token, start):
+    """Units of one string in order from its start net, and its end net."""
+    units = {name: device for name, device in devices.items() if re.fullmatch(LEGEND[token] + r"\d+", name)}
+    if {device.model for device in units.values()} != {RESISTOR}:
+        raise LayoutError(f"{token}: the units are not all {RESISTOR}")
+    order, net = [], start
+    while units:
+        step = [name for name, device in units.items() if net in device.nets[:2]]
+        if len(step) != 1:
+            raise LayoutError(f"{token}: the string branches or breaks at {net}")
+        order.append(units.pop(step[0]))
+        net = order[-1].nets[1] if order[-1].nets[0] == net else order[-1].nets[0]
+    return order, net
+
+
+def floorplan(devices):
+    """Letter of every slot (row, column), checked against the circuit, the mirror and the centroids."""
+    rows = [row.split() for row in ROWS]
+    width = len(rows[0])
+    if width % 2 == 0 or any(len(row) != width for row in rows):
+        raise LayoutError("the rows of the array differ in length or have no centre column")
+    slots = {}
+    for number, row in enumerate(rows):
+        if row != [mirror(token) for token in reversed(row)]:
+            raise LayoutError(f"row {number} is not its own mirror image")
+        unknown = set(row) - set(LEGEND) - {"D", "d"}
+        if unknown:
+            raise LayoutError(f"row {number}: unknown letters {', '.join(sorted(unknown))}")
+        slots.update(((number, index - width // 2), token) for index, token in enumerate(row))
+    for token, stem in LEGEND.items():
+        placed = [slot for slot, name in slots.items() if name == token]
+        count = sum(1 for name in devices if re.fullmatch(stem + r"\d+", name))
+        if len(placed) != count:
+            raise LayoutError(f"{token} has {len(placed)} units in the rows and {count} in the circuit")
+        centre = (sum(row for row, _ in placed) / count, sum(column for _, column in placed) / count)
+        if centre != ((len(rows) - 1) / 2, 0):
+            raise LayoutError(f"the centroid of {token} is off the middle of the array")
+    return slots
+
+
+def strings(slots):
+    """Start net and runs of every string, each run a direction and its slots in that order."""
+    found = {}
+    for token, (start, path) in STRINGS.items():
+        for side, sign in ((token, 1), (mirror(token), -1)):
+            runs = []
+            for step in path.split():
+                column, direction = sign * int(step[:-1]), step[-1]
+                rows = sorted(row for (row, place), name in slots.items() if place == column and name == side)
+                if direction not in "^v" or not rows or rows != list(range(rows[0], rows[-1] + 1)):
+                    raise LayoutError(f"{side}: column {column} holds no unbroken run of the string")
+                runs.append((direction, [(row, column) for row in (rows if direction == "^" else rows[::-1])]))
+            taken = sorted(slot for _, run in runs for slot in run)
+            if taken != sorted(slot for slot, name in slots.items() if name == side):
+                raise LayoutError(f"the columns of {side} do not visit each of its units once")
+            found[side] = (start if sign > 0 else mirror(start), runs)
+    return found
 
 
 # drawing
@@ -88,37 +164,30 @@ class Canvas:
         self.layers = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
     def box(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.layers[layer]).insert(
-            db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+        x1, y1, x2, y2 = (um(round(value * 200) / 200) for value in (x1, y1, x2, y2))
+        self.cell.shapes(self.layers[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def square(self, layer, x, y, size):
+        x, y = round(x * 200) / 200, round(y * 200) / 200
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.layers[layer + "_label"]).insert(db.Text(text, um(x), um(y)))
+    def via(self, name, x, y):
+        size, lower, lower_x, lower_y, upper, upper_x, upper_y = VIAS[name]
+        self.square(name, x, y, size)
+        self.box(lower, x - lower_x, y - lower_y, x + lower_x, y + lower_y)
+        self.box(upper, x - upper_x, y - upper_y, x + upper_x, y + upper_y)
 
-    def via1(self, x, y):
-        self.square("via1", x, y, 0.15)
-        self.box("m1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
-        self.box("m2", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+    def strap(self, x, ys):
+        self.box("m3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+        for y in ys:
+            self.via("via2", x, y)
 
-    def via2(self, x, y):
-        self.square("via2", x, y, 0.2)
-        self.box("m2", x - 0.185, y - 0.15, x + 0.185, y + 0.15)
-        self.box("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-    def via3(self, x, y):
-        self.square("via3", x, y, 0.2)
-        self.box("m3", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
-        self.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-    def place(self, cell, x, y, mirror=False):
-        trans = db.DTrans(db.DVector(x, y)) * db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0)
+    def place(self, cell, x, y, mirrored=False):
+        trans = db.DTrans(db.DVector(x, y)) * db.DTrans(db.DTrans.M90 if mirrored else db.DTrans.R0)
         self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
         return trans
 
     def tap_strip(self, x1, x2, y, implant):
-        """Tap diffusion with li, metal 1 and its implant, centred on y."""
         self.box("tap", x1, y - 0.205, x2, y + 0.205)
         self.box(implant, x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
         self.box("li", x1, y - 0.085, x2, y + 0.085)
@@ -130,522 +199,342 @@ class Canvas:
 
 
 class Tracks:
-    """Metal 2 tracks of every channel: the x of each via on a net, then one segment a net."""
+    """The y of each net's track in each channel, and the x of every via on it."""
 
     def __init__(self):
-        self.lines = {}     # (channel, index): (y, [names])
-        self.points = {}    # (channel, index, net): [x]
+        self.where, self.vias = {}, {}
 
-    def channel(self, name, names, bottom):
-        for index, line in enumerate(names):
-            self.lines[(name, index)] = (bottom + index * TRACK, [part.strip() for part in line.split("|")])
-        return bottom + (len(names) - 1) * TRACK
+    def channel(self, name, lines, bottom):
+        check_mirror(f"channel {name}", lines)
+        for index, line in enumerate(lines):
+            for net in (part.strip() for part in line.split("|")):
+                if (name, net) in self.where:
+                    raise LayoutError(f"{net} has two tracks in channel {name}")
+                self.where[(name, net)] = (bottom + index * TRACK, index)
+        return bottom + (len(lines) - 1) * TRACK
 
-    def find(self, channel, name):
-        found = [key for key, (_, names) in self.lines.items() if key[0] == channel and name in names]
-        if len(found) != 1:
-            raise LayoutError(f"{name} has {len(found)} tracks in channel {channel}, where one was expected")
-        return found[0]
+    def holds(self, name, net):
+        return (name, net) in self.where
 
-    def reach(self, channel, name, net, x):
-        """The y of the track of name (a net or a link role) in channel, after noting a via of net at x."""
-        key = self.find(channel, name)
-        self.points.setdefault(key + (net,), []).append(x)
-        return self.lines[key][0]
+    def reach(self, name, net, x):
+        if (name, net) not in self.where:
+            raise LayoutError(f"{net} has no track in channel {name}")
+        self.vias.setdefault((name, net), []).append(x)
+        return self.where[(name, net)][0]
 
-    def holding(self, net):
-        return [(channel, index) for (channel, index), (_, names) in self.lines.items() if net in names]
+    def point(self, name, net):
+        return self.vias[(name, net)][0], self.where[(name, net)][0]
 
     def draw(self, canvas):
-        for key, (y, _) in self.lines.items():
-            spans = sorted((min(xs) - 0.2, max(xs) + 0.2, net) for (*line, net), xs in self.points.items()
-                           if tuple(line) == key)
-            for (_, right, net), (left, _, other) in zip(spans, spans[1:]):
+        lines = {}
+        for (name, net), (y, index) in self.where.items():
+            if (name, net) not in self.vias:
+                raise LayoutError(f"the track of {net} in channel {name} joins nothing")
+            xs = self.vias[(name, net)]
+            lines.setdefault((name, index), []).append((min(xs) - 0.2, max(xs) + 0.2, net, y))
+        for (name, index), spans in lines.items():
+            spans.sort()
+            for (_, right, net, _), (left, _, other, _) in zip(spans, spans[1:]):
                 if left - right < 0.3:
-                    raise LayoutError(f"{net} and {other} meet on track {key[1]} of channel {key[0]}")
-            for left, right, _ in spans:
+                    raise LayoutError(f"{net} and {other} meet on track {index} of channel {name}")
+            for left, right, _, y in spans:
                 canvas.box("m2", left, y - 0.15, right, y + 0.15)
-
-    def point(self, net):
-        """The first via of net on a track, for its label."""
-        for (channel, index, name), xs in self.points.items():
-            if name == net:
-                return xs[0], self.lines[(channel, index)][0]
-        raise LayoutError(f"the port {net} reaches no track")
 
 
 # generated devices
 
+def terminals(layout, cell, kind):
+    """Resistor ends, MOS stripes about the gate pad, or MIM plates, read from metal."""
+    found = sorted(boxes(layout, cell, {"mim": "m4"}.get(kind, "m1")), key=lambda box: box.area())
+    if kind == "mim" and found and len(boxes(layout, cell, "m3")) == 1:
+        return {"top": found[-1], "bottom": boxes(layout, cell, "m3")[0]}
+    if kind == "resistor" and len(found) == 2:
+        return dict(zip(("bottom", "top"), sorted(found, key=lambda box: box.center().y)))
+    found = sorted(found, key=lambda box: box.center().x)
+    if kind == "mos" and len(found) == 3 and abs(found[1].center().x) < 0.05:
+        return dict(zip(("left", "gate", "right"), found))
+    raise LayoutError(f"{cell.name}: the metal of a {kind} is not as the kit's generator draws it")
 
 
-def load(layout, folder, name):
-    path = folder / f"{name}.gds"
-    if not path.is_file():
-        raise LayoutError(f"magic wrote no {name}.gds")
-    source = db.Layout()
-    source.read(str(path))
-    if source.cell(name) is None:
-        raise LayoutError(f"{name}.gds holds no cell {name}")
-    cell = layout.create_cell(name)
-    cell.copy_tree(source.cell(name))
-    return cell
-
-
-@dataclass
-class Part:
-    cell: object
-    terminals: dict
-    box: object
-
-
-def resistor_part(layout, cell):
-    ends = sorted(boxes(layout, cell, "m1"), key=lambda box: box.center().y)
-    if len(ends) != 2:
-        raise LayoutError(f"{cell.name}: {len(ends)} metal 1 ends, where two were expected")
-    return Part(cell, {"bottom": ends[0], "top": ends[1]}, cell.dbbox())
-
-
-def mos_part(layout, cell):
-    """The source and drain stripes and the gate pad of a single generated finger."""
-    metal = boxes(layout, cell, "m1")
-    left = [box for box in metal if box.center().x < -0.05]
-    right = [box for box in metal if box.center().x > 0.05]
-    gate = [box for box in metal if abs(box.center().x) <= 0.05]
-    if (len(left), len(right), len(gate)) != (1, 1, 1):
-        raise LayoutError(f"{cell.name}: no single gate pad between two stripes in metal 1")
-    return Part(cell, {"left": left[0], "right": right[0], "gate": gate[0]}, cell.dbbox())
-
-
-def capacitor_part(layout, cell):
-    tops = sorted(boxes(layout, cell, "m4"), key=lambda box: box.area())
-    bottoms = boxes(layout, cell, "m3")
-    if not tops or len(bottoms) != 1:
-        raise LayoutError(f"{cell.name}: no single top plate in metal 4 and bottom plate in metal 3")
-    return Part(cell, {"top": tops[-1], "bottom": bottoms[0]}, cell.dbbox())
-
-
-def mos_settings(device, gate):
-    parameters = device.parameters
-    if parameters.get("nf", 1) != 1:
-        raise LayoutError(f"{device.name}: one finger a device is drawn")
-    found = {"w": parameters["w"], "l": parameters["l"], "guard": 0}
-    found.update({"topc": 1, "botc": 0} if gate == "top" else {"topc": 0, "botc": 1})
-    return found
-
-
-# netlist to floorplan
-
-def unit_counts(devices):
-    counts = {}
-    for token, stem in LEGEND.items():
-        if token != "D":
-            counts[token] = sum(1 for name in devices if re.fullmatch(stem + r"\d+", name))
-    return counts
-
-
-def floorplan(devices):
-    """Slots of every token, checked against the circuit, with the centroids of each side's strings."""
-    rows = [row.split() for row in ROWS]
-    if len({len(row) for row in rows}) != 1:
-        raise LayoutError("the rows of the array differ in length")
-    for number, row in enumerate(rows):
-        unknown = set(row) - set(LEGEND)
-        if unknown:
-            raise LayoutError(f"row {number}: unknown tokens {', '.join(sorted(unknown))}")
-        if row[0] != "D" or row[-1] != "D" or "D" in row[1:-1]:
-            raise LayoutError(f"row {number}: a dummy belongs at each end and nowhere else")
-    slots = {}
-    for number, row in enumerate(rows):
-        for column, token in enumerate(row):
-            slots.setdefault(token, []).append((number, column))
-    counts = unit_counts(devices)
-    for token, count in counts.items():
-        placed = len(slots.get(token, []))
-        if placed != count:
-            raise LayoutError(f"{token} has {placed} units in the rows and {count} in the circuit")
-
-    def centroid(token):
-        places = slots[token]
-        return (sum(row for row, _ in places) / len(places), sum(column for _, column in places) / len(places))
-
-    for side, (input_string, feedback) in PAIRS.items():
-        if max(abs(a - b) for a, b in zip(centroid(input_string), centroid(feedback))) > 1e-9:
-            raise LayoutError(f"the centroids of {input_string} and {feedback} do not coincide")
-    return rows, slots
-
-
-def chain(devices, token, start):
-    """Units of one string in order from its start net, and its end net."""
-    stem = LEGEND[token]
-    units = {name: device for name, device in devices.items() if re.fullmatch(stem + r"\d+", name)}
-    lengths = {device.parameters.get("l") for device in units.values()}
-    models = {device.model for device in units.values()}
-    if models != {RESISTOR} or len(lengths) != 1:
-        raise LayoutError(f"{token}: the units are not alike {RESISTOR} segments")
-    order, net = [], start
-    while units:
-        step = [name for name, device in units.items() if net in device.nets[:2]]
-        if len(step) != 1:
-            raise LayoutError(f"{token}: the string branches or breaks at {net}")
-        device = units.pop(step[0])
-        order.append(device)
-        net = device.nets[1] if device.nets[0] == net else device.nets[0]
-    return order, net
-
-
-def walk(slots, token):
-    """Slots of a string in the order of WALKS."""
-    remaining = {row: sorted(column for number, column in slots[token] if number == row) for row in (0, 1)}
-    order = []
-    for step in WALKS[token].split():
-        row, direction, count = int(step[0]), step[1], step[2:]
-        columns = remaining[row] if direction == ">" else remaining[row][::-1]
-        taken = columns[:int(count)] if count else columns
-        order += [(row, column) for column in taken]
-        remaining[row] = [column for column in remaining[row] if column not in taken]
-    if any(remaining.values()):
-        raise LayoutError(f"the walk of {token} leaves units out")
-    return order
-
-
-def channels_of(order):
-    """The channel of each node of a walk; each unit joins the channel under its row to the one over it."""
-    for start in range(3):
-        channel, nodes = start, [start]
-        for row, _ in order:
-            if channel not in (row, row + 1):
-                break
-            channel = row + 1 if channel == row else row
-            nodes.append(channel)
+def parts_of(layout, devices):
+    """Generates each distinct device once with Magic; the units and the halves must each be of one length."""
+    wanted, names = {}, {}
+    for name, device in devices.items():
+        mos = re.fullmatch(r"sky130_fd_pr__([np]fet_01v8(_lvt)?)", device.model)
+        if mos and device.parameters.get("nf", 1) == 1:
+            top = int(mos.group(1).startswith("n"))
+            kind, settings = "mos", {"w": device.parameters["w"], "l": device.parameters["l"], "guard": 0,
+                                     "topc": top, "botc": 1 - top}
+        elif device.model in (RESISTOR, MIM) and not mos:
+            kind = "resistor" if device.model == RESISTOR else "mim"
+            settings = dict(device.parameters, **({"guard": 0} if kind == "resistor" else {}))
         else:
-            return nodes
-    raise LayoutError("no channel order joins the units of a walk")
-
-
-@dataclass
-class Link:
-    net: str
-    channel: int
-    role: str
-    ends: list = field(default_factory=list)   # (slot, "top" or "bottom")
-
-
-def links(devices, slots, ports):
-    """Every net of the strings with its channel and the unit ends that it joins."""
-    found = {}
-    for side, (input_string, feedback) in PAIRS.items():
-        first = devices.get(f"xr1{side}")
-        if first is None:
-            raise LayoutError(f"no xr1{side} in the circuit")
-        for token in (input_string, feedback):
-            if token == input_string:
-                start = first.nets[1] if first.nets[0] in ports else first.nets[0]
-            else:
-                start = f"vout{side}"
-                if start not in ports:
-                    raise LayoutError(f"no port {start}")
-            units, end = chain(devices, token, start)
-            order = walk(slots, token)
-            nodes = channels_of(order)
-            nets = [start] + [None] * (len(units) - 1) + [end]
-            for index in range(1, len(units)):
-                shared = set(units[index - 1].nets[:2]) & set(units[index].nets[:2])
-                nets[index] = shared.pop()
-            for index, net in enumerate(nets):
-                channel = nodes[index]
-                rows = {order[k][0] for k in (index - 1, index) if 0 <= k < len(order)}
-                role = net if index in (0, len(units)) else f"{token}.{'x' if len(rows) > 1 else rows.pop()}"
-                link = found.setdefault(net, Link(net, channel, role))
-                for k in (index - 1, index):
-                    if 0 <= k < len(order):
-                        link.ends.append((order[k], "top" if channel == order[k][0] + 1 else "bottom"))
-    return found
+            raise LayoutError(f"{name}: no way to draw {device.model}, one finger a transistor")
+        sizes = [f"{settings[key]:g}" for key in ("w", "l") if key in settings]
+        cell = "_".join(["pga_feedback", device.model.split("__")[-1]] + sizes).replace(".", "p")
+        wanted[cell], names[name] = (device.model, settings), (cell, kind)
+    for pattern in (r"x(r2|rf)[pn]\d+", r"xr1[pn]\d+"):
+        if len({names[name][0] for name in devices if re.fullmatch(pattern, name)}) != 1:
+            raise LayoutError(f"the resistors {pattern} are missing or differ in length")
+    with tempfile.TemporaryDirectory(prefix="pga_feedback_devices_") as folder:
+        generate(wanted, Path(folder))
+        cells = {}
+        for cell in wanted:
+            source = db.Layout()
+            source.read(str(Path(folder) / f"{cell}.gds"))
+            if source.cell(cell) is None:
+                raise LayoutError(f"{cell}.gds holds no cell {cell}")
+            cells[cell] = layout.create_cell(cell)
+            cells[cell].copy_tree(source.cell(cell))
+    return {name: Part(cells[cell], terminals(layout, cells[cell], kind), cells[cell].dbbox())
+            for name, (cell, kind) in names.items()}
 
 
 class Network:
     def __init__(self, ports, devices):
         self.ports, self.devices = ports, devices
+        self.slots = floorplan(devices)
+        self.strings = strings(self.slots)
         self.tracks = Tracks()
-        self.rows, self.slots = floorplan(devices)
-        self.links = links(devices, self.slots, ports)
+        self.labels = {}
 
     def draw(self, canvas, parts):
         self.canvas, self.parts = canvas, parts
-        unit, first = parts["unit"], parts["first"]
-        self.array_width = (len(self.rows[0]) - 1) * UNIT_PITCH + unit.box.width()
-        self.gap = max(len(self.riser_nets(side)) for side in "pn") * RISER + 1.0
-        self.first_x = {side: sign * (self.array_width / 2 + self.gap + first.box.width() / 2)
-                        for side, sign in (("p", -1), ("n", 1))}
-        self.left = self.first_x["p"] - first.box.width() / 2
-        self.right = self.first_x["n"] + first.box.width() / 2
-
-        bottom = self.draw_band()
-        self.draw_array(bottom)
-        self.connect_band()
-        self.tracks.draw(self.canvas)
+        self.draw_array(self.draw_band() + 0.9)
+        self.draw_straps()
+        self.draw_capacitors()
+        self.tracks.draw(canvas)
         for net in self.ports:
-            if net in self.vin:
-                end = self.vin[net]
-                self.canvas.label("m1", net, end.center().x, end.center().y)
-            else:
-                self.canvas.label("m2", net, *self.tracks.point(net))
+            if net not in self.labels and net not in LABELS:
+                raise LayoutError(f"the port {net} has no label")
+            layer, (x, y) = ("m1", self.labels[net]) if net in self.labels else \
+                ("m2", self.tracks.point(LABELS[net], net))
+            canvas.cell.shapes(canvas.layers[layer + "_label"]).insert(db.Text(net, um(x), um(y)))
 
     # array
 
     def draw_array(self, bottom):
         canvas, tracks = self.canvas, self.tracks
-        unit, first = self.parts["unit"], self.parts["first"]
-        half = unit.box.height() / 2
-        xs = [-self.array_width / 2 + unit.box.width() / 2 + index * UNIT_PITCH for index in range(len(self.rows[0]))]
+        unit, half = self.parts["xr2p1"], self.parts["xr1p1"]
+        reach = (half.box.height() - unit.box.height()) / 2
+        rows = [bottom + 1.0 + 2 * reach + unit.box.height() / 2 + row * ROW_PITCH for row in range(3)]
+        edge = UNIT_PITCH * max(column for _, column in self.slots) + unit.box.width() / 2 + 0.5
 
-        # channels and rows, with the p tap under the lowest channel
-        top = tracks.channel(0, CHANNELS[0], bottom)
-        canvas.tap_strip(self.left, self.right, bottom, "psdm")
-        for index in range(int((self.right - self.left) / 2.0)):
-            x = self.left + 1.0 + 2.0 * index
-            canvas.via1(x, tracks.reach(0, "vss", "vss", x))
-        rows_y = [top + 0.6 + half]
-        top = tracks.channel(1, CHANNELS[1], rows_y[0] + half + 0.6)
-        rows_y.append(top + 0.6 + half)
-        tracks.channel(2, CHANNELS[2], rows_y[1] + half + 0.6)
+        # vss tap with its track, then the channels
+        tracks.channel("vss", ["vss"], bottom)
+        canvas.tap_strip(-edge, edge, bottom, "psdm")
+        for x in (-edge + 1.0 + 2.0 * index for index in range(int(edge))):
+            canvas.via("via1", x, tracks.reach("vss", "vss", x))
+        for number, (row, offset, lines) in enumerate(CHANNELS):
+            tracks.channel(number, lines, rows[row] + offset)
 
-        ends = {}
-        for number, row in enumerate(self.rows):
-            for column, _ in enumerate(row):
-                trans = canvas.place(unit.cell, xs[column], rows_y[number])
-                ends[(number, column)] = {key: trans * box for key, box in unit.terminals.items()}
-        for net, link in self.links.items():
-            for slot, end in link.ends:
-                self.stub(ends[slot][end], end, link.channel, link.role, net)
+        # units, the halves reaching away from the middle row, under one implant
+        heads = {}
+        for (row, column), token in self.slots.items():
+            long = token in ("d", "Hp", "Hn")
+            if long and row == 1:
+                raise LayoutError("the halves of R1 belong in the outer rows")
+            trans = canvas.place((half if long else unit).cell, UNIT_PITCH * column,
+                                 rows[row] + (reach * (row - 1) if long else 0.0))
+            heads[(row, column)] = {end: trans * box for end, box in (half if long else unit).terminals.items()}
+        low, high = rows[0] - unit.box.height() / 2 - 2 * reach, rows[2] + unit.box.height() / 2 + 2 * reach
+        canvas.box("rpm", -edge + 0.5, low, edge - 0.5, high)
+        canvas.box("psdm", -edge + 0.59, low + 0.09, edge - 0.59, high - 0.09)
 
-        # dummies, shorted and tied to vss down their own column
-        for column in (0, len(xs) - 1):
-            y = tracks.reach(0, "vss", "vss", xs[column])
-            canvas.box("m1", xs[column] - 0.145, y - 0.145, xs[column] + 0.145, ends[(1, column)]["top"].top)
+        for side, (start, runs) in self.strings.items():
+            self.draw_string(side, start, runs, heads)
+        self.draw_dummies(heads, bottom)
 
-        # input resistors beside the array; the tap end faces the channel of the tap, or channel 0 by a riser
-        middle = (rows_y[0] + rows_y[1]) / 2
-        if first.box.height() > rows_y[1] - rows_y[0] + unit.box.height():
-            raise LayoutError("xr1p and xr1n are taller than the array, which has no place for them")
-        self.vin = {}
-        for side in "pn":
-            device = self.devices[f"xr1{side}"]
-            vin, tap = device.nets[:2] if device.nets[0] in self.ports else device.nets[1::-1]
-            trans = canvas.place(first.cell, self.first_x[side], middle)
-            terminals = {key: trans * box for key, box in first.terminals.items()}
-            tap_end = "top" if self.links[tap].channel == 2 else "bottom"
-            self.stub(terminals[tap_end], tap_end, 2 if tap_end == "top" else 0, tap, tap)
-            self.vin[vin] = terminals["bottom" if tap_end == "top" else "top"]
-        for side, sign in (("p", -1), ("n", 1)):
-            for index, net in enumerate(self.riser_nets(side)):
-                x = sign * (self.array_width / 2 + 0.5 + RISER * (index + 0.5))
-                self.strap(x, [tracks.reach(0, net, net, x), tracks.reach(self.links[net].channel, net, net, x)])
+    def draw_string(self, side, start, runs, heads):
+        """Units in chain order along the runs. A link within a column is a metal 1 strap, one between columns a
+        track of the channel that both ends face, and one between ends that face two channels a jumper."""
+        units, end = chain(self.devices, side, start)
+        ends = [(run, (row, column), ("bottom", row) if direction == "^" else ("top", row + 1),
+                 ("top", row + 1) if direction == "^" else ("bottom", row))
+                for run, (direction, slots) in enumerate(runs, start=1) for row, column in slots]
+        if len(ends) != len(units):
+            raise LayoutError(f"{side} has {len(units)} units in the circuit and {len(ends)} in its columns")
+        self.attach(heads[ends[0][1]][ends[0][2][0]], ends[0][2][1], start)
+        self.attach(heads[ends[-1][1]][ends[-1][3][0]], ends[-1][3][1], end)
+        for (run, slot, _, (leave, out)), (_, following, (entry, into), _) in zip(ends, ends[1:]):
+            first, second = heads[slot][leave], heads[following][entry]
+            if slot[1] == following[1]:
+                self.link(first, second)
+                continue
+            self.connect(first, out, f"{side}.{run}")
+            if out == into:
+                self.connect(second, into, f"{side}.{run}")
+            else:
+                self.land(second, entry, out, f"{side}.{run}")
 
-        # one implant over the whole resistor block, so that no gap falls under the rpm spacing
-        y1 = min(rows_y[0] - half, middle - first.box.height() / 2)
-        y2 = max(rows_y[1] + half, middle + first.box.height() / 2)
-        canvas.box("rpm", self.left, y1, self.right, y2)
-        canvas.box("psdm", self.left + 0.09, y1 + 0.09, self.right - 0.09, y2 - 0.09)
-
-    def stub(self, end, kind, channel, role, net):
-        """A metal 1 stub from a resistor end to its track; bottom ends take the right of the axis, top ends the left."""
-        x = end.center().x + (STUB if kind == "bottom" else -STUB)
-        y = self.tracks.reach(channel, role, net, x)
-        if kind == "bottom":
-            self.canvas.box("m1", x - 0.145, y - 0.16, x + 0.145, end.bottom + 0.3)
+    def attach(self, head, channel, net):
+        if self.tracks.holds(channel, net):
+            self.connect(head, channel, net)
+        elif net in self.ports:
+            self.labels[net] = (head.center().x, head.center().y)
         else:
-            self.canvas.box("m1", x - 0.145, end.top - 0.3, x + 0.145, y + 0.16)
-        self.canvas.via1(x, y)
+            raise LayoutError(f"{net} has no track in channel {channel}")
 
-    def riser_nets(self, side):
-        return sorted(net for net, link in self.links.items()
-                      if link.role == net and link.channel != 0 and net.endswith(side))
+    def link(self, first, second):
+        x = first.center().x
+        self.canvas.box("m1", x - 0.5, min(first.top, second.top) - 0.1,
+                        x + 0.5, max(first.bottom, second.bottom) + 0.1)
 
-    def strap(self, x, ys):
-        self.canvas.box("m3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
-        for y in ys:
-            self.canvas.via2(x, y)
+    def connect(self, head, channel, net):
+        """A via from a unit end to its track, on a metal 1 stub where the track misses the end."""
+        x = head.center().x
+        y = self.tracks.reach(channel, net, x)
+        if y < head.bottom + 0.2:
+            self.canvas.box("m1", x - 0.145, y - 0.16, x + 0.145, head.bottom + 0.3)
+        elif y > head.top - 0.2:
+            self.canvas.box("m1", x - 0.145, head.top - 0.3, x + 0.145, y + 0.16)
+        self.canvas.via("via1", x, y)
+
+    def land(self, head, end, channel, net):
+        """A metal 3 jumper from a track down to a unit end, landing on the half of the end nearer the body."""
+        outward = 1 if head.center().x > 0 else -1
+        x, y = head.center().x, head.center().y + (0.6 if end == "bottom" else -0.6)
+        self.canvas.via("via1", x, y)
+        self.canvas.box("m2", x, y - 0.15, x + outward * 0.45, y + 0.15)
+        self.canvas.strap(x + outward * 0.45, [y, self.tracks.reach(channel, net, x + outward * 0.45)])
+
+    def draw_dummies(self, heads, bottom):
+        """Every dummy shorted in metal 1; a column of dummies reaches the vss tap, a lone dummy the column beside."""
+        full = {column for _, column in self.slots if all(self.slots[(row, column)] in "Dd" for row in range(3))}
+        for (row, column), token in self.slots.items():
+            if token not in ("D", "d"):
+                continue
+            x, head = UNIT_PITCH * column, heads[(row, column)]
+            self.canvas.box("m1", x - 0.5, head["bottom"].bottom, x + 0.5, head["top"].top)
+            if column in full and row < 2:
+                self.link(head["top"], heads[(row + 1, column)]["bottom"])
+            if column in full and row == 0:
+                self.canvas.box("m1", x - 0.5, bottom, x + 0.5, head["bottom"].top)
+            if column not in full:
+                outer = column + (1 if column > 0 else -1)
+                if outer not in full:
+                    raise LayoutError(f"the dummy at row {row}, column {column} has no column of dummies beside it")
+                self.canvas.box("m1", x, head["bottom"].top + 0.5, UNIT_PITCH * outer, head["bottom"].top + 1.5)
 
     # switch band
 
     def columns(self):
-        """Each band token with its x, and for a device token its nfet and pfet."""
+        """Each band token with its x, and for a device letter its nfet and pfet in the circuit's order."""
         tokens = BAND.split()
-        width = sum(COLUMN if token in DEVICES else STRAP for token in tokens)
-        x = -width / 2
-        found, used = [], {}
+        for token, other in zip(tokens, reversed(tokens)):
+            if mirror(token) != other and {token, other} != {"I0", "I12"}:
+                raise LayoutError(f"the band is not its own mirror image at {token} and {other}")
+        stems = {token: sorted({name[:-1] for name in self.devices if re.fullmatch(pattern + "[np]", name)})
+                 for token, pattern in DEVICES.items()}
+        for token, found in stems.items():
+            if tokens.count(token) != len(found):
+                raise LayoutError(f"{token} has {tokens.count(token)} columns in the band "
+                                  f"and {len(found)} in the circuit")
+        self.band_width = sum(COLUMN if token in DEVICES else STRAP for token in tokens)
+        x, found = -self.band_width / 2, []
         for token in tokens:
             step = COLUMN if token in DEVICES else STRAP
-            if token.startswith("^"):
+            if token in DEVICES:
+                pair = tuple(self.devices.get(stems[token][0] + kind) for kind in "np")
+                if None in pair or "__nfet" not in pair[0].model or "__pfet" not in pair[1].model:
+                    raise LayoutError(f"{stems[token][0]}: no nfet and pfet pair")
+                stems[token].pop(0)
+                found.append((token, x + step / 2, pair))
+            elif token.startswith("^"):
                 found.append((token, x + step / 2, None))
-            elif token in DEVICES:
-                stems = sorted({name[:-1] for name in self.devices if re.fullmatch(DEVICES[token] + "[np]", name)})
-                index = used.get(token, 0)
-                if index >= len(stems):
-                    raise LayoutError(f"the band has more {token} columns than the circuit has devices")
-                used[token] = index + 1
-                nfet, pfet = self.devices.get(stems[index] + "n"), self.devices.get(stems[index] + "p")
-                if nfet is None or pfet is None or "__nfet" not in nfet.model or "__pfet" not in pfet.model:
-                    raise LayoutError(f"{stems[index]}: no nfet and pfet pair")
-                found.append((token, x + step / 2, (nfet, pfet)))
             else:
                 raise LayoutError(f"unknown band token {token}")
             x += step
-        for token, pattern in DEVICES.items():
-            count = len({name[:-1] for name in self.devices if re.fullmatch(pattern + "[np]", name)})
-            if used.get(token, 0) != count:
-                raise LayoutError(f"{token} has {used.get(token, 0)} columns in the band and {count} in the circuit")
-        self.band_width = width
         return found
-
-    def cover(self, layer, placed):
-        """One box of layer over the same layer of every placed device."""
-        found = [trans * box for part, trans in placed for box in boxes(self.canvas.layout, part.cell, layer)]
-        if found:
-            self.canvas.box(layer, min(b.left for b in found), min(b.bottom for b in found),
-                            max(b.right for b in found), max(b.top for b in found))
 
     def draw_band(self):
         canvas, tracks = self.canvas, self.tracks
-        columns = self.columns()
-        devices = [(token, x, pair) for token, x, pair in columns if pair]
+        self.band = self.columns()
+        devices = [(token, x, pair) for token, x, pair in self.band if pair]
+        width = self.band_width
 
-        # n tap and vdd, the pfet gates, the pfets with their pads on one line
+        # vdd tap, the pfet gates, the pfets with their gate pads on one line, the drain channel, the nfets with
+        # their gate pads on one line, the nfet gates
         tracks.channel("vdd", ["vdd"], 0.0)
-        canvas.tap_strip(-self.band_width / 2, self.band_width / 2, 0.0, "nsdm")
-        for index in range(int(self.band_width / 2.0)):
-            x = -self.band_width / 2 + 1.0 + 2.0 * index
-            canvas.via1(x, tracks.reach("vdd", "vdd", "vdd", x))
+        canvas.tap_strip(-width / 2, width / 2, 0.0, "nsdm")
+        for x in (-width / 2 + 1.0 + 2.0 * index for index in range(int(width / 2.0))):
+            canvas.via("via1", x, tracks.reach("vdd", "vdd", x))
         pad = tracks.channel("pgate", BAND_CHANNELS["pgate"], 0.8) + 0.5
-        placed = {}
-        for _, x, (_, pfet) in devices:
-            part = self.parts[pfet.name]
-            placed[pfet.name] = (part, canvas.place(part.cell, x, pad - part.terminals["gate"].bottom))
-        pfet_top = max((trans * part.box).top for part, trans in placed.values())
-
-        # drain channel, then the nfets with their pads on one line
+        placed = {pfet.name: canvas.place(self.parts[pfet.name].cell, x,
+                                          pad - self.parts[pfet.name].terminals["gate"].bottom, x > 0)
+                  for _, x, (_, pfet) in devices}
+        pfet_top = max((placed[name] * self.parts[name].box).top for name in placed)
         bottom = tracks.channel("drain", BAND_CHANNELS["drain"], pfet_top + 0.4) + 0.5
-        tallest = max(self.parts[nfet.name].terminals["gate"].top - self.parts[nfet.name].terminals["left"].bottom
-                      for _, _, (nfet, _) in devices)
-        pad = bottom + tallest
-        for _, x, (nfet, _) in devices:
-            part = self.parts[nfet.name]
-            placed[nfet.name] = (part, canvas.place(part.cell, x, pad - part.terminals["gate"].top))
-        self.nfet_pad = pad
-        gate_top = tracks.channel("ngate", BAND_CHANNELS["ngate"], pad + 0.5)
+        self.nfet_pad = bottom + max(self.parts[nfet.name].terminals["gate"].top -
+                                     self.parts[nfet.name].terminals["left"].bottom for _, _, (nfet, _) in devices)
+        placed.update({nfet.name: canvas.place(self.parts[nfet.name].cell, x,
+                                               self.nfet_pad - self.parts[nfet.name].terminals["gate"].top, x > 0)
+                       for _, x, (nfet, _) in devices})
+        top = tracks.channel("ngate", BAND_CHANNELS["ngate"], self.nfet_pad + 0.5)
 
-        # well and implants over each device row, threshold adjust over each side's switches
-        pfets = [placed[pfet.name] for _, _, (_, pfet) in devices]
-        nfets = [placed[nfet.name] for _, _, (nfet, _) in devices]
-        canvas.box("nwell", -self.band_width / 2 - 0.4, -0.6, self.band_width / 2 + 0.4, pfet_top)
-        self.cover("psdm", pfets)
-        self.cover("nsdm", nfets)
-        for side in "pn":
-            for row in (0, 1):
-                self.cover("lvtn", [placed[pair[row].name] for token, _, pair in devices
-                                    if token.endswith(side) and pair[row].model.endswith("_lvt")])
+        # well and implants over each row, threshold adjust over each side's switches
+        canvas.box("nwell", -width / 2 - 0.4, -0.6, width / 2 + 0.4, pfet_top)
+        groups = [("psdm", [pair[1] for _, _, pair in devices]), ("nsdm", [pair[0] for _, _, pair in devices])]
+        groups += [("lvtn", [pair[row] for token, _, pair in devices
+                             if token.endswith(side) and pair[row].model.endswith("_lvt")])
+                   for side in "pn" for row in (0, 1)]
+        for layer, group in groups:
+            found = [placed[fet.name] * box for fet in group
+                     for box in boxes(canvas.layout, self.parts[fet.name].cell, layer)]
+            if found:
+                canvas.box(layer, min(b.left for b in found), min(b.bottom for b in found),
+                           max(b.right for b in found), max(b.top for b in found))
 
-        # columns: one stripe where nfet and pfet share a net, two where they do not
-        for token, x, (nfet, pfet) in devices:
-            (npart, ntrans), (ppart, ptrans) = placed[nfet.name], placed[pfet.name]
-            upper = {key: ntrans * box for key, box in npart.terminals.items()}
-            lower = {key: ptrans * box for key, box in ppart.terminals.items()}
-            stripes = ("right", "left") if token in MIRRORED else ("left", "right")
-            for stripe, n_net, p_net in zip(stripes, (nfet.nets[2], nfet.nets[0]), (pfet.nets[2], pfet.nets[0])):
+        # the right stripe of a cell is its drain, towards the axis once the right half is mirrored; one stripe
+        # where nfet and pfet share a net, two where they do not
+        for _, x, (nfet, pfet) in devices:
+            upper, lower = ({key: placed[fet.name] * box for key, box in self.parts[fet.name].terminals.items()}
+                            for fet in (nfet, pfet))
+            for stripe, index in (("right", 0), ("left", 2)):
                 above, below = upper[stripe], lower[stripe]
-                if n_net == p_net:
+                if nfet.nets[index] == pfet.nets[index]:
                     x1, x2 = min(above.left, below.left), max(above.right, below.right)
                     canvas.box("m1", x1, below.top - 0.2, x2, above.bottom + 0.2)
-                    canvas.via1((x1 + x2) / 2, tracks.reach("drain", n_net, n_net, (x1 + x2) / 2))
+                    canvas.via("via1", (x1 + x2) / 2, tracks.reach("drain", nfet.nets[index], (x1 + x2) / 2))
                     continue
-                y = tracks.reach("drain", n_net, n_net, above.center().x)
+                y = tracks.reach("drain", nfet.nets[index], above.center().x)
                 canvas.box("m1", above.left, y - 0.16, above.right, above.bottom + 0.2)
-                canvas.via1(above.center().x, y)
-                y = tracks.reach("drain", p_net, p_net, below.center().x)
+                canvas.via("via1", above.center().x, y)
+                y = tracks.reach("drain", pfet.nets[index], below.center().x)
                 canvas.box("m1", below.left, below.top - 0.2, below.right, y + 0.16)
-                canvas.via1(below.center().x, y)
-            gate = upper["gate"]
-            y = tracks.reach("ngate", nfet.nets[1], nfet.nets[1], gate.center().x)
-            canvas.box("m1", gate.left, gate.top - 0.1, gate.right, y + 0.16)
-            canvas.via1(gate.center().x, y)
-            gate = lower["gate"]
-            y = tracks.reach("pgate", pfet.nets[1], pfet.nets[1], gate.center().x)
-            canvas.box("m1", gate.left, y - 0.16, gate.right, gate.bottom + 0.1)
-            canvas.via1(gate.center().x, y)
+                canvas.via("via1", below.center().x, y)
+            for gate, channel, net in ((upper["gate"], "ngate", nfet.nets[1]), (lower["gate"], "pgate", pfet.nets[1])):
+                y = tracks.reach(channel, net, gate.center().x)
+                canvas.box("m1", gate.left, min(y - 0.16, gate.top - 0.1), gate.right, max(y + 0.16, gate.bottom + 0.1))
+                canvas.via("via1", gate.center().x, y)
+        return top
 
-        self.straps = [(token[1:], x) for token, x, pair in columns if pair is None]
-        self.draw_capacitors()
-        return gate_top + 0.9
+    def draw_straps(self):
+        for token, x, pair in self.band:
+            channels = [name for name in ("vdd", "pgate", "drain", "ngate", "vss", 0)
+                        if self.tracks.holds(name, token[1:])]
+            if pair is None and len(channels) < 2:
+                raise LayoutError(f"the strap of {token[1:]} joins fewer than two tracks")
+            if pair is None:
+                self.canvas.strap(x, [self.tracks.reach(name, token[1:], x) for name in channels])
 
     def draw_capacitors(self):
-        cap = self.parts["cf"]
-        self.caps = {}
+        """CF of each side beside the band, its plates reaching up to their tracks under the array."""
+        cap = self.parts["xcfp"]
         for side, sign in (("p", -1), ("n", 1)):
-            x = sign * (self.band_width / 2 + 1.0 + cap.box.width() / 2)
-            trans = self.canvas.place(cap.cell, x, self.nfet_pad - cap.box.top, mirror=side == "n")
-            self.caps[side] = (self.devices[f"xcf{side}"], {key: trans * box for key, box in cap.terminals.items()})
-
-    def connect_band(self):
-        """Straps from the band channels to the lowest channel of the array, and the capacitor plates."""
-        tracks = self.tracks
-        for net, x in self.straps:
-            places = [channel for channel, _ in tracks.holding(net) if channel in ("vdd", "pgate", "drain", "ngate", 0)]
-            if len(places) < 2:
-                raise LayoutError(f"the strap of {net} joins fewer than two tracks")
-            self.strap(x, [tracks.reach(channel, net, net, x) for channel in places])
-        for side, sign in (("p", -1), ("n", 1)):
-            device, plates = self.caps[side]
-            top_net, bottom_net = device.nets[:2]
-            plate = plates["top"]
-            x = plate.center().x - sign * 3.0
-            y = tracks.reach(0, top_net, top_net, x)
-            self.canvas.box("m4", x - 0.3, plate.top - 1.0, x + 0.3, y + 0.2)
-            self.canvas.via3(x, y)
-            self.canvas.via2(x, y)
-            plate = plates["bottom"]
-            x = plate.center().x + sign * 3.0
-            y = tracks.reach(0, bottom_net, bottom_net, x)
-            self.canvas.box("m3", x - 0.2, plate.top - 0.5, x + 0.2, y + 0.2)
-            self.canvas.via2(x, y)
-
-
-def parts_of(layout, devices):
-    """Generates every distinct device with Magic and reads its terminals."""
-    units = [device for name, device in devices.items() if re.fullmatch(r"x(r2|rf)[pn]\d+", name)]
-    firsts = [devices.get(f"xr1{side}") for side in "pn"]
-    caps = [devices.get(f"xcf{side}") for side in "pn"]
-    if not units or None in firsts or None in caps:
-        raise LayoutError("the circuit lacks the strings, xr1p and xr1n, or xcfp and xcfn")
-    lengths = {device.parameters["l"] for device in units}
-    if len(lengths) != 1 or {device.model for device in units + firsts} != {RESISTOR}:
-        raise LayoutError(f"the units, xr1p and xr1n are not all {RESISTOR} of one unit length")
-    if firsts[0].parameters["l"] != firsts[1].parameters["l"]:
-        raise LayoutError("xr1p and xr1n differ")
-    if {device.model for device in caps} != {MIM} or caps[0].parameters != caps[1].parameters:
-        raise LayoutError(f"xcfp and xcfn are not one {MIM}")
-    wanted = {
-        "pga_feedback_unit": (RESISTOR, {"l": lengths.pop(), "guard": 0}),
-        "pga_feedback_r1": (RESISTOR, {"l": firsts[0].parameters["l"], "guard": 0}),
-        "pga_feedback_cf": (MIM, {"w": caps[0].parameters["w"], "l": caps[0].parameters["l"]}),
-    }
-    names = {"unit": "pga_feedback_unit", "first": "pga_feedback_r1", "cf": "pga_feedback_cf"}
-    for name, device in devices.items():
-        match = re.fullmatch(r"sky130_fd_pr__([np]fet_01v8(_lvt)?)", device.model)
-        if match is None:
-            continue
-        gate = "top" if match.group(1).startswith("n") else "bottom"
-        settings = mos_settings(device, gate)
-        cell = f"pga_feedback_{match.group(1)}_{settings['w']:g}_{settings['l']:g}".replace(".", "p")
-        wanted[cell] = (device.model, settings)
-        names[name] = cell
-    for name, device in devices.items():
-        if name not in names and device not in units + firsts + caps:
-            raise LayoutError(f"{name}: no way to draw {device.model}")
-    with tempfile.TemporaryDirectory(prefix="pga_feedback_devices_") as folder:
-        generate(wanted, Path(folder))
-        cells = {cell: load(layout, Path(folder), cell) for cell in wanted}
-    readers = {"unit": resistor_part, "first": resistor_part, "cf": capacitor_part}
-    return {key: readers.get(key, mos_part)(layout, cells[cell]) for key, cell in names.items()}
+            top_net, bottom_net = self.devices[f"xcf{side}"].nets[:2]
+            trans = self.canvas.place(cap.cell, sign * (self.band_width / 2 + 1.0 + cap.box.width() / 2),
+                                      self.nfet_pad - cap.box.top, side == "n")
+            plates = {key: trans * box for key, box in cap.terminals.items()}
+            x = plates["top"].center().x - sign * 3.0
+            y = self.tracks.reach(0, top_net, x)
+            self.canvas.box("m4", x - 0.3, plates["top"].top - 1.0, x + 0.3, y + 0.2)
+            self.canvas.via("via3", x, y)
+            self.canvas.via("via2", x, y)
+            x = plates["bottom"].center().x + sign * 3.0
+            y = self.tracks.reach(0, bottom_net, x)
+            self.canvas.box("m3", x - 0.2, plates["bottom"].top - 0.5, x + 0.2, y + 0.2)
+            self.canvas.via("via2", x, y)
 
 
 def main(argv=None):
@@ -654,16 +543,11 @@ def main(argv=None):
     parser.add_argument("--out", default="build/layout/pga_feedback.gds")
     args = parser.parse_args(argv)
     try:
-        try:
-            cells = subcircuits(args.circuits)
-        except NetlistError as error:
-            raise LayoutError(str(error)) from None
-        network = Network(*devices_of(cells))
+        network = Network(*devices_of(subcircuits(args.circuits)))
         layout = db.Layout()
         layout.dbu = 0.001
-        canvas = Canvas(layout, layout.create_cell("pga_feedback"))
-        network.draw(canvas, parts_of(layout, network.devices))
-    except LayoutError as error:
+        network.draw(Canvas(layout, layout.create_cell("pga_feedback")), parts_of(layout, network.devices))
+    except (LayoutError, NetlistError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

@@ -72,31 +72,53 @@ def within(first, second, percent, femtofarads):
     return difference <= femtofarads or relative <= percent
 
 
+def wiring(path, pairs, couplings_of, percent, femtofarads, coupling_femtofarads):
+    """Lines of the wiring report and the misses: each pair of nets within percent or femtofarads of each other,
+    and the coupling of each pair to a third net within coupling_femtofarads."""
+    totals, couplings = capacitances(path)
+    named = {net for pair in pairs for net in pair} | {net for entry in couplings_of for net in entry}
+    missing = sorted(net for net in named if net not in totals)
+    if missing:
+        raise CapacitanceError(f"{path}: no wiring on {', '.join(missing)}")
+    lines, misses = [], []
+    for first, second in pairs:
+        difference, relative = mismatch(totals[first], totals[second])
+        lines += [f"{first} = {totals[first]:.3f} fF", f"{second} = {totals[second]:.3f} fF",
+                  f"difference = {difference:.3f} fF ({relative:.2f} %)"]
+        if not within(totals[first], totals[second], percent, femtofarads):
+            misses.append(f"{first} and {second} differ by {difference:.3f} fF ({relative:.2f} %), "
+                          f"more than {percent:g} % and {femtofarads:g} fF")
+    for first, second, other in couplings_of:
+        loads = [coupling(couplings, net, other) for net in (first, second)]
+        difference = abs(loads[0] - loads[1])
+        lines += [f"{first} to {other} = {loads[0]:.3f} fF", f"{second} to {other} = {loads[1]:.3f} fF",
+                  f"difference = {difference:.3f} fF"]
+        if difference > coupling_femtofarads:
+            misses.append(f"the couplings of {first} and {second} to {other} differ by {difference:.3f} fF, "
+                          f"more than {coupling_femtofarads:g} fF")
+    return lines, misses
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="wiring capacitance of a matched pair of nets in an extracted netlist")
+    parser = argparse.ArgumentParser(description="wiring capacitance of matched pairs of nets in an extracted netlist")
     parser.add_argument("netlist")
-    parser.add_argument("--pair", nargs=2, required=True, metavar="NET")
+    parser.add_argument("--pair", nargs=2, action="append", required=True, metavar="NET")
     parser.add_argument("--percent", type=float, default=2.0)
     parser.add_argument("--femtofarads", type=float, default=1.0)
+    parser.add_argument("--coupling", nargs=3, action="append", default=[], metavar=("NET", "MIRROR", "OTHER"),
+                        help="the couplings of a pair to a third net, held to --coupling-femtofarads of each other")
+    parser.add_argument("--coupling-femtofarads", type=float, default=0.2)
     args = parser.parse_args(argv)
     try:
-        totals, _ = capacitances(args.netlist)
-        missing = [net for net in args.pair if net not in totals]
-        if missing:
-            raise CapacitanceError(f"{args.netlist}: no wiring on {', '.join(missing)}")
+        lines, misses = wiring(args.netlist, args.pair, args.coupling, args.percent, args.femtofarads,
+                               args.coupling_femtofarads)
     except CapacitanceError as error:
         print(f"capacitance: {error}", file=sys.stderr)
         return 1
-    first, second = (totals[net] for net in args.pair)
-    difference, relative = mismatch(first, second)
-    print(f"{args.pair[0]} = {first:.3f} fF")
-    print(f"{args.pair[1]} = {second:.3f} fF")
-    print(f"difference = {difference:.3f} fF ({relative:.2f} %)")
-    if not within(first, second, args.percent, args.femtofarads):
-        print(f"capacitance: {args.pair[0]} and {args.pair[1]} differ by more than {args.percent:g} % "
-              f"and {args.femtofarads:g} fF", file=sys.stderr)
-        return 1
-    return 0
+    print("\n".join(lines))
+    for miss in misses:
+        print(f"capacitance: missed: {miss}", file=sys.stderr)
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

@@ -60,3 +60,40 @@ def test_netlist_without_capacitors_fails():
 
 def test_net_without_wiring_fails():
     assert capacitance.main([str(CASES / "pair.spice"), "--pair", "xp", "tap"]) == 1
+
+
+def test_couplings_are_read_in_either_node_order():
+    lines, misses = capacitance.wiring(CASES / "coupling.spice", [("xp", "xn")], [("xp", "xn", "gain0")], 2.0, 1.0, 0.2)
+    assert "xp to gain0 = 0.300 fF" in lines and "xn to gain0 = 0.250 fF" in lines
+    assert "xp = 10.500 fF" in lines and "xn = 11.000 fF" in lines
+    assert misses == []
+
+
+def test_coupling_apart_by_more_than_its_budget_is_named(capsys):
+    arguments = [str(CASES / "coupling.spice"), "--pair", "xp", "xn", "--coupling", "xp", "xn", "gain0",
+                 "--coupling", "xp", "xn", "gain12"]
+    assert capacitance.main(arguments) == 1
+    error = capsys.readouterr().err
+    assert "couplings of xp and xn to gain12 differ by 0.350 fF" in error
+    assert "gain0" not in error
+    assert capacitance.main(arguments + ["--coupling-femtofarads", "0.3"]) == 1
+    assert capacitance.main(arguments + ["--coupling-femtofarads", "0.4"]) == 0
+
+
+def test_every_miss_is_named(capsys):
+    arguments = [str(CASES / "coupling.spice"), "--pair", "xp", "xn", "--pair", "gain0", "gain12",
+                 "--femtofarads", "0.1", "--coupling", "xp", "xn", "gain12"]
+    assert capacitance.main(arguments) == 1
+    misses = [line for line in capsys.readouterr().err.splitlines() if line.startswith("capacitance: missed:")]
+    assert len(misses) == 3
+
+
+def test_coupling_to_a_net_without_wiring_fails(capsys):
+    arguments = [str(CASES / "coupling.spice"), "--pair", "xp", "xn", "--coupling", "xp", "xn", "range"]
+    assert capacitance.main(arguments) == 1
+    assert "no wiring on range" in capsys.readouterr().err
+
+
+def test_garbled_netlist_fails_the_wiring_check(capsys):
+    assert capacitance.main([str(CASES / "garbled.spice"), "--pair", "xp", "xn", "--coupling", "xp", "xn", "vss"]) == 1
+    assert "garbled.spice:3" in capsys.readouterr().err

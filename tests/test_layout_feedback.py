@@ -21,7 +21,7 @@ def circuits_with(tmp_path, change):
     return folder
 
 
-def test_drawn_network_has_its_ports_and_fits_its_area(tmp_path):
+def test_drawn_network_has_its_ports_and_fits_under_the_core(tmp_path):
     out = tmp_path / "pga_feedback.gds"
     assert pga_feedback.main(["--circuits", str(ROOT / "circuits"), "--out", str(out)]) == 0
     layout = db.Layout()
@@ -31,37 +31,65 @@ def test_drawn_network_has_its_ports_and_fits_its_area(tmp_path):
               if shape.is_text()}
     assert labels == {"vinp", "vinn", "xp", "xn", "voutp", "voutn", "range", "vdd", "vss"}
     box = top.dbbox()
-    assert box.width() * box.height() <= 6000
+    assert box.width() <= 119.6
+    assert box.width() * box.height() <= 4600
 
 
-def test_strings_visit_every_unit_with_their_ends_where_the_channels_have_them():
-    ports, devices = network()
-    _, slots = pga_feedback.floorplan(devices)
-    order = pga_feedback.walk(slots, "Rp")
-    assert order[0] == (1, 2) and order[-1] == (0, 9) and len(order) == 9
-    assert pga_feedback.channels_of(order)[0] == 1 and pga_feedback.channels_of(order)[-1] == 0
-    links = pga_feedback.links(devices, slots, ports)
-    assert (links["tapp"].channel, links["endp"].channel, links["tapn"].channel, links["endn"].channel) == (1, 0, 2, 1)
-    assert links["voutp"].channel == links["feedbackp"].channel == 0
-
-
-def test_each_side_keeps_its_centroids_together():
+def test_every_string_is_centred_on_the_array_and_visits_each_unit_once():
     _, devices = network()
-    _, slots = pga_feedback.floorplan(devices)
-    for first, second in pga_feedback.PAIRS.values():
-        for axis in (0, 1):
-            assert (sum(slot[axis] for slot in slots[first]) / len(slots[first])
-                    == pytest.approx(sum(slot[axis] for slot in slots[second]) / len(slots[second])))
+    slots = pga_feedback.floorplan(devices)
+    runs = pga_feedback.strings(slots)
+    assert runs["Rp"][0] == "tapp" and runs["Rn"][0] == "tapn"
+    assert [slot for _, run in runs["Hp"][1] for slot in run] == [(2, 8), (0, -8)]
+    assert [slot for _, run in runs["Hn"][1] for slot in run] == [(2, -8), (0, 8)]
+    for side in ("Rp", "Rn", "Fp", "Fn"):
+        taken = [slot for _, run in runs[side][1] for slot in run]
+        assert len(taken) == len(set(taken)) == sum(1 for name in slots.values() if name == side)
 
 
-def test_rows_apart_from_their_centroids_fail(monkeypatch):
+def test_string_off_the_middle_of_the_array_fails(monkeypatch):
     _, devices = network()
     rows = list(pga_feedback.ROWS)
-    rows[0] = rows[0].replace("D Fn Rn Fp", "D Fn Fp Rn")
-    rows[1] = rows[1].replace("D Fp Rp Fn", "D Fn Rp Fp")
+    rows[1] = "D D  Fn Fp Fp Fn Rp Rn Rp D Rn Rp Rn Fp Fn Fn Fp D  D"
     monkeypatch.setattr(pga_feedback, "ROWS", rows)
-    with pytest.raises(pga_feedback.LayoutError, match="centroids of Rp and Fp"):
+    with pytest.raises(pga_feedback.LayoutError, match="centroid of Rp"):
         pga_feedback.floorplan(devices)
+
+
+def test_row_that_is_not_its_own_mirror_image_fails(monkeypatch):
+    _, devices = network()
+    rows = list(pga_feedback.ROWS)
+    rows[0] = rows[0].replace("Fn Fp Fp Fn Rn", "Fp Fn Fp Fn Rn", 1)
+    monkeypatch.setattr(pga_feedback, "ROWS", rows)
+    with pytest.raises(pga_feedback.LayoutError, match="row 0 is not its own mirror image"):
+        pga_feedback.floorplan(devices)
+
+
+def test_path_that_leaves_a_column_out_fails(monkeypatch):
+    _, devices = network()
+    slots = pga_feedback.floorplan(devices)
+    monkeypatch.setitem(pga_feedback.STRINGS, "Fp", ("voutp", "-5^ 4v 7^"))
+    with pytest.raises(pga_feedback.LayoutError, match="columns of Fp do not visit each of its units once"):
+        pga_feedback.strings(slots)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["tapp | endn"], "is not its own mirror image"),
+    (["Fp.1", "tapp | tapn", "Fn.1"], "Fp.1 has no mirror on the next track"),
+])
+def test_track_list_out_of_mirror_order_fails(lines, message):
+    with pytest.raises(pga_feedback.LayoutError, match=message):
+        pga_feedback.check_mirror("channel 3", lines)
+
+
+def test_nets_that_meet_on_a_track_fail():
+    tracks = pga_feedback.Tracks()
+    tracks.channel(0, ["tapp | tapn"], 0.0)
+    tracks.reach(0, "tapp", -3.0)
+    tracks.reach(0, "tapp", 0.5)
+    tracks.reach(0, "tapn", 0.4)
+    with pytest.raises(pga_feedback.LayoutError, match="tapp and tapn meet on track 0 of channel 0"):
+        tracks.draw(None)
 
 
 def test_unit_count_that_differs_from_the_rows_fails(tmp_path, capsys):
@@ -71,18 +99,17 @@ def test_unit_count_that_differs_from_the_rows_fails(tmp_path, capsys):
     assert "Fp has 12 units in the rows and 11 in the circuit" in capsys.readouterr().err
 
 
+def test_switch_count_that_differs_from_the_band_fails(tmp_path, capsys):
+    folder = circuits_with(tmp_path, lambda text: "\n".join(
+        line for line in text.splitlines() if not line.startswith(("xs12n4n ", "xs12n4p "))) + "\n")
+    assert pga_feedback.main(["--circuits", str(folder), "--out", str(tmp_path / "x.gds")]) == 1
+    assert "S12n has 4 columns in the band and 3 in the circuit" in capsys.readouterr().err
+
+
 def test_wire_loads_are_not_drawn(tmp_path, capsys):
     folder = circuits_with(tmp_path, lambda text: text.replace(".ends", "cwirexp xp vss 10f\n.ends"))
     assert pga_feedback.main(["--circuits", str(folder), "--out", str(tmp_path / "x.gds")]) == 1
     assert "no way to draw cwirexp" in capsys.readouterr().err
-
-
-def test_walk_that_leaves_units_out_fails(monkeypatch):
-    _, devices = network()
-    _, slots = pga_feedback.floorplan(devices)
-    monkeypatch.setitem(pga_feedback.WALKS, "Fp", "0>1 1>")
-    with pytest.raises(pga_feedback.LayoutError, match="leaves units out"):
-        pga_feedback.walk(slots, "Fp")
 
 
 def test_missing_circuits_fail(tmp_path, capsys):
