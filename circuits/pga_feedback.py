@@ -36,7 +36,8 @@ def side(s):
     tap, end, feedback = f"tap{s}", f"end{s}", f"feedback{s}"
     lines = [f"* input string, {s} side"]
     lines.append(f"xr1{s}1 {vin} r1{s} vss {resistor} l={r1_half_l:g} ; two halves of 1125 ohm, 1.378 units each")
-    lines.append(f"xr1{s}2 r1{s} {tap} vss {resistor} l={r1_half_l:g} ; r1 2250 ohm, 2.756 units, r1 + r(s12) = 2300 ohm")
+    lines.append(f"xr1{s}2 r1{s} {tap} vss {resistor} l={r1_half_l:g} ; r1 2250 ohm, 2.756 units, "
+                 "r1 + r(s12) = 2300 ohm")
     lines += chain(f"r2{s}", tap, end, r2_units, "9 units of 817 ohm, 3 (r1 + 200), w 2.85 for matching")
     lines.append("")
     lines.append(f"* feedback resistor, {s} side")
