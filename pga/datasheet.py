@@ -645,6 +645,49 @@ def startup_section(printed, every, run):
         ""] + table("Settling to within 25 mV of vcm (us)", ["Case"] + every, rows))
 
 
+def enable_section(printed, every, run, reference_ua):
+    cases = [("settle_0db_us", "wake-up, 0 dB range (us)"), ("settle_12db_us", "wake-up, 12 dB range (us)"),
+             ("settle_range_us", "wake-up after a range edge while off (us)"),
+             ("settle_ramp_us", "wake-up after a supply ramp while off (us)"), ("peak_ma", "peak vdd current (mA)")]
+    currents = [("vdd_na", "vdd current, worse range (nA)"), ("input_0db_na", "current into each input, 0 dB (nA)"),
+                ("input_12db_na", "current into each input, 12 dB (nA)"), ("vcm_0db_na", "current into vcm (nA)")]
+    rows = []
+    for bench, names, digits in (("off_current", currents, 2), ("wake_up", cases, 3)):
+        for name, label in names:
+            found = printed_table(printed, bench, name, "enable")
+            row = [label]
+            for corner in every:
+                value = found.get((corner, None))
+                if value is None:
+                    raise DatasheetError(f"{bench}.{name}: no figure at {corner}")
+                row.append(f"{value:.{digits}f}")
+            rows.append(row)
+    return (heading("Enable", "-") + [
+        "With ena low every bias current of the core stops. The reference current is shunted to vss inside the bias "
+        "block, every bias line is held at its off rail, vcmfb at vdd and both stage 1 outputs at vss, so both stage 2 "
+        "devices are off. The range decode and the network stay as they are, so the outputs are high impedance and sit "
+        "at the input common mode through the network. The bias is a plain mirror chain from iref and has no "
+        "zero-current state to latch into.",
+        "",
+        ] + table("Pins with ena low", ["Pin", "State"], [
+            ["vinp, vinn", "no DC current at equal levels, about 4 uA between them per volt of differential input "
+             "through the network and the CMFB sense resistors"],
+            ["voutp, voutn", "high impedance, at the input common mode through the network"],
+            ["vcm", "gates only, no DC current"],
+            ["iref", f"shunted to vss, so the reference's {reference_ua:g} uA flows from its own source"],
+            ["range", "still decoded, so a range edge while off is taken at the next wake-up"],
+            ["vdd", "leakage only, which the off_current row holds to 1 uA"]]) + [
+        "The off_current row counts the vdd pin alone, 5 us after ena falls. The reference current is not counted, "
+        f"because it flows from the reference's own source into the shunt ({reference_ua:g} uA, about "
+        f"{reference_ua * 1.7:.0f} uW at 1.7 V). The wake-up rows count from the ena edge until the differential output "
+        "stays within 0.1 % and the common mode within 25 mV of their settled values, with a DC input that gives 0.5 V "
+        "differential out, and the same runs give the peak vdd current. The cascode lines are released with their main "
+        "lines, so vbp never runs ahead of vbpc and the stage 2 loads never turn hard on.",
+        "",
+        f"Figures from the off_current and wake_up testbenches, {run}.",
+        ""] + table("Enable", ["Case"] + every, rows))
+
+
 def crossing(points, level):
     """Amplitude where a rising distortion curve first passes level, read on a log amplitude axis, or None."""
     for (low, below), (high, above) in zip(points, points[1:]):
@@ -849,6 +892,7 @@ def render(*, root, configuration, values, printed, runs, fixture, deck, diagram
     lines += swing_section(hd3_sweep, hd3_sweep_path, hd3_limit, parting_db=3.0)
     lines += offset_section(printed, every, run)
     lines += startup_section(printed, every, run)
+    lines += enable_section(printed, every, run, element_value(fixture, "iref") * 1e6)
 
     lines += heading("Macromodel", "-") + [
         "The macromodel of the core (models/pga_ota.va) is fitted to the extracted core at each corner from its "
