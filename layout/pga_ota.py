@@ -29,7 +29,7 @@ TRACK = 0.3
 PITCH = 0.55
 RAIL = 1.2
 TRUNK = 0.4
-TRUNK_PITCH = 0.9
+TRUNK_PITCH = 1.0
 TRUNK_GAP = 1.5
 BUS = 5.0
 STRAP = 3.0
@@ -101,10 +101,14 @@ ROWS = [
          "C": ("xbias.xsrc_cm", 1)},
         ["vdd", "vbn", "vbnc", "vbcm", "vbtail", "xstage1.tail", "vdd"],
         ["vbtail"]),
-    Row("cmfb_p", "vdd", "D G G G G G G A B B A M A B M A B B A G G G G G G D",
+    Row("cmfb_p_b", "vdd", "D G G G G G G A B B M A B A G G G G G G D",
         {"A": ("xstage1.xctrl_p", 1), "B": ("xstage1.xctrl_n", 1), "M": ("xcmfb.xmcmfb", 1), "G": ("xcmfb.xmload", 1)},
         ["vdd", "xcmfb.load", "xstage1.load_p", "vcmfb", "xstage1.load_n", "xcmfb.load", "vdd"],
         ["vcmfb", "xcmfb.load"]),
+    Row("cmfb_p_a", "vdd", "D A B M A B D",
+        {"A": ("xstage1.xctrl_p", 1), "B": ("xstage1.xctrl_n", 1), "M": ("xcmfb.xmcmfb", 1)},
+        ["vdd", "vcmfb", "xstage1.load_p", "xstage1.load_n", "vcmfb", "vdd"],
+        ["vcmfb"]),
     Row("cascodes_p", "vdd", "D K L C P C L K D",
         {"K": ("xstage1.xpcas_p", 4), "L": ("xstage1.xpcas_n", 4), "C": ("xbias.xload_cas", 3), "P": ("xbias.xpcas_diode", 1)},
         ["vdd", "vbpc", "o1p", "xstage1.load_p", "vbp", "xbias.load_ref", "vbp", "xstage1.load_n", "o1n", "vbpc", "vdd"],
@@ -153,7 +157,7 @@ STRAPS = (0.15, 0.5, 0.92)
 # labelled beside the ports: the stage 1 outputs, which the model fit probes, and the nets that the wiring table
 # names, so that they keep their names in the extraction and in the table
 PROBED = ["o1p", "o1n", "vbn", "vbnc", "vbp", "vbpc", "vbtail", "vbcm", "vcmfb", "xstage1.fold_p", "xstage1.fold_n",
-          "xstage1.load_p", "xstage1.load_n", "xcmfb.load"]
+          "xstage1.load_p", "xstage1.load_n", "xcmfb.load", "xstage1.tail", "xcmfb.tail", "xcmfb.sense"]
 
 
 # netlist
@@ -247,6 +251,13 @@ class Canvas:
         self.square("via2", x, y, 0.2)
         self.box("m2", x - 0.185, y - 0.15, x + 0.185, y + 0.15)
         self.box("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def via2_pair(self, x, y):
+        """Two via2 side by side along a track, so that every trunk junction carries twice its current's cuts."""
+        for cut in (x - 0.2, x + 0.2):
+            self.square("via2", cut, y, 0.2)
+        self.box("m2", x - 0.385, y - 0.15, x + 0.385, y + 0.15)
+        self.box("m3", x - 0.365, y - 0.165, x + 0.365, y + 0.165)
 
     def via3(self, x, y):
         self.square("via3", x, y, 0.2)
@@ -398,7 +409,7 @@ def check_fingers(found, rows):
 
 
 def check_centroids(rows, baselines):
-    """Each matched pair shares one centroid on the axis, to within half a micron."""
+    """Each matched pair shares one centroid on the axis, to within the 5 nm grid."""
     for pair in MATCHED:
         centres = []
         for name in pair:
@@ -411,7 +422,7 @@ def check_centroids(rows, baselines):
                         y += unit.fingers * baselines[row.name]
             centres.append((x / weight, y / weight))
         (xp, yp), (xn, yn) = centres
-        if max(abs(xp), abs(xn), abs(yp - yn)) > 0.5:
+        if max(abs(xp), abs(xn), abs(yp - yn)) > 0.005:
             raise LayoutError(f"{pair[0]} and {pair[1]} are not common-centroid about the axis: "
                               f"({xp:.2f}, {yp:.2f}) and ({xn:.2f}, {yn:.2f})")
 
@@ -426,6 +437,7 @@ class Core:
         self.half = grid(widest + 1.0)
         self.places = {}      # net: [(y, x1, x2)] of its tracks
         self.wells = []       # (body, box)
+        self.ring_ties = []   # (x, y1, y2) of the via stacks up the sides of the guard ring
         self.rails = []       # (net, y, height) of the supply rails and tracks
         self.channels = {}    # net: set of channels that hold it
         for row in ROWS:
@@ -591,9 +603,23 @@ class Core:
             if guarded:
                 ring = (well[0] - 0.6, ring_bottom, well[2] + 0.6, max(well[3], row_top + 0.3) + 0.6)
                 draw_ring(canvas, *ring)
-                self.track("vss", ring_bottom + 0.205, -self.half, self.half, height=0.6)
-                for index in range(int((2 * self.half - 0.6) / 0.6)):
-                    canvas.via1(-self.half + 0.6 + 0.6 * index, ring_bottom + 0.205)
+
+                # every side of the ring is tied to vss: rails along the bottom and top, via stacks up both sides
+                # between the source and drain tracks and the gate tracks, which reach the vss straps in metal 4
+                for y in (ring_bottom + 0.205, ring[3] - 0.205):
+                    self.track("vss", y, -self.half, self.half, height=0.6)
+                    for index in range(int((2 * self.half - 0.6) / 0.6)):
+                        canvas.via1(-self.half + 0.6 + 0.6 * index, y)
+                # only the outer straps reach the top rail, so that no vss strap crosses the pair itself
+                self.ring_top = self.rails.pop()
+                low = max(y for ys in sd.values() for y in ys) + 0.5
+                high = gate_first - 0.5
+                for x in (ring[0] + 0.205, ring[2] - 0.205):
+                    canvas.box("m2", x - 0.16, low, x + 0.16, high)
+                    for index in range(int((high - low - 0.3) / 0.6) + 1):
+                        canvas.via1(x, low + 0.15 + 0.6 * index)
+                    canvas.via_stack(x, (low + high) / 2, 0.8, high - low)
+                    self.ring_ties.append((x, low, high))
                 row_top = ring[3] + 0.6
         return row_top
 
@@ -666,7 +692,7 @@ class Core:
                 ys = [y for y, _, _ in places]
                 self.canvas.box("m3", x - TRUNK / 2, min(ys) - 0.3, x + TRUNK / 2, max(ys) + 0.3)
                 for y in ys:
-                    self.canvas.via2(x, y)
+                    self.canvas.via2_pair(x, y)
                 first_side = self.sides(net)[0]
                 if side == first_side and (net in self.ports or net in PROBED):
                     self.canvas.label(net, x, max(ys))
@@ -703,6 +729,13 @@ class Core:
                 canvas.box("m4", x - STRAP / 2, min(far - 0.6, y1), x + STRAP / 2, max(far + 0.6, y2))
                 for y, height in rails:
                     canvas.via_stack(x, y, STRAP, height)
+            if net == "vss":
+                _, top, height = self.ring_top
+                for x, low, high in self.ring_ties:
+                    strap = centres[0] if x < 0 else centres[-1]
+                    canvas.box("m4", strap - STRAP / 2, far, strap + STRAP / 2, top + 0.6)
+                    canvas.via_stack(strap, top, STRAP, height)
+                    canvas.box("m4", min(strap, x - 0.3), low, max(strap, x + 0.3), high)
 
     # passive strip
 

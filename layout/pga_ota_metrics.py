@@ -48,6 +48,19 @@ DENSITY = {
     "vbcm": 1.66e-6, "o1p": 8.333e-6, "o1n": 8.333e-6, "vbpc": 5.0e-6, "vbnc": 5.0e-6,
 }
 
+# design current of a finger that no supply feeds, A per um, by its gate net, with the nets that its source may lie
+# on; the CMFB tail's 58.4 uA is shared by the 14 error-pair units of 16 um
+THROUGH = {
+    "xp": (0.08333e-6, ("xstage1_tail",)), "xn": (0.08333e-6, ("xstage1_tail",)),
+    "vbnc": (1.25e-6, ("xstage1_fold_p", "xstage1_fold_n")),
+    "vcm": (0.2607e-6, ("xcmfb_tail",)), "xcmfb_sense": (0.2607e-6, ("xcmfb_tail",)),
+}
+
+# signal nets whose design current exceeds the floor of the junction rows; every other net carries 48 uA or less
+SIGNALS = ("voutp", "voutn", "xstage1_tail", "xcmfb_tail", "xstage1_fold_p", "xstage1_fold_n")
+SIGNAL_FLOOR = 50e-6    # A
+BALANCE = 0.01          # share by which the currents into and out of a signal net may part
+
 # matched devices fed from a supply, p side first, each found by its type, gate net and drain net
 MATCHED = [
     (("xstage2.xmpp", "PMOS", "vbp", "voutp"), ("xstage2.xmpn", "PMOS", "vbp", "voutn")),
@@ -305,36 +318,6 @@ def supply_network(layout, top, l2n, net, found):
     return network, metals, grids, cuts
 
 
-def sources(l2n, circuit, names):
-    """Supply-fed fingers: (device name or None, source net, x, y, amps)."""
-    found = []
-    for device in circuit.each_device():
-        terminals = {terminal.name: device.net_for_terminal(terminal.id()) for terminal in device.device_class().terminal_definitions()}
-        nets = {key: (net.name if net is not None else None) for key, net in terminals.items()}
-        supplied = [key for key in ("S", "D") if nets[key] in SUPPLIES]
-        if not supplied or len(supplied) == 2:
-            continue
-        source = supplied[0]
-        drain = "D" if source == "S" else "S"
-        gate = nets["G"]
-        if gate not in DENSITY:
-            raise MetricsError(f"a finger fed from {nets[source]} has its gate on {gate or 'an unlabelled net'}, "
-                               f"which has no design current density")
-        amps = DENSITY[gate] * device.parameter("W")
-        box = None
-        for reference in terminals[source].each_terminal():
-            if reference.device().id() == device.id():
-                shapes = l2n.shapes_of_terminal(reference)
-                for region in shapes.values():
-                    if not region.is_empty():
-                        box = region.bbox() if box is None else box + region.bbox()
-        if box is None:
-            raise MetricsError(f"a finger fed from {nets[source]} has no source shape")
-        centre = box.to_dtype(l2n.internal_layout().dbu).center()
-        found.append((names.get((device.device_class().name, gate, nets[drain])), nets[source], centre.x, centre.y, amps))
-    return found
-
-
 def clusters(cuts):
     """Via cuts of one kind within 0.5 um of each other, as junctions."""
     groups = []
@@ -362,60 +345,143 @@ def clusters(cuts):
     return groups
 
 
+def fingers(l2n, circuit, names):
+    """Every finger that carries design current: (device name or None, [(net, x, y, amps into the net)])."""
+    found = []
+    for device in circuit.each_device():
+        terminals = {terminal.name: device.net_for_terminal(terminal.id()) for terminal in device.device_class().terminal_definitions()}
+        nets = {key: (net.name if net is not None else None) for key, net in terminals.items()}
+        if nets["S"] == nets["D"]:
+            continue
+        labels = {key: set((name or "").split(",")) for key, name in nets.items()}
+        width, kind = device.parameter("W"), device.device_class().name
+        supplied = [key for key in ("S", "D") if nets[key] in SUPPLIES]
+        if not supplied and not (labels["S"] | labels["D"]) & set(SIGNALS):
+            continue
+        table = DENSITY if supplied else THROUGH
+        gates = [name for name in labels["G"] if name in table]
+        if len(gates) != 1:
+            raise MetricsError(f"a finger between {nets['S']} and {nets['D']} has its gate on {nets['G'] or 'an unlabelled net'}, "
+                               f"which has no single design current density")
+        gate = gates[0]
+        if supplied:
+            source, amps = supplied[0], DENSITY[gate] * width
+        else:
+            density, sources = THROUGH[gate]
+            places = [key for key in ("S", "D") if labels[key] & set(sources)]
+            if len(places) != 1:
+                raise MetricsError(f"a finger between {nets['S']} and {nets['D']} has no single source among {', '.join(sources)}")
+            source, amps = places[0], density * width
+        drain = "D" if source == "S" else "S"
+
+        # current enters an nfet at its drain and a pfet at its source
+        sign = 1 if kind == "NMOS" else -1
+        ends = []
+        for key, amps_in in ((source, sign * amps), (drain, -sign * amps)):
+            box = None
+            for reference in terminals[key].each_terminal():
+                if reference.device().id() == device.id():
+                    for region in l2n.shapes_of_terminal(reference).values():
+                        if not region.is_empty():
+                            box = region.bbox() if box is None else box + region.bbox()
+            if box is None:
+                raise MetricsError(f"a finger on {nets[key]} has no shape for that terminal")
+            centre = box.to_dtype(l2n.internal_layout().dbu).center()
+            ends.append((labels[key], centre.x, centre.y, amps_in))
+        found.append((names.get((kind, gate, nets[drain])), ends))
+    return found
+
+
+def balanced(name, injected):
+    """Scales the smaller of the currents into and out of a floating net up to the larger, and fails where they part."""
+    into = sum(amps for _, amps in injected if amps > 0)
+    out = -sum(amps for _, amps in injected if amps < 0)
+    if max(into, out) <= 0 or abs(into - out) > BALANCE * max(into, out):
+        raise MetricsError(f"the design currents of {name} do not balance: {into * 1e6:.2f} uA in, {out * 1e6:.2f} uA out")
+    scale = {True: max(into, out) / into, False: max(into, out) / out}
+    return [(node, amps * scale[amps > 0]) for node, amps in injected]
+
+
+def cut_rows(section, name, cuts, voltage, floor):
+    """Junctions of via2 and via3 of one net, each with its current, cuts and the cuts that its current needs."""
+    rows, junctions = [], []
+    for kind, members in clusters([cut for cut in cuts if cut[0] != "via1"]):
+        # The centre is taken in whole nanometres and the cuts in the order of their places, because a float sum
+        # in the order that the layout gives them can land either side of a rounding tie from one run to the next.
+        members = sorted(members, key=lambda cut: (round(cut[1].center().y * 1000), round(cut[1].center().x * 1000)))
+        cx = sum(round(box.center().x * 1000) for _, box, _, _ in members) / len(members) / 1000
+        cy = sum(round(box.center().y * 1000) for _, box, _, _ in members) / len(members) / 1000
+        junctions.append((kind, round(cy, 2), round(cx, 2), members))
+    for kind, cy, cx, members in sorted(junctions, key=lambda junction: junction[:3]):
+        amps = abs(sum((voltage(lower) - voltage(upper)) / VIAS[kind][0] for _, _, lower, upper in members))
+        if amps <= floor:
+            continue
+        item = f"{name} {kind} at ({cx:.2f}, {cy:.2f})"
+        rows += [(section, item, "current", f"{amps * 1e3:.4f}", "mA"), (section, item, "vias", f"{len(members)}", ""),
+                 (section, item, "needed", f"{needed(kind, amps)}", "")]
+        if section == "rail junction":
+            drop = max(abs(voltage(lower) - voltage(upper)) for _, _, lower, upper in members)
+            rows.append((section, item, "drop", f"{drop * 1e3:.4f}", "mV"))
+    return rows
+
+
+def needed(kind, amps):
+    return max(1, math.ceil(amps / VIAS[kind][1]))
+
+
+def density_rows(section, name, network, cuts, voltage):
+    worst = max((abs(voltage(lower) - voltage(upper)) / VIAS["via1"][0] for kind, _, lower, upper in cuts if kind == "via1"), default=0.0)
+    density = 0.0
+    for first, second, ohm, (layer, width) in [r for r in network.resistors if r[3][0] == "m2"]:
+        density = max(density, abs(voltage(first) - voltage(second)) / ohm / width)
+    return [(section, name, "via1 worst current", f"{worst * 1e3:.4f}", "mA"),
+            (section, name, "metal 2 worst current density", f"{density * 1e3:.4f}", "mA/um")]
+
+
+def attach(metals, grids, net, x, y):
+    holders = [metals["m1"][index] for index in grids["m1"].near(db.DBox(x, y, x, y)) if contains(metals["m1"][index].box, x, y)]
+    if not holders:
+        raise MetricsError(f"a finger on {net} at ({x:.3f}, {y:.3f}) has no metal 1 over it")
+    return holders[0].attach(x, y)
+
+
 def rail_rows(layout, top):
     l2n, circuit, found = connectivity(layout, top)
     names = {(kind, gate, drain): name for pair in MATCHED for name, kind, gate, drain in pair}
-    fingers = sources(l2n, circuit, names)
+    drawn = fingers(l2n, circuit, names)
     rows, drops = [], defaultdict(list)
-    for supply in SUPPLIES:
-        net = net_named(circuit, supply)
+    for name in SUPPLIES + SIGNALS:
+        net = net_named(circuit, name)
         network, metals, grids, cuts = supply_network(layout, top, l2n, net, found)
-        x, y = label_point(layout, top, supply)
-        holders = [wire for wire in metals["m4"] if contains(wire.box, x, y)]
-        if not holders:
-            raise MetricsError(f"the {supply} label lies on no metal 4 of {supply}")
-        pin = holders[0].attach(x, y)
         injected, taps = [], []
-        for name, source, sx, sy, amps in fingers:
-            if source != supply:
-                continue
-            holders = [metals["m1"][index] for index in grids["m1"].near(db.DBox(sx, sy, sx, sy)) if contains(metals["m1"][index].box, sx, sy)]
+        for device, ends in drawn:
+            for end, x, y, amps in ends:
+                if name in end:
+                    node = attach(metals, grids, name, x, y)
+                    injected.append((node, amps))
+                    taps.append((device, node, abs(amps)))
+        if name in SUPPLIES:
+            x, y = label_point(layout, top, name)
+            holders = [wire for wire in metals["m4"] if contains(wire.box, x, y)]
             if not holders:
-                raise MetricsError(f"a source of {supply} at ({sx:.3f}, {sy:.3f}) has no metal 1 over it")
-            node = holders[0].attach(sx, sy)
-            # current leaves vdd into a source and enters vss from one
-            injected.append((node, -amps if supply == "vdd" else amps))
-            taps.append((name, node, amps))
+                raise MetricsError(f"the {name} label lies on no metal 4 of {name}")
+            pin = holders[0].attach(x, y)
         for items in metals.values():
             for wire in items:
                 wire.resistors()
-        voltage = network.solve(pin, injected)
-        for name, node, amps in taps:
-            if name:
-                drops[name].append((abs(voltage(node)) * 1e3, amps))
-
-        # junctions of the supply's rails and straps
-        junctions = []
-        for kind, members in clusters([cut for cut in cuts if cut[0] != "via1"]):
-            # The centre is taken in whole nanometres and the cuts in the order of their places, because a float sum
-            # in the order that the layout gives them can land either side of a rounding tie from one run to the next.
-            members = sorted(members, key=lambda cut: (round(cut[1].center().y * 1000), round(cut[1].center().x * 1000)))
-            cx = sum(round(box.center().x * 1000) for _, box, _, _ in members) / len(members) / 1000
-            cy = sum(round(box.center().y * 1000) for _, box, _, _ in members) / len(members) / 1000
-            junctions.append((kind, round(cy, 2), round(cx, 2), members))
-        for kind, cy, cx, members in sorted(junctions, key=lambda junction: junction[:3]):
-            amps = sum((voltage(lower) - voltage(upper)) / VIAS[kind][0] for _, _, lower, upper in members)
-            drop = max(abs(voltage(lower) - voltage(upper)) for _, _, lower, upper in members)
-            item = f"{supply} {kind} at ({cx:.2f}, {cy:.2f})"
-            rows += [("junction", item, "current", f"{abs(amps) * 1e3:.4f}", "mA"),
-                     ("junction", item, "vias", f"{len(members)}", ""),
-                     ("junction", item, "drop", f"{drop * 1e3:.4f}", "mV")]
-        worst = max(abs(voltage(lower) - voltage(upper)) / VIAS["via1"][0] for kind, _, lower, upper in cuts if kind == "via1")
-        density = 0.0
-        for first, second, ohm, (layer, width) in [r for r in network.resistors if r[3][0] == "m2"]:
-            density = max(density, abs(voltage(first) - voltage(second)) / ohm / width)
-        rows += [("supply", supply, "via1 worst current", f"{worst * 1e3:.4f}", "mA"),
-                 ("supply", supply, "metal 2 worst current density", f"{density * 1e3:.4f}", "mA/um")]
+        if name in SUPPLIES:
+            voltage = network.solve(pin, injected)
+            for device, node, amps in taps:
+                if device:
+                    drops[device].append((abs(voltage(node)) * 1e3, amps))
+            rows += cut_rows("rail junction", name, cuts, voltage, 0.0)
+            rows += density_rows("supply", name, network, cuts, voltage)
+        else:
+            if not injected:
+                raise MetricsError(f"no finger carries design current on {name}")
+            voltage = network.solve(injected[0][0], balanced(name, injected))
+            rows += cut_rows("signal junction", name, cuts, voltage, SIGNAL_FLOOR)
+            rows += density_rows("signal", name, network, cuts, voltage)
     for pair in MATCHED:
         for name, _, _, _ in pair:
             if name not in drops:
@@ -499,24 +565,25 @@ def misses(values):
         value = get("cmfb", CMFB, f"to {side}")
         if value > CMFB_COUPLING:
             found.append(f"cmfb: {CMFB} couples {value:.2f} fF to {side}, over {CMFB_COUPLING:.0f} fF")
-    junctions = sorted({key[1] for key in values if key[0] == "junction"})
-    if not junctions:
+    junctions = sorted({key[:2] for key in values if key[0] in ("rail junction", "signal junction")})
+    if not any(section == "rail junction" for section, _ in junctions):
         raise MetricsError("the table has no rail junction")
-    for item in junctions:
+    for section, item in junctions:
         kind = item.split()[1]
         if kind not in VIAS:
-            raise MetricsError(f"junction {item}: unknown via {kind}")
-        amps, count = get("junction", item, "current") * 1e-3, get("junction", item, "vias")
-        needed = max(1, math.ceil(amps / VIAS[kind][1]))
-        if count < 2 * needed:
-            found.append(f"junction {item}: {count:.0f} vias for {amps * 1e3:.3f} mA, which needs {needed} (twice that drawn)")
-    for supply in SUPPLIES:
-        worst = get("supply", supply, "via1 worst current") * 1e-3
-        if worst > VIAS["via1"][1] / 2:
-            found.append(f"supply {supply}: a via1 carries {worst * 1e3:.3f} mA, over half its limit")
-        density = get("supply", supply, "metal 2 worst current density") * 1e-3
-        if density > METAL2_LIMIT:
-            found.append(f"supply {supply}: metal 2 carries {density * 1e3:.3f} mA/um, over {METAL2_LIMIT * 1e3:.1f} mA/um")
+            raise MetricsError(f"{section} {item}: unknown via {kind}")
+        amps, count = get(section, item, "current") * 1e-3, get(section, item, "vias")
+        if count < 2 * needed(kind, amps):
+            found.append(f"{section} {item}: {count:.0f} vias for {amps * 1e3:.3f} mA, under twice the {needed(kind, amps)} "
+                         f"that it needs")
+    for section, names in (("supply", SUPPLIES), ("signal", SIGNALS)):
+        for name in names:
+            worst = get(section, name, "via1 worst current") * 1e-3
+            if worst > VIAS["via1"][1] / 2:
+                found.append(f"{section} {name}: a via1 carries {worst * 1e3:.3f} mA, over half its limit")
+            density = get(section, name, "metal 2 worst current density") * 1e-3
+            if density > METAL2_LIMIT:
+                found.append(f"{section} {name}: metal 2 carries {density * 1e3:.3f} mA/um, over {METAL2_LIMIT * 1e3:.1f} mA/um")
     for (p_name, _, _, _), (n_name, _, _, _) in MATCHED:
         for name in (p_name, n_name):
             worst = get("source drop", name, "worst")

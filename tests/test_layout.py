@@ -65,3 +65,21 @@ def test_pairs_off_the_axis_fail(monkeypatch, units):
         pga_ota.check_centroids(rows, {"row": 0.0})
     good = Row("row", "vss", "D A B B A D", row.legend, ["vss"], ["g"])
     pga_ota.check_centroids({"row": pga_ota.place(good, groups)}, {"row": 0.0})
+
+
+def test_a_tenth_of_a_slot_off_the_axis_fails(monkeypatch):
+    groups = {name: Group(name, "sky130_fd_pr__pfet_01v8_lvt", ("d", "g", "vdd"), 0.5, 2.0, count)
+              for name, count in (("a", 5), ("b", 5), ("m", 2))}
+    legend = {"A": ("a", 1), "B": ("b", 1), "M": ("m", 1)}
+    monkeypatch.setattr(pga_ota, "MATCHED", [("a", "b")])
+
+    # five units a side in one row of twelve slots sit 0.13 um apart
+    row = Row("row", "vdd", "D A B B A M A B M A B B A D", legend, ["vdd"], ["g"])
+    monkeypatch.setattr(pga_ota, "ROWS", [row])
+    with pytest.raises(LayoutError, match="common-centroid"):
+        pga_ota.check_centroids({"row": pga_ota.place(row, groups)}, {"row": 0.0})
+
+    # two rows cross-coupled, three and two units a side, share one centroid
+    rows = [Row("low", "vdd", "D A B B M A B A D", legend, ["vdd"], ["g"]), Row("high", "vdd", "D A B M A B D", legend, ["vdd"], ["g"])]
+    monkeypatch.setattr(pga_ota, "ROWS", rows)
+    pga_ota.check_centroids({row.name: pga_ota.place(row, groups) for row in rows}, {"low": 0.0, "high": 6.0})

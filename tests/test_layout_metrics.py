@@ -31,11 +31,16 @@ def budgets(**changes):
         values[("bias coupling", f"o1p/o1n to {bias}", "p")] = values[("bias coupling", f"o1p/o1n to {bias}", "n")] = 2.0
     values[("cmfb", "vcmfb", "total")] = 30.0
     values[("cmfb", "vcmfb", "to o1p")] = values[("cmfb", "vcmfb", "to o1n")] = 0.5
-    values[("junction", "vdd via2 at (1.00, 2.00)", "current")] = 0.3
-    values[("junction", "vdd via2 at (1.00, 2.00)", "vias")] = 2
+    values[("rail junction", "vdd via2 at (1.00, 2.00)", "current")] = 0.3
+    values[("rail junction", "vdd via2 at (1.00, 2.00)", "vias")] = 2
+    values[("signal junction", "voutp via2 at (-40.00, 7.60)", "current")] = 0.4
+    values[("signal junction", "voutp via2 at (-40.00, 7.60)", "vias")] = 2
     for supply in metrics.SUPPLIES:
         values[("supply", supply, "via1 worst current")] = 0.01
         values[("supply", supply, "metal 2 worst current density")] = 0.1
+    for signal in metrics.SIGNALS:
+        values[("signal", signal, "via1 worst current")] = 0.05
+        values[("signal", signal, "metal 2 worst current density")] = 1.3
     for pair in metrics.MATCHED:
         for name, _, _, _ in pair:
             values[("source drop", name, "worst")] = 0.5
@@ -69,9 +74,39 @@ def test_unequal_source_drops_miss(first, second):
 
 
 def test_junction_needs_twice_its_vias():
-    values = budgets() | {("junction", "vdd via2 at (1.00, 2.00)", "current"): 0.5}
+    values = budgets() | {("rail junction", "vdd via2 at (1.00, 2.00)", "current"): 0.5}
     found = metrics.misses(values)
-    assert len(found) == 1 and "needs 2" in found[0]
+    assert len(found) == 1 and "twice the 2 " in found[0]
+
+
+@pytest.mark.parametrize("current, vias, missed", [(0.4, 1, True), (0.4, 2, False), (0.5, 3, True), (0.5, 4, False)])
+def test_signal_junction_needs_twice_its_vias(current, vias, missed):
+    item = "voutp via2 at (-40.00, 7.60)"
+    values = budgets() | {("signal junction", item, "current"): current, ("signal junction", item, "vias"): vias}
+    found = metrics.misses(values)
+    assert (found == [f"signal junction {item}: {vias} vias for {current:.3f} mA, under twice the "
+                      f"{1 if current < 0.48 else 2} that it needs"]) if missed else found == []
+
+
+def test_signal_via1_over_half_its_limit_misses():
+    found = metrics.misses(budgets() | {("signal", "voutn", "via1 worst current"): 0.15})
+    assert len(found) == 1 and "signal voutn" in found[0]
+
+
+def test_missing_signal_figure_fails():
+    values = budgets()
+    del values[("signal", "xstage1_tail", "metal 2 worst current density")]
+    with pytest.raises(MetricsError):
+        metrics.misses(values)
+
+
+def test_currents_of_a_signal_net_balance():
+    scaled = metrics.balanced("tail", [(0, 100e-6), (1, -49.9e-6), (2, -49.9e-6)])
+    assert [amps for _, amps in scaled] == pytest.approx([100e-6, -50e-6, -50e-6])
+    with pytest.raises(MetricsError, match="do not balance"):
+        metrics.balanced("tail", [(0, 100e-6), (1, -45e-6), (2, -45e-6)])
+    with pytest.raises(MetricsError, match="do not balance"):
+        metrics.balanced("tail", [(0, 100e-6), (1, 100e-6)])
 
 
 def test_cmfb_and_area_budgets():
@@ -151,3 +186,43 @@ def test_rail_drop_reads_back(tmp_path):
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(MetricsError):
         metrics.read_gds(tmp_path / "none.gds")
+
+
+def trunk(path):
+    """A metal 2 track 20 um by 0.3 um whose left end meets a metal 3 trunk through two via2, and whose right end
+    reaches a metal 1 pad through one via1."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("trunk")
+
+    def box(layer, x1, y1, x2, y2):
+        top.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+
+    box((69, 20), -0.4, -0.15, 20, 0.15)
+    box((70, 20), -0.4, -10, 0.4, 0.2)
+    for x in (-0.2, 0.2):
+        box((69, 44), x - 0.1, -0.1, x + 0.1, 0.1)
+    box((68, 44), 19.7, -0.075, 19.85, 0.075)
+    box((68, 20), 19.5, -0.3, 20, 0.3)
+    top.shapes(layout.layer(70, 5)).insert(db.DText("voutp", 0, -9))
+    layout.write(str(path))
+
+
+def test_signal_junction_reads_back(tmp_path):
+    trunk(tmp_path / "trunk.gds")
+    layout, top = metrics.read_gds(tmp_path / "trunk.gds")
+    l2n, circuit, found = metrics.connectivity(layout, top)
+    network, wires, grids, cuts = metrics.supply_network(layout, top, l2n, metrics.net_named(circuit, "voutp"), found)
+    drain = wires["m1"][0].attach(19.75, 0)
+    sink = wires["m3"][0].attach(0, -9.5)
+    for items in wires.values():
+        for wire in items:
+            wire.resistors()
+    voltage = network.solve(drain, metrics.balanced("voutp", [(drain, 1e-3), (sink, -1e-3)]))
+    rows = metrics.cut_rows("signal junction", "voutp", cuts, voltage, metrics.SIGNAL_FLOOR)
+    values = {quantity: float(value) for _, _, quantity, value, _ in rows}
+    assert [item for _, item, _, _, _ in rows][0] == "voutp via2 at (0.00, 0.00)"
+    # 1 mA through two cuts of 0.48 mA needs three
+    assert values == {"current": pytest.approx(1.0), "vias": 2, "needed": 3}
+    quiet = metrics.cut_rows("signal junction", "voutp", cuts, voltage, 2e-3)
+    assert quiet == []
