@@ -4,12 +4,11 @@ import pytest
 
 from layout import pga_ota
 from layout.pga_ota import Group, LayoutError, Row
-from pga.devices import subcircuits
 
 
 def found():
-    _, devices = pga_ota.flatten(subcircuits("circuits"), "pga_ota")
-    return pga_ota.groups(devices)
+    _, groups, _ = pga_ota.read_circuits("circuits")
+    return groups
 
 
 def test_mirror_order_holds_for_the_floorplan():
@@ -83,3 +82,16 @@ def test_a_tenth_of_a_slot_off_the_axis_fails(monkeypatch):
     rows = [Row("low", "vdd", "D A B B M A B A D", legend, ["vdd"], ["g"]), Row("high", "vdd", "D A B M A B D", legend, ["vdd"], ["g"])]
     monkeypatch.setattr(pga_ota, "ROWS", rows)
     pga_ota.check_centroids({row.name: pga_ota.place(row, groups) for row in rows}, {"low": 0.0, "high": 6.0})
+
+
+def test_circuits_without_the_core_fail(tmp_path):
+    (tmp_path / "other.spice").write_text(".subckt other a b\n.ends other\n")
+    with pytest.raises(LayoutError, match="no .subckt pga_ota"):
+        pga_ota.read_circuits(tmp_path)
+
+
+def test_a_device_that_cannot_be_drawn_fails(tmp_path):
+    (tmp_path / "core.spice").write_text(".subckt pga_ota a vss\nxblock a vss block\n.ends pga_ota\n"
+                                         ".subckt block a vss\nxd a vss sky130_fd_pr__diode_pw2nd_05v5 area=1\n.ends block\n")
+    with pytest.raises(LayoutError, match="no way to draw"):
+        pga_ota.read_circuits(tmp_path)
