@@ -92,7 +92,7 @@ ROWS = [
         ["vcmfb", "xcmfb.load"]),
     Row("cmfb_p_a", "vdd", "D A B M A B D",
         {"A": ("xstage1.xctrl_p", 1), "B": ("xstage1.xctrl_n", 1), "M": ("xcmfb.xmcmfb", 1)},
-        ["vdd", "vcmfb", "xstage1.load_p", "xstage1.load_n", "vcmfb", "vdd"],
+        ["vdd", "xstage1.load_p", "vcmfb", "xstage1.load_n", "vdd"],
         ["vcmfb"]),
     Row("cascodes_p", "vdd", "D K L C P C L K D",
         {"K": ("xstage1.xpcas_p", 4), "L": ("xstage1.xpcas_n", 4), "C": ("xbias.xload_cas", 3), "P": ("xbias.xpcas_diode", 1)},
@@ -109,6 +109,9 @@ ROWS = [
         ["vbp"]),
 ]
 GUARDED = "pair"
+
+# tracks that reach the row below through a metal 3 riser at x, in place of a trunk
+RISERS = {("cmfb_p_a", "xstage1.load_p"): -4.5, ("cmfb_p_a", "xstage1.load_n"): 4.5}
 
 # the passive strip, from the axis outward on each side, with the devices drawn mirrored on the n side; each
 # resistor is strapped to the top plate of its capacitor, and leads run down to the tracks below the strip
@@ -394,6 +397,14 @@ class Core:
         for index in range(int((2 * self.half - 0.6) / 0.6)) if vias else ():
             self.canvas.via("via1", -self.half + 0.6 + 0.6 * index, y)
 
+    def riser(self, net, y, x, left, right):
+        """A track over its pins only, joined by a metal 3 riser at x to the track of its net in the row below."""
+        below = self.places[net][-1]
+        self.canvas.box("m2", min(left, x) - 0.2, y - TRACK / 2, max(right, x) + 0.2, y + TRACK / 2)
+        self.canvas.box("m3", x - 0.2, below - 0.2, x + 0.2, y + 0.2)
+        for end in (below, y):
+            self.canvas.via("via2", x, end)
+
     def draw(self):
         self.baselines, y = {}, BUS + 1.0
         for row in ROWS:
@@ -459,7 +470,10 @@ class Core:
                 if (net, kind) not in pins and net != row.body:
                     raise LayoutError(f"{row.name}: no pin on the track of {net}")
                 for place in ys:
-                    self.track(net, place, *(pins[(net, kind)] if net == AXIS else ends))
+                    if (row.name, net) in RISERS:
+                        self.riser(net, place, RISERS[(row.name, net)], *pins[(net, kind)])
+                    else:
+                        self.track(net, place, *(pins[(net, kind)] if net == AXIS else ends))
 
         canvas.box(diff_implant, ends[0] - 0.125, baseline - 0.2, ends[1] + 0.125, baseline + tallest + 0.125)
         if units[1].group.model.endswith("lvt"):
