@@ -372,7 +372,8 @@ class Core:
                 self.columns[-1][net], self.columns[1][MIRROR.get(net, net)] = index, index
         listed = set(self.columns[-1]) | set(self.columns[1])
         if listed != trunked:
-            raise LayoutError(f"the trunk columns and the nets that leave their channel differ in {', '.join(sorted(listed ^ trunked))}")
+            differ = ", ".join(sorted(listed ^ trunked))
+            raise LayoutError(f"the trunk columns and the nets that leave their channel differ in {differ}")
         unlabelled = set(PROBED) - trunked - {AXIS}
         if unlabelled:
             raise LayoutError(f"no trunk to label {', '.join(sorted(unlabelled))} on")
@@ -399,20 +400,23 @@ class Core:
 
     def riser(self, net, y, x, left, right):
         """A track over its pins only, joined by a metal 3 riser at x to the track of its net in the row below."""
-        below = self.places[net][-1]
+        if net not in self.below:
+            raise LayoutError(f"the row below the riser of {net} has no track of {net}")
+        below = self.below[net][-1]
         self.canvas.box("m2", min(left, x) - 0.2, y - TRACK / 2, max(right, x) + 0.2, y + TRACK / 2)
         self.canvas.box("m3", x - 0.2, below - 0.2, x + 0.2, y + 0.2)
         for end in (below, y):
             self.canvas.via("via2", x, end)
 
     def draw(self):
-        self.baselines, y = {}, BUS + 1.0
+        self.baselines, self.below, y = {}, {}, BUS + 1.0
         for row in ROWS:
             y = self.draw_row(row, y) + 0.45
         check_centroids(self.rows, self.baselines)
         for body in sorted({body for body, _ in self.wells}):
             wells = [well for owner, well in self.wells if owner == body]
-            self.canvas.box("nwell", *(min(well[i] for well in wells) for i in (0, 1)), *(max(well[i] for well in wells) for i in (2, 3)))
+            lower, upper = [min(well[i] for well in wells) for i in (0, 1)], [max(well[i] for well in wells) for i in (2, 3)]
+            self.canvas.box("nwell", *lower, *upper)
         self.top_bus = (y + 0.5, y + 0.5 + BUS)
         self.draw_passives(y + 0.5 + BUS + 1.0)
         self.draw_trunks()
@@ -474,6 +478,7 @@ class Core:
                         self.riser(net, place, RISERS[(row.name, net)], *pins[(net, kind)])
                     else:
                         self.track(net, place, *(pins[(net, kind)] if net == AXIS else ends))
+        self.below = sd
 
         canvas.box(diff_implant, ends[0] - 0.125, baseline - 0.2, ends[1] + 0.125, baseline + tallest + 0.125)
         if units[1].group.model.endswith("lvt"):
@@ -491,9 +496,14 @@ class Core:
         if not guarded:
             return row_top
 
-        # a p tap ring around the well, tied to vss on every side: rails along the bottom and top, and via stacks
-        # up both sides between the source and drain tracks and the gate tracks, which reach the outer vss straps
-        x1, y1, x2, y2 = well[0] - 0.6, ring_bottom, well[2] + 0.6, max(well[3], row_top + 0.3) + 0.6
+        x1, x2, top = well[0] - 0.6, well[2] + 0.6, max(well[3], row_top + 0.3) + 0.6
+        self.draw_ring(x1, ring_bottom, x2, top, max(max(ys) for ys in sd.values()) + 0.5, gate_first - 0.5)
+        return top + 0.6
+
+    def draw_ring(self, x1, y1, x2, y2, low, high):
+        """A p tap ring tied to vss on every side: rails along the bottom and top, and via stacks up both sides
+        between the source and drain tracks and the gate tracks (low to high), which reach the outer vss straps."""
+        canvas, half = self.canvas, self.half
         for side in ((x1, y1, x2, y1 + 0.41), (x1, y2 - 0.41, x2, y2), (x1, y1, x1 + 0.41, y2), (x2 - 0.41, y1, x2, y2)):
             canvas.box("tap", *side)
             canvas.box("psdm", side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
@@ -511,7 +521,6 @@ class Core:
             canvas.strap(x1 + 0.2, x2 - 0.2, c, horizontal=True)
         for c in (x1 + 0.205, x2 - 0.205):
             canvas.strap(y1 + 0.6, y2 - 0.6, c, horizontal=False)
-        low, high = max(max(ys) for ys in sd.values()) + 0.5, gate_first - 0.5
         for x in (x1 + 0.205, x2 - 0.205):
             canvas.box("m2", x - 0.16, low, x + 0.16, high)
             for index in range(int((high - low - 0.3) / 0.6) + 1):
@@ -521,8 +530,8 @@ class Core:
         self.ring_bottom = y1 + 0.205
         self.track("vss", y1 + 0.205, -half, half, height=0.6, vias=True)
         self.track("vss", y2 - 0.205, -half, half, height=0.6, vias=True)
+        # the top rail is kept out of the rails that every vss strap reaches, so that no strap crosses the pair
         self.ring_top = self.rails.pop()
-        return y2 + 0.6
 
     def draw_unit(self, row, unit, baseline, strap, low, sd, gates, gate_top, pins):
         canvas, length = self.canvas, unit.group.length
@@ -609,7 +618,7 @@ class Core:
                 for y, height in rails:
                     canvas.via_stack(x, y, STRAP, height)
 
-        # only the outer vss straps reach the top of the guard ring, so that none crosses the pair
+        # only the outer vss straps reach the top of the guard ring
         _, top, height = self.ring_top
         for x, low, high in self.ties:
             strap = centres[0] if x < 0 else centres[-1]
@@ -661,7 +670,8 @@ class Core:
                 for kind in ("via1", "via2", "via3"):
                     self.canvas.via(kind, x, y_strap)
                 self.canvas.box("m3", x - 0.2, y_strap - 0.3, x + 0.2, y_strap + 0.3)  # a lone stack's pad is under the m3 area
-                self.canvas.box("m4", x, y_strap - 0.25, plate.left + 1.0 if plate.center().x > x else plate.right - 1.0, y_strap + 0.25)
+                reach = plate.left + 1.0 if plate.center().x > x else plate.right - 1.0
+                self.canvas.box("m4", x, y_strap - 0.25, reach, y_strap + 0.25)
                 if straight and top in places:
                     raise LayoutError(f"the upper end of {resistor + side} has no way down to the channel")
                 lead(top, snap(near.center().x), "m1", near.bottom + 0.2)
