@@ -49,7 +49,7 @@ class Row:
     gates: list     # gate tracks upward
 
 
-# floorplan, bottom to top; the free ends of stage2_n, cmfb_n, tail and cmfb_p_a hold the enable devices
+# floorplan, bottom to top; the free ends of stage2_n, cmfb_n, tail and cmfb_p_a are kept for the enable devices
 ROWS = [
     Row("stage2_n", "vss", "D K L N M M N M N N M R M N N M N M M N L K D",
         {"M": ("xstage2.xmnp", 1), "N": ("xstage2.xmnn", 1), "K": ("xstage1.xncas_p", 4), "L": ("xstage1.xncas_n", 4),
