@@ -5,6 +5,8 @@ from pathlib import Path
 
 MOS = ("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_")
 SIGNAL_PATH_EXCLUDED = {"pga_feedback": "switches sit in triode and the range inverters are logic"}
+# the enable inverter is logic and the off devices are cut off while the amplifier runs
+ENABLE_DEVICES = ("xinv_", "xoff_", "xshunt_")
 
 
 class NetlistError(ValueError):
@@ -53,7 +55,8 @@ def transistors(cells, top, prefix):
     for instance, cell, _, _ in cells[top].instances:
         path = f"{prefix}.{instance}"
         if cell.startswith(MOS):
-            yield f"m.{path}.m{cell}"
+            if not instance.startswith(ENABLE_DEVICES):
+                yield f"m.{path}.m{cell}"
         elif cell in SIGNAL_PATH_EXCLUDED:
             continue
         elif cell in cells:

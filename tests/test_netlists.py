@@ -37,3 +37,9 @@ def test_no_multiplier_on_any_instance():
 def test_unknown_cell_is_refused(tmp_path):
     (tmp_path / "top.spice").write_text(".subckt top a\nx1 a nokit_fet\n.ends top\n")
     assert devices.main(["--circuits", str(tmp_path), "--top", "top"]) == 1
+
+
+def test_enable_devices_are_left_out_of_the_operating_point():
+    saved = "\n".join(devices.transistors(devices.subcircuits(ROOT / "circuits"), "pga", "xdut"))
+    assert "xstage2.xmnp" in saved
+    assert not any(name in saved for name in ("xinv_", "xoff_", "xshunt_"))
