@@ -218,3 +218,30 @@ current through the network, scratch copy of the deck)      8.53 mV           2.
 ==========================================================  ================  ================
 
 The drawn network adds no offset. The 7.0 and 10.6 mV were two sets of 30 draws, and the extraction changes the order of the network's devices and so which draws they take, while a sigma from 30 samples spreads by about 13 %. The DC current from the output common mode to the input common mode turns the mismatch of RF and R1 into about 2.2 mV at the output (the root of the difference of squares of the second and third rows). The rest is the core's own mismatch, about 1.7 mV at its input in both ranges (3.47 mV at the output in the 0 dB range of the second run, where the noise gain is 2). The offset was not reduced in this cut.
+
+Enable: supply current of the off state
+---------------------------------------
+
+With the default trapezoidal integration, the vdd current of the off_current testbench swung by 1.3 uA about its mean in the off state, larger than the 1 uA row itself, although the circuit only leaks nanoamperes. The testbench now integrates with gear and a relative tolerance of 1e-5, and the current reads 2.5 nA at tt and 121 nA at ff_hot_low on the schematic (``signoff sim signoff/pga.toml off_current --schematic`` at each corner).
+
+Enable: release order of the cascode lines
+------------------------------------------
+
+A scratch copy of the wake-up testbench at tt released vbpc 200 ns after vbp. vbp then ran to 14 mV, because xload_cas was still off and the loop through xload_ref was open, every stage 2 load turned hard on, one output reached 1.71 V and the vdd current peaked at 5.09 mA, over the 5 mA budget. The pull-ups of vbtail, vbp and vbpc now release on the ena edge and the pull-downs of vbn, vbnc and vbcm one inverter later, together with the iref shunt. No bias current flows until iref has charged, about 60 ns after the edge, so each cascode line is released no later than its main line. At ss_cold vbp then bottoms at 0.346 V against its final 0.349 V, and the peak vdd current is the running current (1.13 mA at tt on the schematic).
+
+The first wake-up deck looped over its cases with ``if $run eq range``, which ngspice compared against the vector range and not the word, so one case ran twice. The four cases are now written out one after another.
+
+Enable: load on the sensitive nodes
+-----------------------------------
+
+With W 1 um off devices on vcmfb and on o1p and o1n, cm_loop lost 0.074 degrees at ff_hot_low on the schematic. At the minimum width of 0.42 um the loss is 0.034 degrees (59.469 to 59.435 degrees, ``signoff sim signoff/pga.toml cm_loop --corner ff_hot_low --schematic``), and dm_loop at ss_hot_low moves by 0.004 degrees.
+
+Third cut of the network: supplies of the decode inverters
+----------------------------------------------------------
+
+The first draw of the mirrored switch band failed LVS with vdd shorted to vss. Each decode inverter's nfet source stub ran down and its pfet source stub ran up to the same outer stripe, and they met because the vss track lay below the vdd track in the drain channel. vdd is now the lowest drain track and vss the highest. The centres of the unit ends also fell on 2.5 nm, which gave off-grid and via1 width errors at the jumper landings, so every coordinate is snapped to the 5 nm grid.
+
+Third cut of the core: guard ring straps and the controlled loads
+-----------------------------------------------------------------
+
+The first tie of the pair's guard ring ran every vss strap up to the top of the ring, across the pair, which added about 1 fF to each folding node. Only the outer straps now reach the top side. The first two-row placement of the controlled loads took the upper row's tracks out to the side trunks, which added 8 fF to each stage 1 load node. A metal 3 riser on each side joins the upper row to the row below, which leaves 2 fF more than the one-row placement. Two via2 at every trunk junction needed a trunk pitch of 1.0 um instead of 0.9 um.
