@@ -622,19 +622,22 @@ def offset_section(printed, every, run):
         ""] + table("Differential input offset", ["Range", "Corner", "Samples", "Mean (mV)", "Sigma (mV)", "Worst (mV)"], rows))
 
 
+def corner_row(printed, bench, name, label, every, digits, where):
+    """One figure of a bench without mismatch samples at every corner, led by its label."""
+    found = printed_table(printed, bench, name, where)
+    row = [label]
+    for corner in every:
+        value = found.get((corner, None))
+        if value is None:
+            raise DatasheetError(f"{bench}.{name}: no figure at {corner}")
+        row.append(f"{value:.{digits}f}")
+    return row
+
+
 def startup_section(printed, every, run):
     cases = [("settle_ramp_0db_us", "supply ramp, 0 dB range"), ("settle_ramp_12db_us", "supply ramp, 12 dB range"),
              ("settle_vdd_0db_us", "outputs released from vdd"), ("settle_vss_0db_us", "outputs released from vss")]
-    tables = {name: printed_table(printed, "startup", name, "start-up") for name, _ in cases}
-    rows = []
-    for name, label in cases:
-        row = [label]
-        for corner in every:
-            value = tables[name].get((corner, None))
-            if value is None:
-                raise DatasheetError(f"startup.{name}: no figure at {corner}")
-            row.append(f"{value:.3f}")
-        rows.append(row)
+    rows = [corner_row(printed, "startup", name, label, every, 3, "start-up") for name, label in cases]
     return (heading("Start-up", "-") + [
         "The start-up row starts the supply from zero with a linear ramp of 1 us and both ranges' outputs free, and "
         "counts from the start of the ramp until both outputs stay within 25 mV of vcm, so its figure includes the "
@@ -651,17 +654,8 @@ def enable_section(printed, every, run, reference_ua):
              ("settle_ramp_us", "wake-up after a supply ramp while off (us)"), ("peak_ma", "peak vdd current (mA)")]
     currents = [("vdd_na", "vdd current, worse range (nA)"), ("input_0db_na", "current into each input, 0 dB (nA)"),
                 ("input_12db_na", "current into each input, 12 dB (nA)"), ("vcm_0db_na", "current into vcm (nA)")]
-    rows = []
-    for bench, names, digits in (("off_current", currents, 2), ("wake_up", cases, 3)):
-        for name, label in names:
-            found = printed_table(printed, bench, name, "enable")
-            row = [label]
-            for corner in every:
-                value = found.get((corner, None))
-                if value is None:
-                    raise DatasheetError(f"{bench}.{name}: no figure at {corner}")
-                row.append(f"{value:.{digits}f}")
-            rows.append(row)
+    rows = [corner_row(printed, bench, name, label, every, digits, "enable")
+            for bench, names, digits in (("off_current", currents, 2), ("wake_up", cases, 3)) for name, label in names]
     return (heading("Enable", "-") + [
         "With ena low every bias current of the core stops. The reference current is shunted to vss inside the bias "
         "block, every bias line is held at its off rail, vcmfb at vdd and both stage 1 outputs at vss, so both stage 2 "
