@@ -1,14 +1,8 @@
-import argparse
 import re
 import sys
-import tempfile
-from collections import namedtuple
-from pathlib import Path
 
-import klayout.db as db
-
-from layout.kit import LAYERS, LayoutError, boxes, generate, um
-from pga.devices import NetlistError, subcircuits
+from layout.kit import LayoutError, Tracks, boxes, devices_of, load_parts, run
+from pga.devices import subcircuits
 
 RESISTOR = "sky130_fd_pr__res_high_po_2p85"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -57,11 +51,6 @@ TRACK = 0.6
 COLUMN = 1.5
 STRAP = 0.9
 
-Device = namedtuple("Device", "name model nets parameters")
-Part = namedtuple("Part", "cell terminals box")
-VIAS = {"via1": (0.15, "m1", 0.145, 0.16, "m2", 0.16, 0.15), "via2": (0.2, "m2", 0.185, 0.15, "m3", 0.2, 0.2),
-        "via3": (0.2, "m3", 0.2, 0.3, "m4", 0.2, 0.2)}
-
 
 def mirror(name):
     stem, dot, rest = name.partition(".")
@@ -70,32 +59,7 @@ def mirror(name):
     return stem + dot + rest
 
 
-def check_mirror(owner, lines):
-    for index, line in enumerate(lines):
-        parts = [part.strip() for part in line.split("|")]
-        if parts != [mirror(part) for part in reversed(parts)] and len(parts) > 1:
-            raise LayoutError(f"{owner}: track {line!r} is not its own mirror image")
-        near = [lines[other].strip() for other in (index - 1, index + 1) if 0 <= other < len(lines)]
-        if len(parts) == 1 and mirror(parts[0]) != parts[0] and mirror(parts[0]) not in near:
-            raise LayoutError(f"{owner}: {parts[0]} has no mirror on the next track")
-
-
 # netlist to floorplan
-
-def devices_of(cells):
-    if "pga_feedback" not in cells:
-        raise LayoutError("no .subckt pga_feedback in the circuits")
-    network = cells["pga_feedback"]
-    if network.elements:
-        raise LayoutError(f"pga_feedback: no way to draw {', '.join(network.elements)}")
-    found = {}
-    for name, model, nets, parameters in network.instances:
-        try:
-            found[name] = Device(name, model, nets, {key: float(value) for key, value in parameters.items()})
-        except ValueError:
-            raise LayoutError(f"pga_feedback: {name} has a parameter that is not a number") from None
-    return network.ports, found
-
 
 def chain(devices, token, start):
     """Units of one string in order from its start net, and its end net."""
@@ -156,105 +120,8 @@ def strings(slots):
     return found
 
 
-# drawing
-
-class Canvas:
-    def __init__(self, layout, cell):
-        self.layout, self.cell = layout, cell
-        self.layers = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        x1, y1, x2, y2 = (um(round(value * 200) / 200) for value in (x1, y1, x2, y2))
-        self.cell.shapes(self.layers[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, layer, x, y, size):
-        x, y = round(x * 200) / 200, round(y * 200) / 200
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via(self, name, x, y):
-        size, lower, lower_x, lower_y, upper, upper_x, upper_y = VIAS[name]
-        self.square(name, x, y, size)
-        self.box(lower, x - lower_x, y - lower_y, x + lower_x, y + lower_y)
-        self.box(upper, x - upper_x, y - upper_y, x + upper_x, y + upper_y)
-
-    def strap(self, x, ys):
-        self.box("m3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
-        for y in ys:
-            self.via("via2", x, y)
-
-    def place(self, cell, x, y, mirrored=False):
-        trans = db.DTrans(db.DVector(x, y)) * db.DTrans(db.DTrans.M90 if mirrored else db.DTrans.R0)
-        self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
-        return trans
-
-    def tap_strip(self, x1, x2, y, implant):
-        self.box("tap", x1, y - 0.205, x2, y + 0.205)
-        self.box(implant, x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
-        self.box("li", x1, y - 0.085, x2, y + 0.085)
-        self.box("m1", x1, y - 0.145, x2, y + 0.145)
-        for layer, pitch in (("licon", 0.34), ("mcon", 0.36)):
-            count = int((x2 - x1 - 0.4) / pitch)
-            for index in range(count):
-                self.square(layer, (x1 + x2) / 2 + (index - (count - 1) / 2) * pitch, y, 0.17)
-
-
-class Tracks:
-    """The y of each net's track in each channel, and the x of every via on it."""
-
-    def __init__(self):
-        self.where, self.vias = {}, {}
-
-    def channel(self, name, lines, bottom):
-        check_mirror(f"channel {name}", lines)
-        for index, line in enumerate(lines):
-            for net in (part.strip() for part in line.split("|")):
-                if (name, net) in self.where:
-                    raise LayoutError(f"{net} has two tracks in channel {name}")
-                self.where[(name, net)] = (bottom + index * TRACK, index)
-        return bottom + (len(lines) - 1) * TRACK
-
-    def holds(self, name, net):
-        return (name, net) in self.where
-
-    def reach(self, name, net, x):
-        if (name, net) not in self.where:
-            raise LayoutError(f"{net} has no track in channel {name}")
-        self.vias.setdefault((name, net), []).append(x)
-        return self.where[(name, net)][0]
-
-    def point(self, name, net):
-        return self.vias[(name, net)][0], self.where[(name, net)][0]
-
-    def draw(self, canvas):
-        lines = {}
-        for (name, net), (y, index) in self.where.items():
-            if (name, net) not in self.vias:
-                raise LayoutError(f"the track of {net} in channel {name} joins nothing")
-            xs = self.vias[(name, net)]
-            lines.setdefault((name, index), []).append((min(xs) - 0.2, max(xs) + 0.2, net, y))
-        for (name, index), spans in lines.items():
-            spans.sort()
-            for (_, right, net, _), (left, _, other, _) in zip(spans, spans[1:]):
-                if left - right < 0.3:
-                    raise LayoutError(f"{net} and {other} meet on track {index} of channel {name}")
-            for left, right, _, y in spans:
-                canvas.box("m2", left, y - 0.15, right, y + 0.15)
-
 
 # generated devices
-
-def terminals(layout, cell, kind):
-    """Resistor ends, MOS stripes about the gate pad, or MIM plates, read from metal."""
-    found = sorted(boxes(layout, cell, {"mim": "m4"}.get(kind, "m1")), key=lambda box: box.area())
-    if kind == "mim" and found and len(boxes(layout, cell, "m3")) == 1:
-        return {"top": found[-1], "bottom": boxes(layout, cell, "m3")[0]}
-    if kind == "resistor" and len(found) == 2:
-        return dict(zip(("bottom", "top"), sorted(found, key=lambda box: box.center().y)))
-    found = sorted(found, key=lambda box: box.center().x)
-    if kind == "mos" and len(found) == 3 and abs(found[1].center().x) < 0.05:
-        return dict(zip(("left", "gate", "right"), found))
-    raise LayoutError(f"{cell.name}: the metal of a {kind} is not as the kit's generator draws it")
-
 
 def parts_of(layout, devices):
     """Generates each distinct device once with Magic; the units and the halves must each be of one length."""
@@ -263,31 +130,20 @@ def parts_of(layout, devices):
         mos = re.fullmatch(r"sky130_fd_pr__([np]fet_01v8(_lvt)?)", device.model)
         if mos and device.parameters.get("nf", 1) == 1:
             top = int(mos.group(1).startswith("n"))
-            kind, settings = "mos", {"w": device.parameters["w"], "l": device.parameters["l"], "guard": 0,
-                                     "topc": top, "botc": 1 - top}
+            settings = {"w": device.parameters["w"], "l": device.parameters["l"], "guard": 0,
+                        "topc": top, "botc": 1 - top}
         elif device.model in (RESISTOR, MIM) and not mos:
-            kind = "resistor" if device.model == RESISTOR else "mim"
-            settings = dict(device.parameters, **({"guard": 0} if kind == "resistor" else {}))
+            settings = dict(device.parameters, **({"guard": 0} if device.model == RESISTOR else {}))
         else:
             raise LayoutError(f"{name}: no way to draw {device.model}, one finger a transistor")
         sizes = [f"{settings[key]:g}" for key in ("w", "l") if key in settings]
         cell = "_".join(["pga_feedback", device.model.split("__")[-1]] + sizes).replace(".", "p")
-        wanted[cell], names[name] = (device.model, settings), (cell, kind)
+        wanted[cell], names[name] = (device.model, settings), cell
     for pattern in (r"x(r2|rf)[pn]\d+", r"xr1[pn]\d+"):
-        if len({names[name][0] for name in devices if re.fullmatch(pattern, name)}) != 1:
+        if len({names[name] for name in devices if re.fullmatch(pattern, name)}) != 1:
             raise LayoutError(f"the resistors {pattern} are missing or differ in length")
-    with tempfile.TemporaryDirectory(prefix="pga_feedback_devices_") as folder:
-        generate(wanted, Path(folder))
-        cells = {}
-        for cell in wanted:
-            source = db.Layout()
-            source.read(str(Path(folder) / f"{cell}.gds"))
-            if source.cell(cell) is None:
-                raise LayoutError(f"{cell}.gds holds no cell {cell}")
-            cells[cell] = layout.create_cell(cell)
-            cells[cell].copy_tree(source.cell(cell))
-    return {name: Part(cells[cell], terminals(layout, cells[cell], kind), cells[cell].dbbox())
-            for name, (cell, kind) in names.items()}
+    parts = load_parts(layout, wanted, "pga_feedback_devices_")
+    return {name: parts[cell] for name, cell in names.items()}
 
 
 class Network:
@@ -295,7 +151,7 @@ class Network:
         self.ports, self.devices = ports, devices
         self.slots = floorplan(devices)
         self.strings = strings(self.slots)
-        self.tracks = Tracks()
+        self.tracks = Tracks(TRACK, mirror)
         self.labels = {}
 
     def draw(self, canvas, parts):
@@ -309,7 +165,14 @@ class Network:
                 raise LayoutError(f"the port {net} has no label")
             layer, (x, y) = ("m1", self.labels[net]) if net in self.labels else \
                 ("m2", self.tracks.point(LABELS[net], net))
-            canvas.cell.shapes(canvas.layers[layer + "_label"]).insert(db.Text(net, um(x), um(y)))
+            canvas.label(net, x, y, layer + "_label")
+
+    def supply_tap(self, net, half, y, implant):
+        """A tap strip across the block on a track of its own, with a via1 every 2 um."""
+        self.tracks.channel(net, [net], y)
+        self.canvas.tap_strip(-half, half, y, implant)
+        for x in (-half + 1.0 + 2.0 * index for index in range(int(half))):
+            self.canvas.via("via1", x, self.tracks.reach(net, net, x))
 
     # array
 
@@ -321,10 +184,7 @@ class Network:
         edge = UNIT_PITCH * max(column for _, column in self.slots) + unit.box.width() / 2 + 0.5
 
         # vss tap with its track, then the channels
-        tracks.channel("vss", ["vss"], bottom)
-        canvas.tap_strip(-edge, edge, bottom, "psdm")
-        for x in (-edge + 1.0 + 2.0 * index for index in range(int(edge))):
-            canvas.via("via1", x, tracks.reach("vss", "vss", x))
+        self.supply_tap("vss", edge, bottom, "psdm")
         for number, (row, offset, lines) in enumerate(CHANNELS):
             tracks.channel(number, lines, rows[row] + offset)
 
@@ -396,7 +256,7 @@ class Network:
         x, y = head.center().x, head.center().y + (0.6 if end == "bottom" else -0.6)
         self.canvas.via("via1", x, y)
         self.canvas.box("m2", x, y - 0.15, x + outward * 0.45, y + 0.15)
-        self.canvas.strap(x + outward * 0.45, [y, self.tracks.reach(channel, net, x + outward * 0.45)])
+        self.canvas.riser(x + outward * 0.45, [y, self.tracks.reach(channel, net, x + outward * 0.45)])
 
     def draw_dummies(self, heads, bottom):
         """Every dummy shorted in metal 1; a column of dummies reaches the vss tap, a lone dummy the column beside."""
@@ -455,10 +315,7 @@ class Network:
 
         # vdd tap, the pfet gates, the pfets with their gate pads on one line, the drain channel, the nfets with
         # their gate pads on one line, the nfet gates
-        tracks.channel("vdd", ["vdd"], 0.0)
-        canvas.tap_strip(-width / 2, width / 2, 0.0, "nsdm")
-        for x in (-width / 2 + 1.0 + 2.0 * index for index in range(int(width / 2.0))):
-            canvas.via("via1", x, tracks.reach("vdd", "vdd", x))
+        self.supply_tap("vdd", width / 2, 0.0, "nsdm")
         pad = tracks.channel("pgate", BAND_CHANNELS["pgate"], 0.8) + 0.5
         placed = {pfet.name: canvas.place(self.parts[pfet.name].cell, x,
                                           pad - self.parts[pfet.name].terminals["gate"].bottom, x > 0)
@@ -482,8 +339,7 @@ class Network:
             found = [placed[fet.name] * box for fet in group
                      for box in boxes(canvas.layout, self.parts[fet.name].cell, layer)]
             if found:
-                canvas.box(layer, min(b.left for b in found), min(b.bottom for b in found),
-                           max(b.right for b in found), max(b.top for b in found))
+                canvas.cover(layer, found)
 
         # the right stripe of a cell is its drain, towards the axis once the right half is mirrored; one stripe
         # where nfet and pfet share a net, two where they do not
@@ -497,17 +353,19 @@ class Network:
                     canvas.box("m1", x1, below.top - 0.2, x2, above.bottom + 0.2)
                     canvas.via("via1", (x1 + x2) / 2, tracks.reach("drain", nfet.nets[index], (x1 + x2) / 2))
                     continue
-                y = tracks.reach("drain", nfet.nets[index], above.center().x)
-                canvas.box("m1", above.left, y - 0.16, above.right, above.bottom + 0.2)
-                canvas.via("via1", above.center().x, y)
-                y = tracks.reach("drain", pfet.nets[index], below.center().x)
-                canvas.box("m1", below.left, below.top - 0.2, below.right, y + 0.16)
-                canvas.via("via1", below.center().x, y)
-            for gate, channel, net in ((upper["gate"], "ngate", nfet.nets[1]), (lower["gate"], "pgate", pfet.nets[1])):
-                y = tracks.reach(channel, net, gate.center().x)
-                canvas.box("m1", gate.left, min(y - 0.16, gate.top - 0.1), gate.right, max(y + 0.16, gate.bottom + 0.1))
-                canvas.via("via1", gate.center().x, y)
+                self.tie(above, "drain", nfet.nets[index], 0.2)
+                self.tie(below, "drain", pfet.nets[index], 0.2)
+            self.tie(upper["gate"], "ngate", nfet.nets[1], 0.1)
+            self.tie(lower["gate"], "pgate", pfet.nets[1], 0.1)
         return top
+
+    def tie(self, stripe, channel, net, overlap):
+        """Metal 1 from a transistor's stripe to the track of its net, and a via1 on the track."""
+        x = stripe.center().x
+        y = self.tracks.reach(channel, net, x)
+        self.canvas.box("m1", stripe.left, min(y - 0.16, stripe.top - overlap),
+                        stripe.right, max(y + 0.16, stripe.bottom + overlap))
+        self.canvas.via("via1", x, y)
 
     def draw_straps(self):
         for token, x, pair in self.band:
@@ -516,7 +374,7 @@ class Network:
             if pair is None and len(channels) < 2:
                 raise LayoutError(f"the strap of {token[1:]} joins fewer than two tracks")
             if pair is None:
-                self.canvas.strap(x, [self.tracks.reach(name, token[1:], x) for name in channels])
+                self.canvas.riser(x, [self.tracks.reach(name, token[1:], x) for name in channels])
 
     def draw_capacitors(self):
         """CF of each side beside the band, its plates reaching up to their tracks under the array."""
@@ -537,22 +395,13 @@ class Network:
             self.canvas.via("via2", x, y)
 
 
+def draw(canvas, circuits):
+    network = Network(*devices_of(subcircuits(circuits), "pga_feedback"))
+    network.draw(canvas, parts_of(canvas.layout, network.devices))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="draw the pga_feedback network from the sizes in its circuit file")
-    parser.add_argument("--circuits", default="circuits")
-    parser.add_argument("--out", default="build/layout/pga_feedback.gds")
-    args = parser.parse_args(argv)
-    try:
-        network = Network(*devices_of(subcircuits(args.circuits)))
-        layout = db.Layout()
-        layout.dbu = 0.001
-        network.draw(Canvas(layout, layout.create_cell("pga_feedback")), parts_of(layout, network.devices))
-    except (LayoutError, NetlistError) as error:
-        print(f"layout: {error}", file=sys.stderr)
-        return 1
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(args.out)
-    return 0
+    return run(argv, "pga_feedback", "draw the pga_feedback network from the sizes in its circuit file", draw)
 
 
 if __name__ == "__main__":

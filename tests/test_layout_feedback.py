@@ -3,14 +3,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout import pga_feedback
+from layout import kit, pga_feedback
 from pga.devices import subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def network():
-    return pga_feedback.devices_of(subcircuits(ROOT / "circuits"))
+    return kit.devices_of(subcircuits(ROOT / "circuits"), "pga_feedback")
 
 
 def circuits_with(tmp_path, change):
@@ -78,12 +78,13 @@ def test_path_that_leaves_a_column_out_fails(monkeypatch):
     (["Fp.1", "tapp | tapn", "Fn.1"], "Fp.1 has no mirror on the next track"),
 ])
 def test_track_list_out_of_mirror_order_fails(lines, message):
-    with pytest.raises(pga_feedback.LayoutError, match=message):
-        pga_feedback.check_mirror("channel 3", lines)
+    tracks = kit.Tracks(pga_feedback.TRACK, pga_feedback.mirror)
+    with pytest.raises(kit.LayoutError, match=message):
+        tracks.channel(3, lines, 0.0)
 
 
 def test_nets_that_meet_on_a_track_fail():
-    tracks = pga_feedback.Tracks()
+    tracks = kit.Tracks(pga_feedback.TRACK, pga_feedback.mirror)
     tracks.channel(0, ["tapp | tapn"], 0.0)
     tracks.reach(0, "tapp", -3.0)
     tracks.reach(0, "tapp", 0.5)
