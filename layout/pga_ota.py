@@ -3,7 +3,7 @@ import math
 import re
 import sys
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -16,8 +16,8 @@ RESISTOR = re.compile(r"sky130_fd_pr__res_high_po_\dp\d+$")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 LONGEST_FINGER = 15.0
 
-# contacts and units, um
-CONTACT, GATE_GAP, END, MIDDLE, STRIPE, UNIT_GAP = 0.17, 0.055, 0.265, 0.28, 0.29, 0.27
+# contacts and units, um; an end device stands further off, clear of the lvtn of the row it ends
+CONTACT, GATE_GAP, END, MIDDLE, STRIPE, UNIT_GAP, END_GAP = 0.17, 0.055, 0.265, 0.28, 0.29, 0.27, 0.5
 
 # cut size, then each metal with the half width and height that encloses one cut
 VIAS = {"via1": (0.15, "m1", (0.145, 0.16), "m2", (0.16, 0.15)), "via2": (0.2, "m2", (0.185, 0.15), "m3", (0.2, 0.2)),
@@ -43,19 +43,20 @@ MATCHED = [("xstage2.xmnp", "xstage2.xmnn"), ("xstage2.xmpp", "xstage2.xmpn"), (
 class Row:
     name: str
     body: str
-    units: str      # one letter a unit, left to right, with a dummy D at each end
+    units: str      # one letter a unit, left to right, between two dummies D, with end devices outside them
     legend: dict    # letter: (device, fingers in each unit)
     tracks: list    # source and drain tracks upward, the first being the body rail
     gates: list     # gate tracks upward
+    outer: list = field(default_factory=list)  # tracks of the end devices, above the source and drain tracks
 
 
-# floorplan, bottom to top; the free ends of stage2_n, cmfb_n, tail and cmfb_p_a are kept for the enable devices
+# floorplan, bottom to top; the enable devices stand outside the dummies at the ends of four rows
 ROWS = [
-    Row("stage2_n", "vss", "D K L N M M N M N N M R M N N M N M M N L K D",
+    Row("stage2_n", "vss", "P D K L N M M N M N N M R M N N M N M M N L K D Q",
         {"M": ("xstage2.xmnp", 1), "N": ("xstage2.xmnn", 1), "K": ("xstage1.xncas_p", 4), "L": ("xstage1.xncas_n", 4),
-         "R": ("xbias.xsink_cas", 3)},
+         "R": ("xbias.xsink_cas", 3), "P": ("xstage2.xoff_p", 1), "Q": ("xstage2.xoff_n", 1)},
         ["vss", "voutp", "o1p", "xstage1.fold_p", "vbn", "xbias.sink_ref", "vbn", "xstage1.fold_n", "o1n", "voutn", "vss"],
-        ["vbnc", "o1p", "o1n", "vbnc"]),
+        ["vbnc", "o1p", "o1n", "vbnc"], ["enb"]),
     Row("sinks_a", "vss", "D P A B r B A P D",
         {"A": ("xstage1.xsink_p", 3), "B": ("xstage1.xsink_n", 3), "r": ("xbias.xsink_ref", 1), "P": ("xbias.xpull_pcas", 1)},
         ["vss", "xstage1.fold_p", "vbpc", "xbias.sink_ref", "vbpc", "xstage1.fold_n", "vss"],
@@ -68,9 +69,10 @@ ROWS = [
         {"L": ("xbias.xpull_load", 3), "M": ("xbias.xmaster", 2)},
         ["vss", "vbp", "iref", "vss"],
         ["iref"]),
-    Row("cmfb_n", "vss", "D T T T T C G T T T T D",
-        {"T": ("xcmfb.xmtail", 1), "C": ("xbias.xcm_ref", 1), "G": ("xbias.xncas_diode", 1)},
-        ["vss", "vbnc", "vbcm", "xcmfb.tail", "vss"],
+    Row("cmfb_n", "vss", "I S K D T T T T C G T T T T D M V",
+        {"T": ("xcmfb.xmtail", 1), "C": ("xbias.xcm_ref", 1), "G": ("xbias.xncas_diode", 1), "I": ("xbias.xshunt_iref", 1),
+         "S": ("xbias.xoff_sink", 1), "K": ("xbias.xoff_ncas", 1), "M": ("xbias.xoff_cm", 1), "V": ("xbias.xinv_n", 1)},
+        ["vss", "vbnc", "vbcm", "xcmfb.tail", "vss", "vbn", "iref", "enb", "ena"],
         ["vbcm", "vbnc"]),
     Row("cmfb_pair", "vss", "D R R R R R S R R S R R R R R D",
         {"R": ("xcmfb.xmref", 2), "S": ("xcmfb.xmsense", 2)},
@@ -80,20 +82,21 @@ ROWS = [
         {"A": ("xstage1.xpair_p", 4), "B": ("xstage1.xpair_n", 4)},
         ["xstage1.tail", "xstage1.fold_p", "xstage1.fold_n", "xstage1.tail"],
         ["xstage1.tail", "xp", "xn", "xstage1.tail"]),
-    Row("tail", "vdd", "D K T T T T T R T T T T T N C D",
+    Row("tail", "vdd", "U L D K T T T T T R T T T T T N C D P V",
         {"K": ("xbias.xsrc_sink", 3), "T": ("xstage1.xtail", 2), "R": ("xbias.xtail_ref", 2), "N": ("xbias.xsrc_ncas", 1),
-         "C": ("xbias.xsrc_cm", 1)},
+         "C": ("xbias.xsrc_cm", 1), "U": ("xbias.xoff_tail", 1), "L": ("xbias.xoff_load", 1), "P": ("xbias.xoff_pcas", 1),
+         "V": ("xbias.xinv_p", 1)},
         ["vdd", "vbn", "vbnc", "vbcm", "vbtail", "xstage1.tail", "vdd"],
-        ["vbtail"]),
+        ["vbtail"], ["vbp", "vbpc", "enb", "ena"]),
     # the controlled loads sit three and two a side in two rows, whose offsets from the axis cancel exactly
     Row("cmfb_p_b", "vdd", "D G G G G G G A B B M A B A G G G G G G D",
         {"A": ("xstage1.xctrl_p", 1), "B": ("xstage1.xctrl_n", 1), "M": ("xcmfb.xmcmfb", 1), "G": ("xcmfb.xmload", 1)},
         ["vdd", "xcmfb.load", "xstage1.load_p", "vcmfb", "xstage1.load_n", "xcmfb.load", "vdd"],
         ["vcmfb", "xcmfb.load"]),
-    Row("cmfb_p_a", "vdd", "D A B M A B D",
-        {"A": ("xstage1.xctrl_p", 1), "B": ("xstage1.xctrl_n", 1), "M": ("xcmfb.xmcmfb", 1)},
+    Row("cmfb_p_a", "vdd", "D A B M A B D X",
+        {"A": ("xstage1.xctrl_p", 1), "B": ("xstage1.xctrl_n", 1), "M": ("xcmfb.xmcmfb", 1), "X": ("xcmfb.xoff_cmfb", 1)},
         ["vdd", "xstage1.load_p", "vcmfb", "xstage1.load_n", "vdd"],
-        ["vcmfb"]),
+        ["vcmfb"], ["ena"]),
     Row("cascodes_p", "vdd", "D K L C P C L K D",
         {"K": ("xstage1.xpcas_p", 4), "L": ("xstage1.xpcas_n", 4), "C": ("xbias.xload_cas", 3), "P": ("xbias.xpcas_diode", 1)},
         ["vdd", "vbpc", "o1p", "xstage1.load_p", "vbp", "xbias.load_ref", "vbp", "xstage1.load_n", "o1n", "vbpc", "vdd"],
@@ -123,7 +126,7 @@ PASSIVE_TRACKS = ["voutp", "o1p", "sensep", "xcmfb.sense", "sensen", "o1n", "vou
 # one column lie in rows that do not overlap
 TRUNKS = [("xstage1.fold_p", "xstage1.load_p"), ("o1p",), ("voutp",), ("xp", "vcm", "sensep"), ("vbn", "xbias.load_ref"),
           ("xbias.sink_ref", "xcmfb.tail", "xstage1.tail"), ("vbnc",), ("vbtail",), ("iref", "xcmfb.load"), ("vbp",),
-          ("vbpc",), ("vbcm",), ("xcmfb.sense",)]
+          ("vbpc",), ("vbcm",), ("xcmfb.sense",), ("enb",), ("ena",)]
 
 # vcmfb runs up the axis on a track of its own, because each 10 fF on it costs about a degree of the
 # common-mode phase margin at ff_cold
@@ -133,7 +136,7 @@ SUPPLIES = ("vdd", "vss")
 # labelled beside the ports: the stage 1 outputs, which the model fit probes, and the nets that the wiring
 # table names, so that they keep their names in the extraction and in the table
 PROBED = ["o1p", "o1n", "vbn", "vbnc", "vbp", "vbpc", "vbtail", "vbcm", "vcmfb", "xstage1.fold_p", "xstage1.fold_n",
-          "xstage1.load_p", "xstage1.load_n", "xcmfb.load", "xstage1.tail", "xcmfb.tail", "xcmfb.sense"]
+          "xstage1.load_p", "xstage1.load_n", "xcmfb.load", "xstage1.tail", "xcmfb.tail", "xcmfb.sense", "enb"]
 
 
 def grid(value):
@@ -212,6 +215,7 @@ class Unit:
     fingers: int
     dummy: str = ""
     x: float = 0.0
+    end: bool = False
 
     def width(self):
         return 2 * END + self.fingers * self.group.length + (self.fingers - 1) * MIDDLE
@@ -229,27 +233,44 @@ class Unit:
 
 
 def place(row, found):
-    """Units of one row, centred on the axis at x = 0."""
+    """Units of one row, the part between the dummies centred on the axis at x = 0, and the end devices outside."""
     letters = row.units.split()
-    if len(letters) < 3 or letters[0] != "D" or letters[-1] != "D" or "D" in letters[1:-1]:
-        raise LayoutError(f"{row.name}: a row has one dummy D at each end and none between")
+    dummies = [index for index, letter in enumerate(letters) if letter == "D"]
+    if len(dummies) != 2 or dummies[1] - dummies[0] < 2:
+        raise LayoutError(f"{row.name}: a row has two dummies D with its units between them")
     unused = set(row.legend) - set(letters)
     if unused:
         raise LayoutError(f"{row.name}: the legend names {', '.join(sorted(unused))}, which the row does not use")
     units = []
-    for letter in letters[1:-1]:
+    for index, letter in enumerate(letters):
+        if letter == "D":
+            continue
         name, fingers = row.legend.get(letter, (None, 0))
         if name not in found:
             raise LayoutError(f"{row.name}: the letter {letter} names no transistor of the circuits")
-        units.append(Unit(found[name], fingers))
-    units = [Unit(units[0].group, 1, dummy=row.body)] + units + [Unit(units[-1].group, 1, dummy=row.body)]
-    if len({(MOS.match(unit.group.model).groups()) for unit in units}) != 1:
-        raise LayoutError(f"{row.name}: a row holds one device type and one threshold")
-    x = -(sum(unit.width() for unit in units) + UNIT_GAP * (len(units) - 1)) / 2
-    for unit in units:
+        units.append(Unit(found[name], fingers, end=not dummies[0] < index < dummies[1]))
+    left, inner, right = units[:dummies[0]], units[dummies[0]:dummies[1] - 1], units[dummies[1] - 1:]
+    inner = [Unit(inner[0].group, 1, dummy=row.body)] + inner + [Unit(inner[-1].group, 1, dummy=row.body)]
+    kinds = {MOS.match(unit.group.model).groups() for unit in inner}
+    if len(kinds) != 1:
+        raise LayoutError(f"{row.name}: the units between the dummies hold one device type and one threshold")
+    kind = kinds.pop()[0]
+    for unit in left + right:
+        if MOS.match(unit.group.model).groups() != (kind, None):
+            raise LayoutError(f"{row.name}: the end device {unit.group.name} is not a {kind}fet_01v8")
+    x = -(sum(unit.width() for unit in inner) + UNIT_GAP * (len(inner) - 1)) / 2
+    for unit in inner:
         unit.x = x
         x += unit.width() + UNIT_GAP
-    return units
+    x = inner[0].x
+    for unit in reversed(left):
+        x -= END_GAP + unit.width()
+        unit.x = x
+    x = inner[-1].x + inner[-1].width()
+    for unit in right:
+        unit.x = x + END_GAP
+        x = unit.x + unit.width()
+    return left + inner + right
 
 
 def check_fingers(found, rows):
@@ -365,6 +386,9 @@ class Core:
             check_order(owner, nets)
             for net in nets:
                 owners.setdefault(net, set()).add(owner)
+        for row in ROWS:
+            for net in row.outer:
+                owners.setdefault(net, set()).add(f"{row.name} outer")
         trunked = ({net for net, found in owners.items() if len(found) > 1} | set(ports)) - set(SUPPLIES) - {AXIS}
         self.columns = {-1: {}, 1: {}}
         for index, nets in enumerate(TRUNKS):
@@ -385,16 +409,17 @@ class Core:
     def trunk_x(self, net, side):
         return side * (self.half + TRUNK_GAP + TRUNK / 2 + self.columns[side][net] * TRUNK_PITCH)
 
-    def track(self, net, y, left, right, height=TRACK, vias=False):
+    def track(self, net, y, left, right, height=TRACK, vias=False, sides=None):
         if net in SUPPLIES:
             left, right = -self.half, self.half
             self.rails.append((net, y, height))
         elif net == AXIS:
             left, right = min(left, -0.2), max(right, 0.2)
-        for side in self.sides(net):
+        sides = self.sides(net) if sides is None else sides
+        for side in sides:
             left, right = (self.trunk_x(net, side) - 0.2, right) if side < 0 else (left, self.trunk_x(net, side) + 0.2)
         self.canvas.box("m2", left - 0.2, y - height / 2, right + 0.2, y + height / 2)
-        self.places.setdefault(net, []).append(y)
+        self.places.setdefault(net, []).append((y, sides))
         for index in range(int((2 * self.half - 0.6) / 0.6)) if vias else ():
             self.canvas.via("via1", -self.half + 0.6 + 0.6 * index, y)
 
@@ -434,7 +459,8 @@ class Core:
         canvas, units, half = self.canvas, self.rows[row.name], self.half
         if row.tracks[0] != row.body:
             raise LayoutError(f"{row.name}: the first track is the body rail, {row.body}")
-        guarded, nmos = row.name == GUARDED, MOS.match(units[1].group.model).group(1) == "n"
+        inner = [unit for unit in units if not unit.end]
+        guarded, nmos = row.name == GUARDED, MOS.match(inner[0].group.model).group(1) == "n"
         diff_implant, tap_implant = ("nsdm", "psdm") if nmos else ("psdm", "nsdm")
         ring_bottom = y
         y += 0.8 if guarded else 0.0
@@ -443,45 +469,67 @@ class Core:
 
         # source and drain tracks, and the lowest baseline from which every pin still reaches its track
         first = strap + RAIL / 2 + 0.25 + TRACK / 2
-        sd = {}
-        for index, net in enumerate(row.tracks[1:]):
-            sd.setdefault(net, []).append(first + PITCH * index)
-        baseline = strap - 0.205 + 0.86
+        sd, outer = {}, {}
+        for index, net in enumerate(row.tracks[1:] + row.outer):
+            (sd if index < len(row.tracks) - 1 else outer).setdefault(net, []).append(first + PITCH * index)
+        baseline, bottoms = strap - 0.205 + 0.86, {}
         for unit in units:
             for net in set(unit.columns()) - {row.body}:
-                if net not in sd:
+                ys = sd.get(net, []) + (outer.get(net, []) if unit.end else [])
+                if not ys:
                     raise LayoutError(f"{row.name}: no source or drain track for {net}")
-                baseline = max(baseline, min(sd[net]) - unit.group.finger + 0.16)
+                bottoms[id(unit)] = max(bottoms.get(id(unit), 0.0), min(ys) - unit.group.finger + 0.16)
+            if not unit.end:
+                baseline = max(baseline, bottoms.get(id(unit), 0.0))
         baseline = math.ceil(baseline * 200) / 200
         self.baselines[row.name] = baseline
-        low, tallest = min(baseline, first - 0.16), max(unit.group.finger for unit in units)
+        low, tallest = min(baseline, first - 0.16), max(unit.group.finger for unit in inner)
+
+        # an end device is raised until it reaches its tracks, and stays under the gate bars of the row
+        for unit in units:
+            bottoms[id(unit)] = max(baseline, math.ceil(bottoms.get(id(unit), 0.0) * 200) / 200) if unit.end else baseline
+            if bottoms[id(unit)] + unit.group.finger > baseline + tallest + 1e-6:
+                raise LayoutError(f"{row.name}: {unit.group.name} reaches its tracks only above the tallest unit")
 
         # gate tracks over the tallest gate bar and the highest source or drain track
-        gate_first = max(baseline + tallest + 0.55 + 0.25 + TRACK / 2, first + PITCH * (len(row.tracks) - 1))
+        gate_first = max(baseline + tallest + 0.55 + 0.25 + TRACK / 2, first + PITCH * (len(row.tracks) - 1 + len(row.outer)))
         gates = {}
         for index, net in enumerate(row.gates):
             gates.setdefault(net, []).append(gate_first + PITCH * index)
         gate_top = gate_first + PITCH * (len(row.gates) - 1) + 0.16
         pins = {}
         for unit in units:
-            self.draw_unit(row, unit, baseline, strap, low, sd, gates, gate_top, pins)
+            self.draw_unit(row, unit, bottoms[id(unit)], strap, low, sd, outer if unit.end else {}, gates, gate_top, pins)
 
-        # every track spans its row, so that neighbouring tracks run alongside each other over the same length,
-        # and the axis net spans only its pins
-        ends = (units[0].x, units[-1].x + units[-1].width())
+        # every track spans the row between its dummies, so that neighbouring tracks run alongside each other over
+        # the same length, and further where an end device has a pin on it; the axis net spans only its pins
+        ends = (inner[0].x, inner[-1].x + inner[-1].width())
         for kind, channel in (("sd", sd), ("gate", gates)):
             for net, ys in channel.items():
                 if (net, kind) not in pins and net != row.body:
                     raise LayoutError(f"{row.name}: no pin on the track of {net}")
+                left, right = pins.get((net, kind), ends)
                 for place in ys:
                     if (row.name, net) in RISERS:
-                        self.riser(net, place, RISERS[(row.name, net)], *pins[(net, kind)])
+                        self.riser(net, place, RISERS[(row.name, net)], left, right)
+                    elif net == AXIS:
+                        self.track(net, place, left, right)
                     else:
-                        self.track(net, place, *(pins[(net, kind)] if net == AXIS else ends))
+                        self.track(net, place, min(left, ends[0]), max(right, ends[1]))
+
+        # an outer track runs from the end devices of each side out to the trunk on that side only, and is left
+        # out where no end device reaches it
+        for net, ys in outer.items():
+            for side in [side for side in (-1, 1) if (net, side) in pins]:
+                if side not in self.sides(net):
+                    raise LayoutError(f"{row.name}: {net} has no trunk on the side of its end devices")
+                for place in ys:
+                    self.track(net, place, *pins[(net, side)], sides=[side])
         self.below = sd
 
-        canvas.box(diff_implant, ends[0] - 0.125, baseline - 0.2, ends[1] + 0.125, baseline + tallest + 0.125)
-        if units[1].group.model.endswith("lvt"):
+        canvas.box(diff_implant, units[0].x - 0.125, baseline - 0.2, units[-1].x + units[-1].width() + 0.125,
+                   baseline + tallest + 0.125)
+        if inner[0].group.model.endswith("lvt"):
             canvas.box("lvtn", ends[0] - 0.18, baseline - 0.18, ends[1] + 0.18, baseline + tallest + 0.75)
         row_top, well_top = gate_top + 0.15, baseline + tallest + 0.85
         if tallest > 10:
@@ -533,7 +581,7 @@ class Core:
         # the top rail is kept out of the rails that every vss strap reaches, so that no strap crosses the pair
         self.ring_top = self.rails.pop()
 
-    def draw_unit(self, row, unit, baseline, strap, low, sd, gates, gate_top, pins):
+    def draw_unit(self, row, unit, baseline, strap, low, sd, outer, gates, gate_top, pins):
         canvas, length = self.canvas, unit.group.length
         x0, width, top = unit.x, unit.width(), baseline + unit.group.finger
         canvas.box("diff", x0, baseline, x0 + width, top)
@@ -553,27 +601,38 @@ class Core:
         columns = [x0 + 0.125] + [left + length + GATE_GAP + CONTACT / 2 for left in starts[:-1]] + [x0 + width - 0.125]
         for x, net in zip(columns, unit.columns()):
             floor = strap if net == row.body else low
+            if unit.end and net != row.body:
+                # an end device's drain reaches no further down than its track
+                floor = min(baseline, min(sd.get(net, []) + outer.get(net, [])) - 0.16)
             canvas.contact_column(x, baseline, top, floor, top)
-            reached = [y for y in sd.get(net, []) if floor + 0.16 - 1e-6 <= y <= top - 0.16 + 1e-6]
+            reached = [y for y in sd.get(net, []) + outer.get(net, []) if floor + 0.16 - 1e-6 <= y <= top - 0.16 + 1e-6]
             if net != row.body and not reached:
                 raise LayoutError(f"{row.name}: the track of {net} is out of reach of {unit.group.name}")
             for y in reached:
                 canvas.via("via1", x, y)
             if reached:
-                left, right = pins.get((net, "sd"), (x, x))
-                pins[(net, "sd")] = (min(left, x), max(right, x))
+                pin(pins, (net, "sd") if net in sd else (net, -1 if x < 0 else 1), x)
         if not unit.live():
             # a dummy's gate is tied to its contacts over the top of the diffusion
             canvas.box("m1", x0 + 0.125 - STRIPE / 2, top - 0.3, x0 + width - 0.125 + STRIPE / 2, bar + 0.165 + 0.145)
             return
+
+        # an end device without a gate track of its net takes its gate from a track above its gate bar
         net = unit.group.nets[1]
-        if net not in gates:
+        if net in gates:
+            reached, key = gates[net], (net, "gate")
+        elif unit.end and (net in sd or net in outer):
+            reached = [y for y in sd.get(net, []) + outer.get(net, []) if y >= bar + 0.165 - 1e-6]
+            if not reached:
+                raise LayoutError(f"{row.name}: the track of {net} lies below the gate of {unit.group.name}")
+            key = (net, "sd") if net in sd else (net, -1 if centre < 0 else 1)
+        else:
             raise LayoutError(f"{row.name}: no gate track for {net}")
-        canvas.box("m1", centre - STRIPE / 2, bar + 0.02, centre + STRIPE / 2, gate_top)
-        for y in gates[net]:
+        stripe_top = gate_top if key[1] == "gate" else max(reached) + 0.16
+        canvas.box("m1", centre - STRIPE / 2, bar + 0.02, centre + STRIPE / 2, stripe_top)
+        for y in reached:
             canvas.via("via1", centre, y)
-        left, right = pins.get((net, "gate"), (centre, centre))
-        pins[(net, "gate")] = (min(left, centre), max(right, centre))
+        pin(pins, key, centre)
 
     # trunks and supplies
 
@@ -582,9 +641,10 @@ class Core:
         spans = {}
         for side in (-1, 1):
             for net, column in self.columns[side].items():
-                if not self.places.get(net):
-                    raise LayoutError(f"the net {net} reaches no track")
-                x, ys = self.trunk_x(net, side), self.places[net]
+                ys = [y for y, sides in self.places.get(net, []) if side in sides]
+                if not ys:
+                    raise LayoutError(f"the net {net} reaches no track on its trunk at {'left' if side < 0 else 'right'}")
+                x = self.trunk_x(net, side)
                 self.canvas.box("m3", x - TRUNK / 2, min(ys) - 0.3, x + TRUNK / 2, max(ys) + 0.3)
                 for y in ys:
                     self.canvas.via("via2", x, y, cuts=2)
@@ -596,7 +656,7 @@ class Core:
             for (_, top, first), (bottom, _, second) in zip(found, found[1:]):
                 if bottom < top + 0.5:
                     raise LayoutError(f"{first} and {second} overlap in one trunk column")
-        ys = self.places.get(AXIS, [])
+        ys = [y for y, _ in self.places.get(AXIS, [])]
         if not ys:
             raise LayoutError(f"{AXIS} reaches no track")
         self.canvas.box("m3", -TRUNK / 2, min(ys) - 0.3, TRUNK / 2, max(ys) + 0.3)
@@ -682,6 +742,12 @@ class Core:
             if net not in leads:
                 raise LayoutError(f"passives: no lead on the track of {net}")
             self.track(net, place, min(leads[net]), max(leads[net]))
+
+
+def pin(pins, key, x):
+    """Widens the span of the pins on one track, or on one side of an outer track."""
+    left, right = pins.get(key, (x, x))
+    pins[key] = (min(left, x), max(right, x))
 
 
 def snap(value):

@@ -95,3 +95,28 @@ def test_a_device_that_cannot_be_drawn_fails(tmp_path):
                                          ".subckt block a vss\nxd a vss sky130_fd_pr__diode_pw2nd_05v5 area=1\n.ends block\n")
     with pytest.raises(LayoutError, match="no way to draw"):
         pga_ota.read_circuits(tmp_path)
+
+
+def test_end_devices_leave_the_units_between_the_dummies_in_place():
+    groups = {"a": Group("a", "sky130_fd_pr__pfet_01v8_lvt", ("d", "g", "vdd"), 0.5, 2.0, 2),
+              "e": Group("e", "sky130_fd_pr__pfet_01v8", ("d", "g", "vdd"), 0.5, 1.0, 1)}
+    plain = pga_ota.place(Row("row", "vdd", "D A A D", {"A": ("a", 1)}, ["vdd"], ["g"]), groups)
+    ended = pga_ota.place(Row("row", "vdd", "D A A D E", {"A": ("a", 1), "E": ("e", 1)}, ["vdd"], ["g"]), groups)
+    assert [unit.x for unit in ended[:-1]] == [unit.x for unit in plain]
+    dummy, end = ended[-2], ended[-1]
+    assert end.end and end.x == pytest.approx(dummy.x + dummy.width() + pga_ota.END_GAP)
+
+
+@pytest.mark.parametrize("model", ["sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8"])
+def test_an_end_device_of_another_kind_fails(model):
+    groups = {"a": Group("a", "sky130_fd_pr__pfet_01v8_lvt", ("d", "g", "vdd"), 0.5, 2.0, 2),
+              "e": Group("e", model, ("d", "g", "vdd"), 0.5, 1.0, 1)}
+    row = Row("row", "vdd", "E D A A D", {"A": ("a", 1), "E": ("e", 1)}, ["vdd"], ["g"])
+    with pytest.raises(LayoutError, match="end device e"):
+        pga_ota.place(row, groups)
+
+
+def test_a_row_needs_units_between_its_dummies():
+    group = Group("a", "sky130_fd_pr__nfet_01v8", ("d", "g", "vss"), 1.0, 4.0, 2)
+    with pytest.raises(LayoutError, match="two dummies"):
+        pga_ota.place(Row("row", "vss", "A D D A", {"A": ("a", 1)}, ["vss"], ["g"]), {"a": group})

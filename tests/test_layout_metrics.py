@@ -226,3 +226,8 @@ def test_signal_junction_reads_back(tmp_path):
     assert values == {"current": pytest.approx(1.0), "vias": 2, "needed": 3}
     quiet = metrics.cut_rows("signal junction", "voutp", cuts, voltage, 2e-3)
     assert quiet == []
+
+
+def test_unequal_coupling_to_an_enable_line_misses():
+    found = metrics.misses(budgets() | {("bias coupling", "o1p/o1n to enb", "p"): 3.5})
+    assert len(found) == 1 and "o1p/o1n to enb" in found[0]
