@@ -3,6 +3,7 @@ import math
 import re
 import sys
 import tempfile
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -59,57 +60,43 @@ ROWS = [
         ["vbnc", "o1p", "o1n", "vbnc"], ["enb"]),
     Row("sinks_a", "vss", "D P A B r B A P D",
         {"A": ("xstage1.xsink_p", 3), "B": ("xstage1.xsink_n", 3), "r": ("xbias.xsink_ref", 1), "P": ("xbias.xpull_pcas", 1)},
-        ["vss", "xstage1.fold_p", "vbpc", "xbias.sink_ref", "vbpc", "xstage1.fold_n", "vss"],
-        ["vbn", "iref"]),
+        ["vss", "xstage1.fold_p", "vbpc", "xbias.sink_ref", "vbpc", "xstage1.fold_n", "vss"], ["vbn", "iref"]),
     Row("sinks_b", "vss", "D T B A r A B T D",
         {"A": ("xstage1.xsink_p", 3), "B": ("xstage1.xsink_n", 3), "r": ("xbias.xsink_ref", 1), "T": ("xbias.xpull_tail", 2)},
-        ["vss", "xstage1.fold_p", "vbtail", "xbias.sink_ref", "vbtail", "xstage1.fold_n", "vss"],
-        ["vbn", "iref"]),
-    Row("bias_n", "vss", "D L L M M L L D",
-        {"L": ("xbias.xpull_load", 3), "M": ("xbias.xmaster", 2)},
-        ["vss", "vbp", "iref", "vss"],
-        ["iref"]),
+        ["vss", "xstage1.fold_p", "vbtail", "xbias.sink_ref", "vbtail", "xstage1.fold_n", "vss"], ["vbn", "iref"]),
+    Row("bias_n", "vss", "D L L M M L L D", {"L": ("xbias.xpull_load", 3), "M": ("xbias.xmaster", 2)},
+        ["vss", "vbp", "iref", "vss"], ["iref"]),
     Row("cmfb_n", "vss", "I S K D T T T T C G T T T T D M V",
         {"T": ("xcmfb.xmtail", 1), "C": ("xbias.xcm_ref", 1), "G": ("xbias.xncas_diode", 1), "I": ("xbias.xshunt_iref", 1),
          "S": ("xbias.xoff_sink", 1), "K": ("xbias.xoff_ncas", 1), "M": ("xbias.xoff_cm", 1), "V": ("xbias.xinv_n", 1)},
-        ["vss", "vbnc", "vbcm", "xcmfb.tail", "vss", "vbn", "iref", "enb", "ena"],
-        ["vbcm", "vbnc"]),
-    Row("cmfb_pair", "vss", "D R R R R R S R R S R R R R R D",
-        {"R": ("xcmfb.xmref", 2), "S": ("xcmfb.xmsense", 2)},
-        ["vss", "xcmfb.tail", "xcmfb.load", "vcmfb"],
-        ["vcm", "xcmfb.sense"]),
+        ["vss", "vbnc", "vbcm", "xcmfb.tail", "vss", "vbn", "iref", "enb", "ena"], ["vbcm", "vbnc"]),
+    Row("cmfb_pair", "vss", "D R R R R R S R R S R R R R R D", {"R": ("xcmfb.xmref", 2), "S": ("xcmfb.xmsense", 2)},
+        ["vss", "xcmfb.tail", "xcmfb.load", "vcmfb"], ["vcm", "xcmfb.sense"]),
     Row("pair", "xstage1.tail", "D A B B A A B B A A B B A A B B A A B B A D",
         {"A": ("xstage1.xpair_p", 4), "B": ("xstage1.xpair_n", 4)},
-        ["xstage1.tail", "xstage1.fold_p", "xstage1.fold_n", "xstage1.tail"],
-        ["xstage1.tail", "xp", "xn", "xstage1.tail"]),
+        ["xstage1.tail", "xstage1.fold_p", "xstage1.fold_n", "xstage1.tail"], ["xstage1.tail", "xp", "xn", "xstage1.tail"]),
     Row("tail", "vdd", "U L D K T T T T T R T T T T T N C D P V",
         {"K": ("xbias.xsrc_sink", 3), "T": ("xstage1.xtail", 2), "R": ("xbias.xtail_ref", 2), "N": ("xbias.xsrc_ncas", 1),
          "C": ("xbias.xsrc_cm", 1), "U": ("xbias.xoff_tail", 1), "L": ("xbias.xoff_load", 1), "P": ("xbias.xoff_pcas", 1),
          "V": ("xbias.xinv_p", 1)},
-        ["vdd", "vbn", "vbnc", "vbcm", "vbtail", "xstage1.tail", "vdd"],
-        ["vbtail"], ["vbp", "vbpc", "enb", "ena"]),
+        ["vdd", "vbn", "vbnc", "vbcm", "vbtail", "xstage1.tail", "vdd"], ["vbtail"], ["vbp", "vbpc", "enb", "ena"]),
     # the controlled loads sit three and two a side in two rows, whose offsets from the axis cancel exactly
     Row("cmfb_p_b", "vdd", "D G G G G G G A B B M A B A G G G G G G D",
         {"A": ("xstage1.xctrl_p", 1), "B": ("xstage1.xctrl_n", 1), "M": ("xcmfb.xmcmfb", 1), "G": ("xcmfb.xmload", 1)},
-        ["vdd", "xcmfb.load", "xstage1.load_p", "vcmfb", "xstage1.load_n", "xcmfb.load", "vdd"],
-        ["vcmfb", "xcmfb.load"]),
+        ["vdd", "xcmfb.load", "xstage1.load_p", "vcmfb", "xstage1.load_n", "xcmfb.load", "vdd"], ["vcmfb", "xcmfb.load"]),
     Row("cmfb_p_a", "vdd", "D A B M A B D X",
         {"A": ("xstage1.xctrl_p", 1), "B": ("xstage1.xctrl_n", 1), "M": ("xcmfb.xmcmfb", 1), "X": ("xcmfb.xoff_cmfb", 1)},
-        ["vdd", "xstage1.load_p", "vcmfb", "xstage1.load_n", "vdd"],
-        ["vcmfb"], ["ena"]),
+        ["vdd", "xstage1.load_p", "vcmfb", "xstage1.load_n", "vdd"], ["vcmfb"], ["ena"]),
     Row("cascodes_p", "vdd", "D K L C P C L K D",
         {"K": ("xstage1.xpcas_p", 4), "L": ("xstage1.xpcas_n", 4), "C": ("xbias.xload_cas", 3), "P": ("xbias.xpcas_diode", 1)},
         ["vdd", "vbpc", "o1p", "xstage1.load_p", "vbp", "xbias.load_ref", "vbp", "xstage1.load_n", "o1n", "vbpc", "vdd"],
         ["vbpc"]),
     Row("stage2_p_b", "vdd", "D P N N P P N N P P N N P P N N P P N N P D",
-        {"P": ("xstage2.xmpp", 2), "N": ("xstage2.xmpn", 2)},
-        ["vdd", "voutp", "voutn", "vdd"],
-        ["vbp"]),
+        {"P": ("xstage2.xmpp", 2), "N": ("xstage2.xmpn", 2)}, ["vdd", "voutp", "voutn", "vdd"], ["vbp"]),
     Row("stage2_p_a", "vdd", "D P N N P P N N P P N A B R R R B A N P P N N P P N N P D",
         {"P": ("xstage2.xmpp", 2), "N": ("xstage2.xmpn", 2), "A": ("xstage1.xload_p", 1), "B": ("xstage1.xload_n", 1),
          "R": ("xbias.xload_ref", 1)},
-        ["vdd", "voutp", "xstage1.load_p", "xbias.load_ref", "xstage1.load_n", "voutn", "vdd"],
-        ["vbp"]),
+        ["vdd", "voutp", "xstage1.load_p", "xbias.load_ref", "xstage1.load_n", "voutn", "vdd"], ["vbp"]),
 ]
 GUARDED = "pair"
 
@@ -216,6 +203,7 @@ class Unit:
     dummy: str = ""
     x: float = 0.0
     end: bool = False
+    bottom: float = 0.0
 
     def width(self):
         return 2 * END + self.fingers * self.group.length + (self.fingers - 1) * MIDDLE
@@ -274,14 +262,12 @@ def place(row, found):
 
 
 def check_fingers(found, rows):
-    drawn = {}
-    for units in rows.values():
-        for unit in units:
-            if not unit.dummy:
-                drawn[unit.group.name] = drawn.get(unit.group.name, 0) + unit.fingers
+    drawn = Counter()
+    for unit in (unit for units in rows.values() for unit in units if not unit.dummy):
+        drawn[unit.group.name] += unit.fingers
     for name, group in sorted(found.items()):
-        if drawn.get(name, 0) != group.fingers:
-            raise LayoutError(f"{name} has {group.fingers} fingers in the circuits and {drawn.get(name, 0)} in the floorplan")
+        if drawn[name] != group.fingers:
+            raise LayoutError(f"{name} has {group.fingers} fingers in the circuits and {drawn[name]} in the floorplan")
 
 
 def check_centroids(rows, baselines):
@@ -472,23 +458,23 @@ class Core:
         sd, outer = {}, {}
         for index, net in enumerate(row.tracks[1:] + row.outer):
             (sd if index < len(row.tracks) - 1 else outer).setdefault(net, []).append(first + PITCH * index)
-        baseline, bottoms = strap - 0.205 + 0.86, {}
-        for unit in units:
+        def lowest(unit):
+            bottom = 0.0
             for net in set(unit.columns()) - {row.body}:
                 ys = sd.get(net, []) + (outer.get(net, []) if unit.end else [])
                 if not ys:
                     raise LayoutError(f"{row.name}: no source or drain track for {net}")
-                bottoms[id(unit)] = max(bottoms.get(id(unit), 0.0), min(ys) - unit.group.finger + 0.16)
-            if not unit.end:
-                baseline = max(baseline, bottoms.get(id(unit), 0.0))
-        baseline = math.ceil(baseline * 200) / 200
+                bottom = max(bottom, min(ys) - unit.group.finger + 0.16)
+            return bottom
+
+        baseline = math.ceil(max([strap - 0.205 + 0.86] + [lowest(unit) for unit in inner]) * 200) / 200
         self.baselines[row.name] = baseline
         low, tallest = min(baseline, first - 0.16), max(unit.group.finger for unit in inner)
 
         # an end device is raised until it reaches its tracks, and stays under the gate bars of the row
         for unit in units:
-            bottoms[id(unit)] = max(baseline, math.ceil(bottoms.get(id(unit), 0.0) * 200) / 200) if unit.end else baseline
-            if bottoms[id(unit)] + unit.group.finger > baseline + tallest + 1e-6:
+            unit.bottom = max(baseline, math.ceil(lowest(unit) * 200) / 200) if unit.end else baseline
+            if unit.bottom + unit.group.finger > baseline + tallest + 1e-6:
                 raise LayoutError(f"{row.name}: {unit.group.name} reaches its tracks only above the tallest unit")
 
         # gate tracks over the tallest gate bar and the highest source or drain track
@@ -499,7 +485,7 @@ class Core:
         gate_top = gate_first + PITCH * (len(row.gates) - 1) + 0.16
         pins = {}
         for unit in units:
-            self.draw_unit(row, unit, bottoms[id(unit)], strap, low, sd, outer if unit.end else {}, gates, gate_top, pins)
+            self.draw_unit(row, unit, strap, low, sd, outer if unit.end else {}, gates, gate_top, pins)
 
         # every track spans the row between its dummies, so that neighbouring tracks run alongside each other over
         # the same length, and further where an end device has a pin on it; the axis net spans only its pins
@@ -555,21 +541,19 @@ class Core:
         for side in ((x1, y1, x2, y1 + 0.41), (x1, y2 - 0.41, x2, y2), (x1, y1, x1 + 0.41, y2), (x2 - 0.41, y1, x2, y2)):
             canvas.box("tap", *side)
             canvas.box("psdm", side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
-        canvas.box("li", x1 + 0.12, y1 + 0.12, x2 - 0.12, y1 + 0.29)
-        canvas.box("li", x1 + 0.12, y2 - 0.29, x2 - 0.12, y2 - 0.12)
-        canvas.box("li", x1 + 0.12, y1 + 0.12, x1 + 0.29, y2 - 0.12)
-        canvas.box("li", x2 - 0.29, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+            canvas.box("li", side[0] + 0.12, side[1] + 0.12, side[2] - 0.12, side[3] - 0.12)
+        rows, columns = (y1 + 0.205, y2 - 0.205), (x1 + 0.205, x2 - 0.205)
         for index in range(int((x2 - x1 - 0.4) / 0.34)):
-            for y in (y1 + 0.205, y2 - 0.205):
+            for y in rows:
                 canvas.square("licon", x1 + 0.285 + 0.34 * index, y, CONTACT)
         for index in range(int((y2 - y1 - 1.24) / 0.34)):
-            for x in (x1 + 0.205, x2 - 0.205):
+            for x in columns:
                 canvas.square("licon", x, y1 + 0.625 + 0.34 * index, CONTACT)
-        for c in (y1 + 0.205, y2 - 0.205):
-            canvas.strap(x1 + 0.2, x2 - 0.2, c, horizontal=True)
-        for c in (x1 + 0.205, x2 - 0.205):
-            canvas.strap(y1 + 0.6, y2 - 0.6, c, horizontal=False)
-        for x in (x1 + 0.205, x2 - 0.205):
+        for y in rows:
+            canvas.strap(x1 + 0.2, x2 - 0.2, y, horizontal=True)
+        for x in columns:
+            canvas.strap(y1 + 0.6, y2 - 0.6, x, horizontal=False)
+        for x in columns:
             canvas.box("m2", x - 0.16, low, x + 0.16, high)
             for index in range(int((high - low - 0.3) / 0.6) + 1):
                 canvas.via("via1", x, low + 0.15 + 0.6 * index)
@@ -581,8 +565,8 @@ class Core:
         # the top rail is kept out of the rails that every vss strap reaches, so that no strap crosses the pair
         self.ring_top = self.rails.pop()
 
-    def draw_unit(self, row, unit, baseline, strap, low, sd, outer, gates, gate_top, pins):
-        canvas, length = self.canvas, unit.group.length
+    def draw_unit(self, row, unit, strap, low, sd, outer, gates, gate_top, pins):
+        canvas, length, baseline = self.canvas, unit.group.length, unit.bottom
         x0, width, top = unit.x, unit.width(), baseline + unit.group.finger
         canvas.box("diff", x0, baseline, x0 + width, top)
 
