@@ -1,6 +1,6 @@
 # wanrx-baseband-pga
 
-wanrx-baseband-pga is a fully differential baseband programmable-gain amplifier for the receive chain of a sub-GHz wide-area-network radio. It sits between the passive mixer and the SAR ADC driver, is built on SKY130 1.8 V devices, and has two closed-loop ranges, 0 dB and 12 dB, chosen by a static pin. Its main figure is the third harmonic at 1 Vppd output. The IP contains no synthesised logic. The range pin is decoded by two transistor-level inverters inside the feedback network, so the project has no logic flow and no logic fault.
+wanrx-baseband-pga is a fully differential baseband programmable-gain amplifier for the receive chain of a sub-GHz wide-area-network radio. It sits between the passive mixer and the SAR ADC driver, is built on SKY130 1.8 V devices, and has two closed-loop ranges, 0 dB and 12 dB, chosen by a static pin, and an enable pin that turns every bias current off. Its main figure is the third harmonic at 1 Vppd output. The IP contains no synthesised logic. The range pin is decoded by two transistor-level inverters inside the feedback network, so the project has no logic flow and no logic fault.
 
 A two-stage Miller OTA is closed by a res_high_po network. Stage 1 is a folded cascode with a pfet_01v8_lvt input pair, sized by the gm/ID method: the pair runs at gm/ID near 18 for transconductance and noise, the folding sinks and loads at gm/ID near 7 with long channels for output resistance and low flicker noise. Stage 2 is an NMOS common-source stage with a PMOS current-source load and a Miller capacitor with nulling resistor on each side. A continuous-time CMFB senses the output common mode through resistors and steers part of the stage 1 load current through an error pair of unequal widths. The range switches are transmission gates at the virtual ground, and an always-on gate in series with each feedback resistor cancels their resistance in the gain ratio.
 
@@ -25,10 +25,10 @@ A two-stage Miller OTA is closed by a res_high_po network. Stage 1 is a folded c
 
 | Block | File | Contents |
 |---|---|---|
-| bias | circuits/pga_bias.spice | iref master, one reference for each device type and length, wide-swing cascode voltages |
+| bias | circuits/pga_bias.spice | iref master, one reference for each device type and length, wide-swing cascode voltages, the enable inverter, the iref shunt and the off devices of every bias line |
 | stage 1 | circuits/pga_stage1.spice | pfet_01v8 tail, pfet_01v8_lvt pair, nfet_01v8 sinks and cascodes, pfet_01v8_lvt cascodes, fixed and CMFB-controlled loads |
-| stage 2 | circuits/pga_stage2.spice | nfet_01v8 common-source devices, pfet_01v8 loads, MIM Cc with res_high_po Rz |
-| CMFB | circuits/pga_cmfb.spice | res_high_po sense with MIM bypass, nfet_01v8_lvt error pair (2 to 12 units), pfet_01v8_lvt diodes |
+| stage 2 | circuits/pga_stage2.spice | nfet_01v8 common-source devices, pfet_01v8 loads, MIM Cc with res_high_po Rz, off devices of o1p and o1n |
+| CMFB | circuits/pga_cmfb.spice | res_high_po sense with MIM bypass, nfet_01v8_lvt error pair (2 to 12 units), pfet_01v8_lvt diodes, off device of vcmfb |
 | network | circuits/pga_feedback.spice | R1, R2, RF and CF per side, S12, S0 and SF, range decode (typed out by circuits/pga_feedback.py), drawn by layout/pga_feedback.py |
 | OTA | circuits/pga_ota.spice | bias, both stages and CMFB, drawn by layout/pga_ota.py |
 | PGA | circuits/pga.spice | OTA and network |
@@ -48,26 +48,29 @@ The areas are pga_ota.area_um2 and pga_feedback.area_um2 of the whole runs of `m
 
 ![The drawn OTA core](doc/pga_ota_layout.png)
 
-From the bottom, the rows are: stage 2 NMOS with the NMOS cascodes, two rows of folding sinks, the NMOS bias, the CMFB tail, the CMFB error pair, the input pair in its guard ring, the tail current source, the CMFB and controlled loads, the PMOS cascodes and two rows of stage 2 PMOS with the fixed loads, and above them the strip of passives (the CMFB sense capacitors and resistors at the centre, then the nulling resistors and Miller capacitors on each side). Every matched pair is common-centroid about the axis of the core, an odd unit sits on the axis, and each reference sits beside its mirrors at the centre. Each row has a dummy at each end tied to its body. The input pair is in its own well, tied to the tail, inside a guard ring that is contacted and strapped on all four sides, and every tap strip is strapped in metal 1 along its length.
+From the bottom, the rows are: stage 2 NMOS with the NMOS cascodes, two rows of folding sinks, the NMOS bias, the CMFB tail, the CMFB error pair, the input pair in its guard ring, the tail current source, the CMFB and controlled loads, the PMOS cascodes and two rows of stage 2 PMOS with the fixed loads, and above them the strip of passives (the CMFB sense capacitors and resistors at the centre, then the nulling resistors and Miller capacitors on each side). Every matched pair is common-centroid about the axis of the core, an odd unit sits on the axis, and each reference sits beside its mirrors at the centre. Each row has a dummy at each end tied to its body. The five controlled loads of each side lie in two cross-coupled rows whose centroids coincide on the axis. The input pair is in its own well, tied to the tail, inside a guard ring that is contacted, strapped and tied to vss on all four sides, and every tap strip is strapped in metal 1 along its length. The 13 enable devices stand outside the dummies of four rows, each beside the lines that it holds: the o1p and o1n pull-downs mirror each other at the ends of the stage 2 NMOS row, the NMOS pull-downs, the iref shunt and the inverter's nfet at the ends of the CMFB tail row, the PMOS pull-ups and the inverter's pfet at the ends of the tail row, and the vcmfb pull-up beside the axis in the CMFB load row.
 
 Each channel between rows has a track list in mirror order, so a p net and its n net lie at equal distance from their rail and from every bias line. p trunks run on metal 3 on the left and n trunks on the right, at equal distance from the axis, and the shared nets have a trunk on each side. vcmfb runs up the axis on a track of its own, because its wiring sets the pole of the common-mode loop (design notes). vdd and vss come in on metal 4 buses, labelled on the axis, and reach every rail from both ends through straps with via2 and via3 arrays.
 
-`make layout-table` writes doc/layout/pga_ota_wiring.csv from the drawn GDS and its extraction. It holds the wiring capacitance of each matched pair, the coupling of o1p and o1n to each bias net, the wiring of vcmfb, and the current, via count and drop of every rail junction with the drop to the source of each matched device. signoff/pga_ota.toml holds the table as a rebuilt view, and `make check-layout` holds it to the budgets below. The figures below are those of the committed table, made at commit 13f71c7 from the drawn core of commit 5991995 (the GDS has not changed since), on its extracted layout. The drops are computed from the sheet and via resistances of the kit with the design currents of the circuit files, because the sign-off extracts capacitance only.
+`make layout-table` writes doc/layout/pga_ota_wiring.csv from the drawn GDS and its extraction. It holds the wiring capacitance of each matched pair, the coupling of o1p and o1n to each bias and enable net, the wiring of vcmfb, the current, via count and drop of every rail junction, every signal junction that carries more than 50 uA (the outputs and the stage 1 tail) with the cuts its current needs, and the drop to the source of each matched device. signoff/pga_ota.toml holds the table as a rebuilt view, and `make check-layout` holds it to the budgets below. The figures below are those of the committed table, made by `make layout-table` at commit 7458503 from the drawn core of that commit (the GDS has not changed since), on its extracted layout. The drops are computed from the sheet and via resistances of the kit with the design currents of the circuit files, because the sign-off extracts capacitance only.
 
 | Budget | Limit | Drawn |
 |---|---|---|
-| matched wiring (xp/xn, o1p/o1n, voutp/voutn, sensep/sensen, zp/zn, fold, load) | within 2 % or 1 fF | at most 1.34 fF apart (fold, 197.1 against 195.8 fF); xp/xn 60.8 and 60.9 fF, o1p/o1n 99.8 and 99.6 fF |
-| coupling of o1p and o1n to each bias net | within 1 fF of each other | within 0.12 fF |
-| vcmfb wiring | at most 40 fF, 2 fF to each stage 1 output | 26.0 fF, under 0.01 fF to each |
-| rail junctions | at least twice the vias that their current needs | 264 junctions, the worst 0.19 mA through 18 via2 |
+| matched wiring (xp/xn, o1p/o1n, voutp/voutn, sensep/sensen, zp/zn, fold, load) | within 2 % or 1 fF | at most 1.33 fF apart (fold, 197.2 against 195.9 fF); xp/xn 61.0 and 61.0 fF, o1p/o1n 100.1 and 100.0 fF |
+| coupling of o1p and o1n to each bias and enable net | within 1 fF of each other | within 0.16 fF (vbp) |
+| vcmfb wiring | at most 40 fF, 2 fF to each stage 1 output | 26.2 fF, under 0.01 fF to each |
+| rail junctions | at least twice the vias that their current needs | 296 junctions, the worst 0.19 mA through 18 via2 |
+| signal junctions above 50 uA | at least twice the cuts that their current needs | 7, the worst 0.40 mA (each stage 2 NMOS drain) through 2 via2 |
 | IR drop to a matched source | under 1 mV, equal on both halves | at most 0.26 mV (xmnp), the halves within 6 uV |
-| area | at most 25,000 um2 | 19,359 um2 |
+| area | at most 25,000 um2 | 20,028 um2 |
 
 ### Feedback network
 
 ![The drawn feedback network](doc/pga_feedback_layout.png)
 
-The 42 unit resistors (res_high_po_2p85, 5.91 um) of R2 and RF of both sides form one array of two rows. The units of the p and n sides are interleaved, each side's R2 and RF centroids coincide, and each row has a dummy unit at each end. R1 of each side lies beside the array in the same width and orientation. Below the array sit the switches, S0 and SF of each side adjacent and S12 beside them, with the decode inverters between the sides, and the MIM capacitor CF of each side with its bottom plate on the output. The xp and xn runs are short and equal: `make network-wiring` reads 17.50 fF on each from the extraction, against the budget of 2 % or 1 fF (the `.ci/run` of commit 5fcc703). On the extraction R1 is 2250.4 ohm and a unit 816.4 ohm at 27 C, a ratio of 2.757 against the 2.754 of the design (a scratch ngspice run of the extracted lengths at tt).
+The resistors of both sides (res_high_po_2p85) form one array of three rows of 19 columns. Each column belongs to one string, the n side is the mirror image of the p side, and the centroid of every string (R1, R2 and RF of each side) falls exactly on the centre of the array, which takes a dummy column on the axis because R2 has 9 units. R1 of each side is drawn as two halves of 8.62 um (1.378 units each) at opposite corners of the array, each with a dummy of its own length outside it. Below the array sit the switches, S0 and SF of each side adjacent and S12 beside them, mirrored about the axis with the decode inverters between the sides, and the MIM capacitor CF of each side with its bottom plate on the output. Every channel has an explicit track list in mirror order: the matched nets (tap, end, output and feedback node) lie in the bottom channel as p and n pairs on one track each, and the string links that cross the axis lie in the top channel, each followed by its mirror.
+
+`make network-wiring` holds xp/xn, tapp/tapn, endp/endn and feedbackp/feedbackn within 2 % or 1 fF of each other on the extraction, and the coupling of xp and xn to each of gain0 and gain12 within 0.2 fF of each other. On the drawn network of commit 8af8f65 (the GDS has not changed since) it reads xp and xn 18.50 fF each, tapp and tapn 20.17 and 20.18 fF, endp and endn 10.41 fF each, feedbackp and feedbackn 31.13 fF each, and 0.266 against 0.247 fF to gain0 and 0.468 against 0.486 fF to gain12. On the extraction R1 is 2250.1 ohm and a unit 816.4 ohm at 27 C, a ratio of 2.756 against the 2.754 of the design (a scratch ngspice run of the extracted lengths at tt).
 
 ## Macromodel
 
@@ -100,11 +103,11 @@ The bench model of signoff/pga.toml fits the model at each corner, then runs the
 
 ### Model cards
 
-`make model-cards` writes models/pga_ota_CORNER.spice for tt, ss_cold, ss_hot and ff_cold. Each card holds the fitted .model line and a pga_ota subcircuit with the core's ports that wraps it, and its first lines name the run and commit that fitted it and the HD3 check at 1 Vppd. A deck of the user's takes the card and the compiled model like this:
+`make model-cards` writes models/pga_ota_CORNER.spice for tt, ss_cold, ss_hot, ss_hot_low and ff_hot_low. Each card holds at its own corner only. Each card holds the fitted .model line and a pga_ota subcircuit with the core's ports that wraps it, and its first lines name the run and commit that fitted it and the HD3 check at 1 Vppd. A deck of the user's takes the card and the compiled model like this:
 
 ```
 .include models/pga_ota_tt.spice
-xota xp xn voutp voutn voutp voutn vcm iref vdd vss pga_ota
+xota xp xn voutp voutn voutp voutn vcm iref ena vdd vss pga_ota
 iref 0 iref 10u
 .control
 pre_osdi build/model/pga_ota.osdi
@@ -112,7 +115,7 @@ pre_osdi build/model/pga_ota.osdi
 .endc
 ```
 
-sensep and sensen go to the outputs, as in pga, and the model's currents follow the current into iref. The stage 2 law of each card was fitted over 0.30 V a side about the quiescent output (about 0.60 V to 1.20 V at each output) and its limits from there out to the rails that the core reached (0.04 V to 1.77 V at tt). Each card is checked by the HD3 of the hd3 row at 1 Vppd, within 1.7 dB at every corner, and the tt card from 0.25 to 3.5 Vppd by `make hd3-sweep`, within 2.4 dB.
+sensep and sensen go to the outputs, as in pga, and the model's currents follow the current into iref. With ena low the model, like the core, shunts iref, stops both stages and leaves the outputs high impedance. The stage 2 law of each card was fitted over 0.30 V a side about the quiescent output (about 0.60 V to 1.20 V at each output) and its limits from there out to the rails that the core reached (0.04 V to 1.77 V at tt). Each card is checked by the HD3 of the hd3 row at 1 Vppd, within 1.7 dB at every corner, and the tt card from 0.25 to 3.5 Vppd by `make hd3-sweep`, within 2.4 dB.
 
 ## Ports
 
@@ -123,6 +126,7 @@ sensep and sensen go to the outputs, as in pga, and the model's currents follow 
 | vcm | input | output common-mode reference, 0.9 V, drives gates only |
 | iref | input | 10 uA reference current into a diode-connected nfet_01v8 |
 | range | input | static CMOS level, 1 selects 12 dB and 0 selects 0 dB |
+| ena | input | static CMOS level, 1 enables the amplifier and 0 turns every bias current off, with the outputs high impedance at the input common mode and iref shunted to vss |
 | vdd, vss | supply | 1.7 V to 1.9 V, -40 C to 85 C |
 
 ## Results
@@ -191,10 +195,11 @@ make check
 | `make layout` | build/layout/pga_ota.gds and pga_feedback.gds with their sizes read from circuits/, and the core's layout table in build/layout/ |
 | `make layout-table` | doc/layout/pga_ota_wiring.csv, the committed copy of that table |
 | `make check-layout` | the core's table held to its budgets, every miss named |
-| `make network-wiring` | the wiring of xp and xn on the extracted network held to 2 % or 1 fF |
+| `make network-wiring` | the wiring of the matched nets of the extracted network held to 2 % or 1 fF, and their coupling to the range lines to 0.2 fF |
+| `make wiring-cost` | the phase margin of each loop at its worst corner with one group of nets at a time freed of its extracted wiring, outside `make check` |
 | `make layout-picture` | doc/pga_ota_layout.png and doc/pga_feedback_layout.png from the GDS |
 | `make operating-point` | each device's margin over its saturation voltage, current and gm/ID, and the controlled-load currents, on the schematic at `CORNER` (tt unless given) |
-| `make crossings` | each of ol_gain, dm_loop, cm_loop, closed_ac, function and startup once at the nine crossings of sim/crossings.toml, written to doc/crossings.rst, outside `make check` |
+| `make crossings` | each of ol_gain, dm_loop, cm_loop, closed_ac, function and startup once at the eight crossings of sim/crossings.toml, written to doc/crossings.rst, outside `make check` |
 | `make model` | the macromodel compiled by OpenVAF into build/model/pga_ota.osdi |
 | `make model-cards` | a fitted card for each corner in models/, outside `make check` |
 | `make im3-sweep` | two-tone IM3 on the macromodel at each corner, written to doc/records/im3.rst and im3.csv, outside `make check` |
