@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout.kit import LAYERS, LayoutError, boxes, generate, region, um
+from layout.kit import LAYERS, Canvas, LayoutError, boxes, generate, grid, region
 from pga.devices import NetlistError, subcircuits
 
 MOS = re.compile(r"sky130_fd_pr__([np])fet_01v8(_lvt)?$")
@@ -19,10 +19,6 @@ LONGEST_FINGER = 15.0
 
 # contacts and units, um; an end device stands further off, clear of the lvtn of the row it ends
 CONTACT, GATE_GAP, END, MIDDLE, STRIPE, UNIT_GAP, END_GAP = 0.17, 0.055, 0.265, 0.28, 0.29, 0.27, 0.5
-
-# cut size, then each metal with the half width and height that encloses one cut
-VIAS = {"via1": (0.15, "m1", (0.145, 0.16), "m2", (0.16, 0.15)), "via2": (0.2, "m2", (0.185, 0.15), "m3", (0.2, 0.2)),
-        "via3": (0.2, "m3", (0.2, 0.2), "m4", (0.2, 0.2))}
 
 # tracks, trunks and supplies, um; strap centres are fractions of the half width of the rows
 TRACK, PITCH, RAIL = 0.3, 0.55, 1.2
@@ -124,10 +120,6 @@ SUPPLIES = ("vdd", "vss")
 # table names, so that they keep their names in the extraction and in the table
 PROBED = ["o1p", "o1n", "vbn", "vbnc", "vbp", "vbpc", "vbtail", "vbcm", "vcmfb", "xstage1.fold_p", "xstage1.fold_n",
           "xstage1.load_p", "xstage1.load_n", "xcmfb.load", "xstage1.tail", "xcmfb.tail", "xcmfb.sense", "enb"]
-
-
-def grid(value):
-    return round(value * 200) / 200
 
 
 # netlist
@@ -291,75 +283,6 @@ def check_centroids(rows, baselines):
 
 # drawing
 
-class Canvas:
-    def __init__(self, layout, cell):
-        self.cell = cell
-        self.layers = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        x1, y1, x2, y2 = (um(grid(value)) for value in (x1, y1, x2, y2))
-        self.cell.shapes(self.layers[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, layer, x, y, size):
-        x, y = grid(x), grid(y)
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, text, x, y, layer="m3_label"):
-        self.cell.shapes(self.layers[layer]).insert(db.Text(text.replace(".", "_"), um(x), um(y)))
-
-    def via(self, kind, x, y, cuts=1):
-        """Cuts 0.4 um apart along x, enclosed in the metals below and above."""
-        size, below, (bx, by), above, (ax, ay) = VIAS[kind]
-        spread = 0.2 * (cuts - 1)
-        for index in range(cuts):
-            self.square(kind, x - spread + 0.4 * index, y, size)
-        ax, ay = (0.165, 0.165) if cuts > 1 else (ax, ay)
-        self.box(below, x - spread - bx, y - by, x + spread + bx, y + by)
-        self.box(above, x - spread - ax, y - ay, x + spread + ax, y + ay)
-
-    def via_stack(self, x, y, width, height):
-        """via2 and via3 arrays from a metal 2 rail up to metal 4, on a metal 3 pad."""
-        columns, rows = int((width - 0.4) / 0.4), max(1, int((height - 0.17 + 0.2) / 0.4))
-        x, y = grid(x), grid(y)
-        for column in range(columns):
-            for row in range(rows):
-                for kind in ("via2", "via3"):
-                    self.square(kind, x + (column - (columns - 1) / 2) * 0.4, y + (row - (rows - 1) / 2) * 0.4, 0.2)
-        self.box("m3", x - (columns - 1) * 0.2 - 0.3, y - (rows - 1) * 0.2 - 0.3, x + (columns - 1) * 0.2 + 0.3,
-                 y + (rows - 1) * 0.2 + 0.3)
-
-    def contact_column(self, x, y1, y2, low, high):
-        """licon, li and mcon over one source or drain, under a metal 1 stripe from low to high."""
-        count = max(1, int((y2 - y1 - 0.12 + CONTACT) / (2 * CONTACT)))
-        first = (y1 + y2) / 2 - (count - 1) * CONTACT
-        for index in range(count):
-            self.square("licon", x, first + 2 * CONTACT * index, CONTACT)
-        top, bottom = first + 2 * CONTACT * (count - 1) + 0.165, first - 0.165
-        self.box("li", x - 0.085, bottom, x + 0.085, top)
-        mcons = max(1, int((top - bottom - 0.17 + 0.19) / 0.36))
-        start = (top + bottom) / 2 - (mcons - 1) * 0.18
-        for index in range(mcons):
-            self.square("mcon", x, start + 0.36 * index, CONTACT)
-        self.box("m1", x - STRIPE / 2, min(start - 0.145, low), x + STRIPE / 2, max(start + 0.36 * (mcons - 1) + 0.145, high))
-
-    def tap(self, x1, x2, y):
-        """A tap strip from x1 to x2 with its bottom at y, contacted and strapped in metal 1 along its length."""
-        self.box("tap", x1, y, x2, y + 0.41)
-        self.box("li", x1 + 0.04, y + 0.12, x2 - 0.04, y + 0.29)
-        for index in range(int((x2 - x1 - 0.4) / 0.34)):
-            self.square("licon", x1 + 0.285 + 0.34 * index, y + 0.205, CONTACT)
-        self.strap(x1 + 0.2, x2 - 0.2, y + 0.205, horizontal=True)
-
-    def strap(self, a, b, c, horizontal):
-        """mcons at 0.36 um along li from a to b at c, under a metal 1 strap."""
-        count = int((b - a - 0.17) / 0.36) + 1
-        start = grid((a + b) / 2 - (count - 1) * 0.18)
-        for index in range(count):
-            self.square("mcon", *((start + 0.36 * index, c) if horizontal else (c, start + 0.36 * index)), CONTACT)
-        ends = (start - 0.145, start + 0.36 * (count - 1) + 0.145)
-        self.box("m1", *((ends[0], c - 0.16, ends[1], c + 0.16) if horizontal else (c - 0.16, ends[0], c + 0.16, ends[1])))
-
-
 class Core:
     def __init__(self, canvas, ports, found, passives, cells):
         self.canvas, self.ports, self.found, self.passives, self.cells = canvas, ports, found, passives, cells
@@ -413,11 +336,8 @@ class Core:
         """A track over its pins only, joined by a metal 3 riser at x to the track of its net in the row below."""
         if net not in self.below:
             raise LayoutError(f"the row below the riser of {net} has no track of {net}")
-        below = self.below[net][-1]
         self.canvas.box("m2", min(left, x) - 0.2, y - TRACK / 2, max(right, x) + 0.2, y + TRACK / 2)
-        self.canvas.box("m3", x - 0.2, below - 0.2, x + 0.2, y + 0.2)
-        for end in (below, y):
-            self.canvas.via("via2", x, end)
+        self.canvas.riser(x, [self.below[net][-1], y])
 
     def draw(self):
         self.baselines, self.below, y = {}, {}, BUS + 1.0
@@ -433,12 +353,56 @@ class Core:
         self.draw_trunks()
         self.draw_supplies()
 
+    # contacts, straps and via stacks
+
+    def via_stack(self, x, y, width, height):
+        """via2 and via3 arrays from a metal 2 rail up to metal 4, on a metal 3 pad."""
+        columns, rows = int((width - 0.4) / 0.4), max(1, int((height - 0.17 + 0.2) / 0.4))
+        x, y = grid(x), grid(y)
+        for column in range(columns):
+            for row in range(rows):
+                for kind in ("via2", "via3"):
+                    self.canvas.square(kind, x + (column - (columns - 1) / 2) * 0.4, y + (row - (rows - 1) / 2) * 0.4, 0.2)
+        self.canvas.box("m3", x - (columns - 1) * 0.2 - 0.3, y - (rows - 1) * 0.2 - 0.3,
+                        x + (columns - 1) * 0.2 + 0.3, y + (rows - 1) * 0.2 + 0.3)
+
+    def contact_column(self, x, y1, y2, low, high):
+        """licon, li and mcon over one source or drain, under a metal 1 stripe from low to high."""
+        count = max(1, int((y2 - y1 - 0.12 + CONTACT) / (2 * CONTACT)))
+        first = (y1 + y2) / 2 - (count - 1) * CONTACT
+        for index in range(count):
+            self.canvas.square("licon", x, first + 2 * CONTACT * index, CONTACT)
+        top, bottom = first + 2 * CONTACT * (count - 1) + 0.165, first - 0.165
+        self.canvas.box("li", x - 0.085, bottom, x + 0.085, top)
+        mcons = max(1, int((top - bottom - 0.17 + 0.19) / 0.36))
+        start = (top + bottom) / 2 - (mcons - 1) * 0.18
+        for index in range(mcons):
+            self.canvas.square("mcon", x, start + 0.36 * index, CONTACT)
+        self.canvas.box("m1", x - STRIPE / 2, min(start - 0.145, low),
+                        x + STRIPE / 2, max(start + 0.36 * (mcons - 1) + 0.145, high))
+
+    def strap(self, a, b, c, horizontal):
+        """mcons at 0.36 um along li from a to b at c, under a metal 1 strap."""
+        count = int((b - a - 0.17) / 0.36) + 1
+        start = grid((a + b) / 2 - (count - 1) * 0.18)
+        for index in range(count):
+            self.canvas.square("mcon", *((start + 0.36 * index, c) if horizontal else (c, start + 0.36 * index)), CONTACT)
+        ends = (start - 0.145, start + 0.36 * (count - 1) + 0.145)
+        self.canvas.box("m1", *((ends[0], c - 0.16, ends[1], c + 0.16) if horizontal
+                                else (c - 0.16, ends[0], c + 0.16, ends[1])))
+
     # rows
 
     def body_strip(self, net, y, implant):
-        """A tap strip centred at y, strapped to a rail of the body net through a row of via1."""
-        self.canvas.tap(-self.half, self.half, y - 0.205)
-        self.canvas.box(implant, -self.half - 0.125, y - 0.33, self.half + 0.125, y + 0.33)
+        """A tap strip centred at y, contacted from its left end and strapped in metal 1 over its mcons, then
+        joined to a rail of the body net through a row of via1."""
+        canvas, half = self.canvas, self.half
+        canvas.box("tap", -half, y - 0.205, half, y + 0.205)
+        canvas.box(implant, -half - 0.125, y - 0.33, half + 0.125, y + 0.33)
+        canvas.box("li", -half + 0.04, y - 0.085, half - 0.04, y + 0.085)
+        for index in range(int((2 * half - 0.4) / 0.34)):
+            canvas.square("licon", -half + 0.285 + 0.34 * index, y, CONTACT)
+        self.strap(-half + 0.2, half - 0.2, y, horizontal=True)
         self.track(net, y, -self.half, self.half, height=RAIL, vias=True)
 
     def draw_row(self, row, y):
@@ -550,14 +514,14 @@ class Core:
             for x in columns:
                 canvas.square("licon", x, y1 + 0.625 + 0.34 * index, CONTACT)
         for y in rows:
-            canvas.strap(x1 + 0.2, x2 - 0.2, y, horizontal=True)
+            self.strap(x1 + 0.2, x2 - 0.2, y, horizontal=True)
         for x in columns:
-            canvas.strap(y1 + 0.6, y2 - 0.6, x, horizontal=False)
+            self.strap(y1 + 0.6, y2 - 0.6, x, horizontal=False)
         for x in columns:
             canvas.box("m2", x - 0.16, low, x + 0.16, high)
             for index in range(int((high - low - 0.3) / 0.6) + 1):
                 canvas.via("via1", x, low + 0.15 + 0.6 * index)
-            canvas.via_stack(x, (low + high) / 2, 0.8, high - low)
+            self.via_stack(x, (low + high) / 2, 0.8, high - low)
             self.ties.append((x, low, high))
         self.ring_bottom = y1 + 0.205
         self.track("vss", y1 + 0.205, -half, half, height=0.6, vias=True)
@@ -588,7 +552,7 @@ class Core:
             if unit.end and net != row.body:
                 # an end device's drain reaches no further down than its track
                 floor = min(baseline, min(sd.get(net, []) + outer.get(net, [])) - 0.16)
-            canvas.contact_column(x, baseline, top, floor, top)
+            self.contact_column(x, baseline, top, floor, top)
             reached = [y for y in sd.get(net, []) + outer.get(net, []) if floor + 0.16 - 1e-6 <= y <= top - 0.16 + 1e-6]
             if net != row.body and not reached:
                 raise LayoutError(f"{row.name}: the track of {net} is out of reach of {unit.group.name}")
@@ -633,7 +597,7 @@ class Core:
                 for y in ys:
                     self.canvas.via("via2", x, y, cuts=2)
                 if side == self.sides(net)[0] and (net in self.ports or net in PROBED):
-                    self.canvas.label(net, x, max(ys))
+                    self.canvas.label(net, x, max(ys), "m3_label")
                 spans.setdefault((side, column), []).append((min(ys) - 0.3, max(ys) + 0.3, net))
         for found in spans.values():
             found.sort()
@@ -646,7 +610,7 @@ class Core:
         self.canvas.box("m3", -TRUNK / 2, min(ys) - 0.3, TRUNK / 2, max(ys) + 0.3)
         for y in ys:
             self.canvas.via("via2", 0.0, y)
-        self.canvas.label(AXIS, 0.0, max(ys))
+        self.canvas.label(AXIS, 0.0, max(ys), "m3_label")
 
     def draw_supplies(self):
         """Metal 4 buses, vss below the rows and vdd above them, with straps down to every rail of their net."""
@@ -660,14 +624,14 @@ class Core:
             for x in centres:
                 canvas.box("m4", x - STRAP / 2, min(far - 0.6, y1), x + STRAP / 2, max(far + 0.6, y2))
                 for y, height in rails:
-                    canvas.via_stack(x, y, STRAP, height)
+                    self.via_stack(x, y, STRAP, height)
 
         # only the outer vss straps reach the top of the guard ring
         _, top, height = self.ring_top
         for x, low, high in self.ties:
             strap = centres[0] if x < 0 else centres[-1]
             canvas.box("m4", strap - STRAP / 2, self.ring_bottom, strap + STRAP / 2, top + 0.6)
-            canvas.via_stack(strap, top, STRAP, height)
+            self.via_stack(strap, top, STRAP, height)
             canvas.box("m4", min(strap, x - 0.3), low, max(strap, x + 0.3), high)
 
     # passive strip
@@ -691,8 +655,7 @@ class Core:
                 box = cell.dbbox()
                 dx = offset + (box.right if flip else -box.left)
                 flip, dx = (not flip, -dx) if sign < 0 else (flip, dx)
-                trans = db.DTrans(db.DVector(dx, base - box.bottom)) * db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0)
-                self.canvas.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+                trans = self.canvas.place(cell, dx, base - box.bottom, flip)
                 placed[stem] = {key: [trans * part for part in value] if isinstance(value, list) else trans * value
                                 for key, value in terminals.items()}
                 offset += box.width() + PASSIVE_GAP
@@ -713,7 +676,6 @@ class Core:
                     raise LayoutError(f"the end of {resistor + side} lies beside no part of the top plate of {capacitor + side}")
                 for kind in ("via1", "via2", "via3"):
                     self.canvas.via(kind, x, y_strap)
-                self.canvas.box("m3", x - 0.2, y_strap - 0.3, x + 0.2, y_strap + 0.3)  # a lone stack's pad is under the m3 area
                 reach = plate.left + 1.0 if plate.center().x > x else plate.right - 1.0
                 self.canvas.box("m4", x, y_strap - 0.25, reach, y_strap + 0.25)
                 if straight and top in places:
