@@ -2,14 +2,13 @@ import argparse
 import math
 import re
 import sys
-import tempfile
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from layout.kit import LAYERS, Canvas, LayoutError, boxes, generate, grid, region
+from layout.kit import Canvas, LayoutError, grid, load_parts
 from pga.devices import NetlistError, subcircuits
 
 MOS = re.compile(r"sky130_fd_pr__([np])fet_01v8(_lvt)?$")
@@ -651,19 +650,18 @@ class Core:
         for side, sign in (("n", 1), ("p", -1)):
             placed, offset = {}, PASSIVE_GAP / 2
             for stem, flip in HALF:
-                cell, terminals = self.cells[stem]
-                box = cell.dbbox()
+                part = self.cells[stem]
+                box = part.box
                 dx = offset + (box.right if flip else -box.left)
                 flip, dx = (not flip, -dx) if sign < 0 else (flip, dx)
-                trans = self.canvas.place(cell, dx, base - box.bottom, flip)
-                placed[stem] = {key: [trans * part for part in value] if isinstance(value, list) else trans * value
-                                for key, value in terminals.items()}
+                trans = self.canvas.place(part.cell, dx, base - box.bottom, flip)
+                placed[stem] = {key: trans * value for key, value in part.terminals.items()}
                 offset += box.width() + PASSIVE_GAP
             for resistor, capacitor in STRAPPED.items():
                 (top, bottom), nets = self.passives[capacitor + side].nets, self.passives[resistor + side].nets
                 if top not in nets:
                     raise LayoutError(f"{resistor + side} does not meet the top plate of {capacitor + side}")
-                ends, plate = placed[resistor]["ends"], placed[capacitor]["top"]
+                ends, plate = [placed[resistor]["bottom"], placed[resistor]["top"]], placed[capacitor]["top"]
 
                 # a straight resistor is strapped at its upper end, a folded one at the end nearer the plate
                 straight = abs(ends[0].center().x - ends[1].center().x) < 0.01
@@ -713,42 +711,8 @@ def settings(passive):
     return {"l": round(length / fingers, 3), "guard": 0} | ({"nx": fingers, "snake": 1} if fingers > 1 else {})
 
 
-def load_passive(layout, folder, name, model):
-    """Copies one generated device into the layout, with metal 1 on the resistor ends that Magic leaves in li."""
-    source = db.Layout()
-    source.read(str(folder / f"{name}.gds"))
-    if source.cell(name) is None:
-        raise LayoutError(f"{name}.gds holds no cell {name}")
-    cell = layout.create_cell(name)
-    cell.copy_tree(source.cell(name))
-    if model == MIM:
-        tops, bottoms = sorted(boxes(layout, cell, "m4"), key=lambda box: box.area()), boxes(layout, cell, "m3")
-        if not tops or len(bottoms) != 1:
-            raise LayoutError(f"{name}: no single top plate in metal 4 and bottom plate in metal 3")
-        return cell, {"top": tops[-1], "bottom": bottoms[0]}
-    cuts, metal, ends = region(layout, cell, "mcon"), boxes(layout, cell, "m1"), []
-    for end in boxes(layout, cell, "li"):
-        if not (cuts & db.Region(db.Box(end.to_itype(layout.dbu)))).is_empty():
-            over = [box for box in metal if box.overlaps(end)]
-            if not over:
-                raise LayoutError(f"{name}: a contacted resistor end has no metal 1 over it")
-            ends.append(over[0])
-            continue
-        columns, rows = (max(1, int((side - 0.17 + 0.19) / 0.36)) for side in (end.width(), end.height()))
-        for column in range(columns):
-            for row in range(rows):
-                x = end.center().x + (column - (columns - 1) / 2) * 0.36
-                y = end.center().y + (row - (rows - 1) / 2) * 0.36
-                cell.shapes(layout.layer(*LAYERS["mcon"])).insert(db.DBox(x - 0.085, y - 0.085, x + 0.085, y + 0.085))
-        cell.shapes(layout.layer(*LAYERS["m1"])).insert(end)
-        ends.append(end)
-    if len(ends) != 2:
-        raise LayoutError(f"{name}: {len(ends)} resistor ends found, where two were expected")
-    return cell, {"ends": ends}
-
-
 def passive_cells(layout, found):
-    """One generated cell for each device of the half strip, checked to be alike on both sides."""
+    """One generated part for each device of the half strip, checked to be alike on both sides."""
     wanted = {}
     for stem, _ in HALF:
         sides = [found.get(stem + side) for side in "pn"]
@@ -760,10 +724,8 @@ def passive_cells(layout, found):
     extra = set(found) - {stem + side for stem, _ in HALF for side in "pn"}
     if extra:
         raise LayoutError(f"no place in the floorplan for {', '.join(sorted(extra))}")
-    with tempfile.TemporaryDirectory(prefix="pga_ota_passives_") as folder:
-        generate(wanted, Path(folder))
-        return {stem: load_passive(layout, Path(folder), name, model)
-                for (stem, _), (name, (model, _)) in zip(HALF, wanted.items())}
+    parts = load_parts(layout, wanted, "pga_ota_passives_")
+    return {stem: parts[name] for (stem, _), name in zip(HALF, wanted)}
 
 
 def main(argv=None):
