@@ -1,15 +1,11 @@
-import argparse
 import math
 import re
 import sys
 from collections import Counter
 from dataclasses import dataclass, field
-from pathlib import Path
 
-import klayout.db as db
-
-from layout.kit import Canvas, LayoutError, grid, load_parts
-from pga.devices import NetlistError, subcircuits
+from layout.kit import LayoutError, devices_of, grid, load_parts, run
+from pga.devices import subcircuits
 
 MOS = re.compile(r"sky130_fd_pr__([np])fet_01v8(_lvt)?$")
 RESISTOR = re.compile(r"sky130_fd_pr__res_high_po_\dp\d+$")
@@ -134,48 +130,30 @@ class Group:
     fingers: int
 
 
-@dataclass
-class Passive:
-    name: str
-    model: str
-    nets: tuple       # resistor ends, or top and bottom plate
-    parameters: dict
-
-
 def read_circuits(folder):
     """Ports of pga_ota, its transistors grouped by device and its passives, with nets named as in pga_ota."""
-    try:
-        cells = subcircuits(folder)
-    except NetlistError as error:
-        raise LayoutError(str(error)) from None
-    if "pga_ota" not in cells:
-        raise LayoutError("no .subckt pga_ota in the circuits")
-    top, groups, passives = cells["pga_ota"], {}, {}
-    if top.elements:
-        raise LayoutError(f"pga_ota: no way to draw {', '.join(top.elements)}")
-    for instance, cell, nodes, _ in top.instances:
-        if cell not in cells or cells[cell].elements:
-            raise LayoutError(f"pga_ota: {instance} uses {cell}, which is missing or holds elements that cannot be drawn")
-        inner = dict(zip(cells[cell].ports, nodes))
-        for name, model, terminals, parameters in cells[cell].instances:
-            try:
-                values = {key: float(value) for key, value in parameters.items()}
-            except ValueError:
-                raise LayoutError(f"{cell}: {name} has a parameter that is not a number") from None
-            name, nets = f"{instance}.{name}", tuple(inner.get(net, f"{instance}.{net}") for net in terminals)
-            if RESISTOR.match(model) or model == MIM:
-                passives[name] = Passive(name, model, nets[:2], values)
+    cells = subcircuits(folder)
+    ports, blocks = devices_of(cells, "pga_ota")
+    groups, passives = {}, {}
+    for instance, block in blocks.items():
+        inner, devices = devices_of(cells, block.model)
+        inner = dict(zip(inner, block.nets))
+        for device in devices.values():
+            name, nets = f"{instance}.{device.name}", tuple(inner.get(net, f"{instance}.{net}") for net in device.nets)
+            if RESISTOR.match(device.model) or device.model == MIM:
+                passives[name] = device._replace(name=name, nets=nets[:2])
                 continue
-            if not MOS.match(model):
-                raise LayoutError(f"{name}: no way to draw {model}")
-            key, fingers = re.sub(r"\d+$", "", name), int(values.get("nf", 1))
-            group = Group(key, model, nets, values["l"], round(values["w"] / fingers, 4), fingers)
+            if not MOS.match(device.model):
+                raise LayoutError(f"{name}: no way to draw {device.model}")
+            key, fingers = re.sub(r"\d+$", "", name), int(device.parameters.get("nf", 1))
+            group = Group(key, device.model, nets, device.parameters["l"],
+                          round(device.parameters["w"] / fingers, 4), fingers)
             known = groups.setdefault(key, group)
             if known is not group:
-                if (known.model, known.nets, known.length, known.finger) != (model, nets, group.length, group.finger):
+                if (known.model, known.nets, known.length, known.finger) != (group.model, nets, group.length, group.finger):
                     raise LayoutError(f"{name} is not a parallel copy of {key}")
                 known.fingers += fingers
-    return top.ports, groups, passives
+    return ports, groups, passives
 
 
 # floorplan
@@ -728,23 +706,13 @@ def passive_cells(layout, found):
     return {stem: parts[name] for (stem, _), name in zip(HALF, wanted)}
 
 
+def draw(canvas, circuits):
+    ports, found, passives = read_circuits(circuits)
+    Core(canvas, ports, found, passives, passive_cells(canvas.layout, passives)).draw()
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="draw the pga_ota core from the sizes in the circuit files")
-    parser.add_argument("--circuits", default="circuits")
-    parser.add_argument("--out", default="build/layout/pga_ota.gds")
-    args = parser.parse_args(argv)
-    try:
-        ports, found, passives = read_circuits(args.circuits)
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cells = passive_cells(layout, passives)
-        Core(Canvas(layout, layout.create_cell("pga_ota")), ports, found, passives, cells).draw()
-    except LayoutError as error:
-        print(f"layout: {error}", file=sys.stderr)
-        return 1
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(args.out)
-    return 0
+    return run(argv, "pga_ota", "draw the pga_ota core from the sizes in the circuit files", draw)
 
 
 if __name__ == "__main__":
