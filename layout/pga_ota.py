@@ -136,8 +136,8 @@ def read_circuits(folder):
     ports, blocks = devices_of(cells, "pga_ota")
     groups, passives = {}, {}
     for instance, block in blocks.items():
-        inner, devices = devices_of(cells, block.model)
-        inner = dict(zip(inner, block.nets))
+        block_ports, devices = devices_of(cells, block.model)
+        inner = dict(zip(block_ports, block.nets))
         for device in devices.values():
             name, nets = f"{instance}.{device.name}", tuple(inner.get(net, f"{instance}.{net}") for net in device.nets)
             if RESISTOR.match(device.model) or device.model == MIM:
