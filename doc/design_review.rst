@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was read against the specification by reviewers who had no part in it. Each finding below was worked as a concrete case, and the plan was changed before any circuit was drawn. The table keeps the failing case, its severity, what was changed and the run that now covers it. Figures named as sign-off figures come from the whole sign-off run on the schematic that preceded the drawn core; the figures of the run on the extracted core are in the README. A second reading of the plan added cases 10 and 11, and a third reading, of the drawn core and the model, added the cases of the second table. A fourth reading, of the drawn core, the model and the datasheet as an integrator would use them, added the last table.
+The architecture was read against the specification by reviewers who had no part in it. Each finding below was worked as a concrete case, and the plan was changed before any circuit was drawn. The table keeps the failing case, its severity, what was changed and the run that now covers it. Figures named as sign-off figures come from the whole sign-off run on the schematic that preceded the drawn core; the figures of the run on the extracted core are in the README. A second reading of the plan added cases 10 and 11, and a third reading, of the drawn core and the model, added the cases of the second table. A fourth reading, of the drawn core, the model and the datasheet as an integrator would use them, added the table of the second cut, and a fifth, of both drawn blocks, the crossings and the model cards, added the last table.
 
 .. list-table::
    :header-rows: 1
@@ -315,3 +315,103 @@ The drawn core, the model and the datasheet of commit f9d8ccb were read as silic
      - minor
      - The IM3 legend sits beside the panels, the settling curve zooms on both edges with the 0.1 % band, and the pictures carry a scale bar and port labels kept apart.
      - doc/curves/ from ``make curves`` and the pictures from ``make layout-picture`` at commit 5991995
+
+Five corners, enable and the third cut of both layouts
+------------------------------------------------------
+
+The crossings of commit de256f5, both layouts read from their GDS and extractions, the circuits and benches, and the model cards driven from a deck outside the project gave the cases C1 to B1. Cases 20 to 23 come from the reading of the plan that followed. Unless a row says otherwise, "the whole run" below is ``make signoff`` at commit d82669a on a clean clone, with both blocks extracted, which ended SIGNOFF PASS in all three configurations, and "the table" is doc/layout/pga_ota_wiring.csv of commit 7458503, whose drawn core is the same as that of d82669a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The worst corners of both loops lay outside the four sign-off corners: on the extraction pm_dm was 55.5 degrees at ss, 85 C, 1.7 V with low passives and pm_cm 52.5 degrees at ff, 85 C, 1.7 V with low passives, against 62.0 and 57.0 degrees at ff_cold, which was the worst corner of no row.
+     - serious
+     - Five sign-off corners (tt, ss_cold, ss_hot, ss_hot_low, ff_hot_low), with the vocm row at all five. ff_cold (1.9 V, -40 C, low passives) moved to the crossings, and the records and cards follow the five corners.
+     - the whole run: pm_dm worst 60.6 degrees at ss_hot_low, pm_cm worst 55.9 degrees at ff_hot_low, vocm worst 16.8 mV at ff_hot_low; the ff_cold crossing on the Crossings page
+   * - P1
+     - Extraction cost about 6 degrees of both margins (pm_dm 61.8 degrees on the schematic against 55.5 extracted at ss_hot_low), and only the common-mode part had been traced.
+     - serious
+     - The net-by-net table of the design notes (``make wiring-cost``) puts the differential loss on the folding nodes (3.5 degrees), xp and xn (2.0) and the stage 1 tail (1.9), and the common-mode loss on vcmfb (3.8) and the tail (2.6). The nulling resistor went from 820 ohm to 1.2 kohm, whose zero wins back more than the whole loss. Goals of 58 and 53 degrees in signoff/pga.toml hold the margin won.
+     - the whole run: pm_dm 60.6 and pm_cm 55.9 degrees at their worst corners, both goals met
+   * - P2
+     - The phase-margin measurement read the first unity crossing only, so a loop gain lifted back over unity by a zero above it would have passed, and no gain margin was given.
+     - serious
+     - pga.measure.phase_margin fails when the loop gain crosses unity again, and pga.measure.gain_margin reads the margin where the phase reaches -180 degrees. Both loop benches print it.
+     - pytest (a resonance that lifts the loop over unity fails and one that stays under passes; three equal poles give 6.02 dB); the whole run: gain margins at least 16.2 dB (dm_loop, ss_cold) and 16.7 dB (cm_loop, ss_hot_low)
+   * - P3
+     - A stage 2 at 600 uA a side with half-density loads and Cc of 1.1 pF gave 3.5 dB less HD3 at 1 Vppd at ss_hot for 0.73 mW, but cost 4.2 degrees of pm_dm on the schematic.
+     - minor
+     - Not taken. With that cost the extracted pm_dm would fall to about 56.4 degrees at ss_hot_low (an estimate), under the 58 degree goal. HD3 stays -90.7 dBc at ss_hot against the project's goal of -93 dBc.
+     - the pending row hd3_goal, printed by every CI run
+   * - E1
+     - The amplifier had no off state.
+     - serious
+     - Pin ena: with it low iref is shunted to vss, every bias line goes to its off rail, vcmfb to vdd and o1p and o1n to vss, so the outputs float at the input common mode. 13 devices of at most W 2 um are drawn in the core's placement strings. Rows off_current (at most 1 uA from vdd), wake_up (at most 1 us) and wake_up_current (at most 5 mA) in signoff/pga.toml.
+     - the whole run: off current at most 122 nA (ff_hot_low), wake-up at most 0.61 us (ss_hot) over both ranges, a range edge while off and a supply ramp while off, peak vdd current at most 1.53 mA (ss_cold)
+   * - E2
+     - Released after vbp, vbpc lets vbp run to vss while the load reference is still off, which turns every stage 2 load hard on.
+     - serious
+     - The PMOS off devices release on the ena edge and the NMOS ones and the iref shunt one inverter later, so no cascode line is released after its main line.
+     - wake_up_current in the whole run (1.53 mA worst); a scratch run with vbpc released 200 ns late peaked at 5.09 mA (design notes)
+   * - B1
+     - The startup testbench ramped vdd but fed iref from a reference supply that did not ramp.
+     - minor
+     - The reference supply ramps with vdd, and the reference gives up its current below 0.2 V of headroom.
+     - startup in the whole run: at most 1.01 us (ss_cold) from the start of the ramp
+   * - L6
+     - Each stage 2 drain reached its metal 3 trunk through one via2, 400 uA through one cut against the kit's 0.48 mA, and the table covered supply junctions only.
+     - serious
+     - Two via2 at every trunk junction, and the table lists every signal junction above 50 uA with the cuts that its current needs, held by ``make check-layout`` to twice that.
+     - the table: 7 signal junctions, the worst 0.40 mA through 2 via2; ``make check-layout`` in every CI run
+   * - L7
+     - The pair's guard ring metal was tied to vss on its bottom side only (145 via1 there, none elsewhere).
+     - minor
+     - Tied on all four sides (145, 145, 23 and 23 via1), through the outer vss straps only, so no strap crosses the pair.
+     - DRC and LVS of signoff/pga_ota.toml in the whole run; the fold wiring in the table (197.2 and 195.9 fF, 0.3 fF more than before)
+   * - L8
+     - The network's switch nodes were routed differently on each side (tapp 23.1 against 28.5 fF, endp 9.6 against 15.6 fF) and xp and xn coupled unequally to the range lines, because the script searched for tracks.
+     - serious
+     - Every channel has an explicit mirror-ordered track list and the switch band is a mirror image. ``make network-wiring`` holds the matched nets to 2 % or 1 fF and their coupling to gain0 and gain12 to 0.2 fF.
+     - ``make network-wiring`` in every CI run: tapp and tapn 20.17 and 20.18 fF, endp and endn 10.41 fF each, couplings within 0.02 fF
+   * - L9
+     - R1 of each side lay outside the array with no dummy, and its ratio to the unit (2.757) cancels neither a gradient nor etch proximity.
+     - serious
+     - R1 is two halves at opposite corners of the array with dummies beside them, and every string's centroid lies on the centre of the array.
+     - LVS of signoff/pga_feedback.toml and the gain error of 0.125 dB at ss_hot in the whole run; R1 2250.1 ohm against a unit of 816.4 ohm on the extraction (a scratch ngspice run at tt)
+   * - L10
+     - The layout scripts were 940 and 675 lines, with searches and two copies of the same drawing helpers.
+     - minor
+     - The generic helpers live in layout/kit.py and both scripts use them, with no search. The network script is 408 lines. The core script is 719 lines, above the aim of about 400, because its own row, ring, trunk and passive-strip drawing remains.
+     - the GDS of both blocks compared layer by layer and label by label before and after the move, with empty XOR
+   * - O1
+     - The input-referred offset sigma at tt rose from 7.0 mV to 10.6 mV at the output when the network was drawn.
+     - minor
+     - Explained, not reduced: on 300 samples the drawn network gives 8.81 mV against 8.86 mV with its schematic, so the rise was the spread of two sets of 30 draws. The network's DC current turns its resistor mismatch into about 2.2 mV of the 8.8 mV, and the core's own mismatch gives the rest.
+     - the three 300-sample runs of the design notes
+   * - 20
+     - Magic's ``lef write`` on the core's GDS wrote no PIN, because the scripts label ports on the text datatypes only.
+     - serious
+     - Open. The edge pins on the pin datatypes belong to the drawn macro, which is not built in this cut.
+     - the pending row pga_macro
+   * - 21
+     - HD3 alone cannot see the wiring between the blocks, and the loop benches cannot run on a flat macro.
+     - serious
+     - Open, with the macro: the wiring of its top-level runs is to be written into a netlist that pga.spice and the loop benches include.
+     - the pending row pga_macro
+   * - 22
+     - A sixth controlled unit a side, which would have put xctrl on a common centroid in one row, moved the common-mode error at tt from 1.2 to 10.8 mV, because the 5 to 2 ratio of units to CMFB diodes sets the balance point.
+     - serious
+     - Five units a side in two cross-coupled rows whose centroids coincide exactly, and the centroid check's tolerance set at the 5 nm grid.
+     - the placement check at every ``make layout``; vocm at ff_hot_low (16.8 mV worst of 30) and cm_loop at ff_hot_low (55.9 degrees) in the whole run
+   * - 23
+     - A fault that removes an off device from a circuit file stops ``make layout``, which is no catch.
+     - serious
+     - The enable fault is a slip that the layout follows: the vbp pull-up's drain typed on vbpc (tests/faults/vbp_pullup_on_vbpc.patch), built with ``make layout``. It was checked with one ``signoff sim`` run on a patched copy before the patch was written (199.2 uA at tt).
+     - the faults check of the whole run: caught by off_current at all five corners, 155.9 to 201.1 uA
