@@ -39,10 +39,10 @@ Both blocks of the amplifier are drawn with klayout.db, each by one script that 
 
 | Block | Script | Area | Configuration of its own |
 |---|---|---|---|
-| OTA core (pga_ota) | layout/pga_ota.py | 19,359 um2 | signoff/pga_ota.toml: DRC, LVS, the open-loop gain row on the extraction, the layout table, two layout faults |
-| feedback network (pga_feedback) | layout/pga_feedback.py | 4,553 um2 | signoff/pga_feedback.toml: DRC, LVS, the gain-error row on the extracted network around the schematic OTA, one layout fault |
+| OTA core (pga_ota) | layout/pga_ota.py | 20,028 um2 | signoff/pga_ota.toml: DRC, LVS, the open-loop gain row on the extraction, the layout table, two layout faults |
+| feedback network (pga_feedback) | layout/pga_feedback.py | 3,930 um2 | signoff/pga_feedback.toml: DRC, LVS, the gain-error row on the extracted network around the schematic OTA, one layout fault |
 
-The areas are pga_ota.area_um2 and pga_feedback.area_um2 of the whole runs of `make signoff` at commit 5991995 (doc/records/signoff_runs.csv).
+The areas are pga_ota.area_um2 and pga_feedback.area_um2 of the whole runs of `make signoff` at commit d82669a (doc/records/signoff_runs.csv).
 
 ### OTA core
 
@@ -131,27 +131,30 @@ sensep and sensen go to the outputs, as in pga, and the model's currents follow 
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `make signoff` on a clean clone of commit 5991995 with the shared lock beside it, with both blocks simulated from their extracted layouts (Magic's extraction of build/layout/pga_ota.gds and build/layout/pga_feedback.gds with their wiring capacitance). The figures of that run are kept in doc/records/signoff_values.csv and its verdicts in doc/records/signoff_runs.csv, both written by `make signoff-record`. The model row compares the macromodel, fitted in the same run to the extracted core at each corner with the extracted network around it, with the transistors. The typical column is the tt corner (1.8 V, 27 C), and the worst column is the worst of tt, ss_cold, ss_hot and ff_cold. The output common mode is the worst of 30 fixed-seed mismatch samples, at tt in the typical column. The nine crossings of the ranges that these corners leave out are on the Crossings page. The datasheet (doc/datasheet.rst) gives the minimum and maximum of each row as well.
+Every figure below comes from one whole sign-off run, `make signoff` on a clean clone of commit d82669a with the shared lock beside it, with both blocks simulated from their extracted layouts (Magic's extraction of build/layout/pga_ota.gds and build/layout/pga_feedback.gds with their wiring capacitance). The drawn blocks have not changed since that commit. The figures of that run are kept in doc/records/signoff_values.csv and its verdicts in doc/records/signoff_runs.csv, both written by `make signoff-record`. The model row compares the macromodel, fitted in the same run to the extracted core at each corner with the extracted network around it, with the transistors. The typical column is the tt corner (1.8 V, 27 C), and the worst column is the worst of tt, ss_cold, ss_hot, ss_hot_low and ff_hot_low. The output common mode is the worst of 30 fixed-seed mismatch samples, at tt in the typical column. The eight crossings of the ranges that these corners leave out are on the Crossings page. The datasheet (doc/datasheet.rst) gives the minimum and maximum of each row as well.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
-| OTA open-loop DC gain | at least 74 dB (80 dB stretch, typical) | 88.6 dB | 86.1 dB | ss_hot |
-| Differential phase margin, worse of both ranges | at least 55 deg | 64.8 deg | 62.0 deg | ff_cold |
-| Common-mode phase margin, worse of both ranges | at least 50 deg | 60.0 deg | 57.0 deg | ff_cold |
-| Bandwidth, 0 dB range | at least 5 MHz | 33.3 MHz | 25.0 MHz | ss_hot |
-| Bandwidth, 12 dB range | at least 5 MHz | 13.3 MHz | 10.4 MHz | ss_hot |
+| OTA open-loop DC gain | at least 74 dB (80 dB stretch, typical) | 88.6 dB | 82.1 dB | ff_hot_low |
+| Differential phase margin, worse of both ranges | at least 55 deg (58 deg goal) | 71.4 deg | 60.6 deg | ss_hot_low |
+| Common-mode phase margin, worse of both ranges | at least 50 deg (53 deg goal) | 64.7 deg | 55.9 deg | ff_hot_low |
+| Bandwidth, 0 dB range | at least 5 MHz | 30.1 MHz | 22.7 MHz | ss_hot |
+| Bandwidth, 12 dB range | at least 5 MHz | 12.7 MHz | 9.9 MHz | ss_hot |
 | HD3, 500 kHz, 1 Vppd, 12 dB range | at most -58 dBc (-66 dBc stretch) | -97.0 dBc | -90.7 dBc | ss_hot |
 | Input noise, 10 kHz to 5 MHz, 12 dB range | at most 60 uVrms | 37.7 uVrms | 43.4 uVrms | ss_hot |
-| Output common mode from vcm | at most 25 mV | 12.1 mV | 15.4 mV | ss_hot |
+| Output common mode from vcm | at most 25 mV | 8.5 mV | 16.8 mV | ff_hot_low |
 | Supply power | at most 4.5 mW at typical | 2.03 mW | | |
-| Gain error, both ranges | at most 0.2 dB typical, 0.3 dB every corner | 0.037 dB | 0.117 dB | ss_cold |
+| Gain error, both ranges | at most 0.2 dB typical, 0.3 dB every corner | 0.038 dB | 0.125 dB | ss_hot |
 | Start-up to within 25 mV of vcm, from the start of a 1 us supply ramp | at most 10 us | 0.94 us | 1.01 us | ss_cold |
-| Model HD3 against the transistors, absolute difference | at most 3 dB | 1.28 dB | 1.69 dB | ss_cold |
+| vdd current with ena low (the project's own row) | at most 1 uA | 3.2 nA | 122 nA | ff_hot_low |
+| Wake-up from the ena edge, both ranges (the project's own row) | at most 1 us | 0.59 us | 0.61 us | ss_hot |
+| Peak vdd current during wake-up (the project's own row) | at most 5 mA | 1.13 mA | 1.53 mA | ss_cold |
+| Model HD3 against the transistors, absolute difference | at most 3 dB | 1.29 dB | 2.06 dB | ss_cold |
 
-The model is the more distorted of the two at every corner (-95.7 dBc against -97.0 dBc at tt). The run ended with SIGNOFF PASS. It caught the planted network fault (tests/faults/transposed_r1.patch, R1 typed 3.6 um short in the network's generator, so both its netlist and its layout follow) by the gain-error row at all four corners, 1.47 dB to 1.68 dB, and the planted model fault (tests/faults/flipped_cubic.patch, the cubic term of the law in the output swing entered with a minus sign) by the model row at all four corners, 3.55 dB to 10.6 dB. In the same `make signoff`:
+The gain margin of both loops is at least 16.2 dB (differential loop, ss_cold) in the same run. The model is the more distorted of the two at every corner (-95.7 dBc against -97.0 dBc at tt). The run ended with SIGNOFF PASS, both phase-margin goals met. It caught the planted network fault (tests/faults/transposed_r1.patch, each half of R1 typed 1.8 um short in the network's generator, so both its netlist and its layout follow) by the gain-error row at all five corners, 1.46 dB to 1.69 dB, the planted model fault (tests/faults/flipped_cubic.patch, the cubic term of the law in the output swing entered with a minus sign) by the model row at all five corners, 3.47 dB to 6.43 dB, and the planted enable fault (tests/faults/vbp_pullup_on_vbpc.patch, the drain of the vbp pull-up typed on vbpc, which the drawn core follows) by the off_current row at all five corners, 156 uA to 201 uA. In the same `make signoff`:
 
-- `signoff run signoff/pga_ota.toml` ended with SIGNOFF PASS: zero DRC errors, an LVS match, an open-loop gain on the extraction of 88.6 dB at tt and 86.1 dB at ss_hot, the layout table rebuilt equal to doc/layout/pga_ota_wiring.csv, the live-dummy fault (tests/faults/live_dummy.patch) caught by lvs, and the o1n track moved out of mirror order (tests/faults/o1n_track_order.patch) caught by `make check-layout` ("missed: bias coupling o1p/o1n to vbn").
-- `signoff run signoff/pga_feedback.toml` ended with SIGNOFF PASS: zero DRC errors, an LVS match, a gain error on the extracted network of 0.037 dB at tt and 0.117 dB at ss_cold, and the RF unit bypassed by a metal 1 strap (tests/faults/bypassed_rf_unit.patch) caught by lvs (RF of 65.01 um drawn against 70.92 um).
+- `signoff run signoff/pga_ota.toml` ended with SIGNOFF PASS: zero DRC errors, an LVS match, an open-loop gain on the extraction of 88.6 dB at tt and 82.1 dB at ff_hot_low, the layout table rebuilt equal to doc/layout/pga_ota_wiring.csv, the live-dummy fault (tests/faults/live_dummy.patch) caught by lvs, and the o1n track moved out of mirror order (tests/faults/o1n_track_order.patch) caught by `make check-layout` ("missed: bias coupling o1p/o1n to vbn").
+- `signoff run signoff/pga_feedback.toml` ended with SIGNOFF PASS: zero DRC errors, an LVS match, a gain error on the extracted network of 0.038 dB at tt and 0.125 dB at ss_hot, and the RF unit bypassed by a metal 1 strap (tests/faults/bypassed_rf_unit.patch) caught by lvs (RF of 65.01 um drawn against 70.92 um).
 
 ### Records
 
