@@ -55,7 +55,7 @@ check-layout: build/layout/pga_ota_wiring.csv
 # the pictures of the drawn blocks in the README and datasheet, committed with their generator layout/picture.py
 layout-picture: layout
 	$(PYTHON) layout/picture.py build/layout/pga_ota.gds --out doc/pga_ota_layout.png \
-	  --ports xp xn voutp voutn sensep sensen vcm iref vdd vss o1p o1n vcmfb
+	  --ports xp xn voutp voutn sensep sensen vcm iref ena vdd vss o1p o1n vcmfb
 	$(PYTHON) layout/picture.py build/layout/pga_feedback.gds --out doc/pga_feedback_layout.png \
 	  --ports vinp vinn xp xn voutp voutn range vdd vss
 
