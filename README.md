@@ -158,16 +158,16 @@ The gain margin of both loops is at least 16.2 dB (differential loop, ss_cold) i
 
 ### Records
 
-The records too long for CI were made on a clean clone of commit 5991995, beside the whole run above, with both blocks extracted. The IM3 and settling records run on the macromodel fitted at each corner, and the settling record and the HD3 sweep on the extracted amplifier too. No point of any record failed.
+The records too long for CI were made on a clean clone of commit d82669a, beside the whole run above, with both blocks extracted, except the settling record and the model cards, which were made again at commit 55cfd14 after a change to the text of the settling page (the drawn blocks and every deck are the same at both commits). The IM3 and settling records run on the macromodel fitted at each corner, and the settling record and the HD3 sweep on the extracted amplifier too. No point of any record failed.
 
 | Record | Page | Result |
 |---|---|---|
-| `make im3-sweep` | doc/records/im3.rst | two tones about 500 kHz, 20 kHz and 100 kHz apart, 0.25 Vppd to 1 Vppd, both ranges, four corners, 64 points. The worst IM3 is -99.2 dBc (ss_hot, 12 dB range, 100 kHz, 1 Vppd), and IM3 rises by 2 dB for each dB of output. |
+| `make im3-sweep` | doc/records/im3.rst | two tones about 500 kHz, 20 kHz and 100 kHz apart, 0.25 Vppd to 1 Vppd, both ranges, five corners, 80 points. The worst IM3 is -97.8 dBc (ss_hot_low, 0 dB range, 100 kHz, 1 Vppd), and IM3 rises by 2 dB for each dB of output. |
 | `make settling` | doc/records/settling.rst | the range pin switched both ways through its 1 kohm drive with a 200 kHz tone present. Settling to 0.1 % takes at most 104 ns (ss_hot, 0 dB to 12 dB), and the common-mode glitch is at most 5.7 mV on the model. At tt the extracted amplifier settles in 82.0 ns and 51.8 ns, within 1 ns of the model, and its glitch is 7.5 mV (0 dB to 12 dB) and 6.5 mV (12 dB to 0 dB) against 5.7 mV and 3.4 mV on the model. |
 | `make hd3-sweep` | doc/records/hd3_sweep.rst | HD3 at tt in the 12 dB range from 0.25 Vppd to 3.5 Vppd on the extracted amplifier and on the model, 13 points. HD3 on the transistors is -79.9 dBc at 2 Vppd and reaches the specification's -58 dBc near 2.8 Vppd, and the model stays within 2.4 dB of the transistors over the whole sweep, so they never part by 3 dB. |
-| `make interface` | doc/records/interface.csv | gain, input resistance and DC input current in both ranges with sources of 50, 200 and 1000 ohm, four corners. At tt the 12 dB range gives 12.58 dB, 12.04 dB and 9.63 dB, the input resistance of each side is 9.85 kohm (0 dB) and 2.30 kohm (12 dB), and 19.9 uA and 31.9 uA flow out of each input. |
-| `make model-cards` | models/pga_ota_*.spice | the four cards of the Model cards section. |
-| `make crossings` | doc/crossings.rst | the shortest benches at the nine crossings, 63 figures, all met. The closest are the differential phase margin, 55.5 deg at ss_hot_low against 55 deg, and the common-mode phase margin, 52.5 deg at ff_hot_low against 50 deg. |
+| `make interface` | doc/records/interface.csv | gain, input resistance and DC input current in both ranges with sources of 50, 200 and 1000 ohm, five corners. At tt the 12 dB range gives 12.58 dB, 12.04 dB and 9.63 dB, the input resistance of each side is 9.85 kohm (0 dB) and 2.30 kohm (12 dB), and 19.9 uA and 31.9 uA flow out of each input. |
+| `make model-cards` | models/pga_ota_*.spice | the five cards of the Model cards section. |
+| `make crossings` | doc/crossings.rst | the shortest benches at the eight crossings, 56 figures, all met. The closest to its limit is the open-loop gain, 81.3 dB at fs_hot against 74 dB. The lowest margins are 65.4 deg (differential, ss_cold_low) and 60.6 deg (common mode, fs_hot), and ff_cold, which left the sign-off corners, gives 68.0 and 61.3 deg. |
 
 ## Use
 
