@@ -136,24 +136,23 @@ def test_wake_up_refuses_a_falling_edge(tmp_path, monkeypatch):
     assert post.main(WAKE) == 1
 
 
+def rewrite_12db(folder, pattern, replacement):
+    write_wake(folder, "0db")
+    write_wake(folder, "12db")
+    path = folder / "wake_up_12db.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + [re.sub(pattern, replacement, line) for line in lines[1:]]) + "\n")
+
+
 def test_wake_up_refuses_outputs_that_never_stopped(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_wake(tmp_path, "0db")
-    write_wake(tmp_path, "12db")
-    path = tmp_path / "wake_up_12db.txt"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:1] + [re.sub(r"^(\S+) .*$", r"\1 6.5e-01 1.15e+00 0.9 1.1e-03", line)
-                                           for line in lines[1:]]) + "\n")
+    rewrite_12db(tmp_path, r"^(\S+) .*$", r"\1 6.5e-01 1.15e+00 0.9 1.1e-03")
     assert post.main(WAKE) == 1
 
 
 def test_wake_up_refuses_a_supply_current_of_the_wrong_sign(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_wake(tmp_path, "0db")
-    write_wake(tmp_path, "12db")
-    path = tmp_path / "wake_up_12db.txt"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:1] + [re.sub(r" (\S+)$", r" -\1", line) for line in lines[1:]]) + "\n")
+    rewrite_12db(tmp_path, r" (\S+)$", r" -\1")
     assert post.main(WAKE) == 1
 
 
