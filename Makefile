@@ -205,7 +205,7 @@ curves:
 # the datasheet, from the stamped records of the whole sign-off runs and of the other targets, and the curves
 .PHONY: datasheet
 datasheet: curves
-	$(PYTHON) -m pga.datasheet --config signoff/pga.toml --cell-configs signoff/pga_ota.toml signoff/pga_feedback.toml \
+	$(PYTHON) -m pga.datasheet --config signoff/pga.toml --crossings sim/crossings.toml --cell-configs signoff/pga_ota.toml signoff/pga_feedback.toml \
 	  --values doc/records/signoff_values.csv --verdicts doc/records/signoff_runs.csv \
 	  --fixture benches/fixture.spice --deck benches/hd3.sp --readme README.md --circuits circuits \
 	  --interface doc/records/interface.csv --hd3-sweep doc/records/hd3_sweep.csv \

@@ -523,16 +523,16 @@ def netlist_text(configuration):
     return "the extracted OTA core and feedback network"
 
 
-def conditions_section(configuration, fixture, deck, config_path):
+def conditions_section(configuration, crossings, fixture, deck, config_path, crossings_path):
     corners = configuration.corners
     typical = next(corner for corner in corners if corner["name"] == TYPICAL)
-    supply = [corner["vdd"] for corner in corners]
-    temperature = [corner["temp"] for corner in corners]
+    supply = [corner["vdd"] for corner in corners + crossings]
+    temperature = [corner["temp"] for corner in corners + crossings]
     source = matched_value(fixture, ["rsourcep", "rsourcen"])
     load = matched_value(fixture, ["cloadp", "cloadn"])
     rows = [
-        ["Supply voltage (vdd)", f"{min(supply):g}", f"{typical['vdd']:g}", f"{max(supply):g}", "V", "sign-off corners"],
-        ["Temperature", f"{min(temperature):g}", f"{typical['temp']:g}", f"{max(temperature):g}", "C", "sign-off corners"],
+        ["Supply voltage (vdd)", f"{min(supply):g}", f"{typical['vdd']:g}", f"{max(supply):g}", "V", "corners and crossings"],
+        ["Temperature", f"{min(temperature):g}", f"{typical['temp']:g}", f"{max(temperature):g}", "C", "corners and crossings"],
         ["Output common-mode reference (vcm)", "", f"{element_value(fixture, 'vcm'):g}", "", "V", "testbench fixture"],
         ["Reference current (iref)", "", f"{element_value(fixture, 'iref') * 1e6:g}", "", "uA", "testbench fixture"],
         ["Input common mode", "", f"{element_value(deck, 'vsourcep'):g}", "", "V", "HD3 testbench"],
@@ -548,7 +548,10 @@ def conditions_section(configuration, fixture, deck, config_path):
     return (heading("Operating conditions", "-") + [
         f"The amplifier is specified over the sign-off corners of {config_path} and driven and loaded as in the "
         f"testbench fixture ({fixture.name}), with the input common mode of the HD3 testbench ({deck.name}). "
-        "Every figure of this datasheet was simulated under these conditions unless its section names others.",
+        "Every figure of this datasheet was simulated under these conditions unless its section names others. "
+        f"The supply and temperature ranges also take in the crossings of {crossings_path} "
+        f"({', '.join(corner['name'] for corner in crossings)}), where the shortest testbench of each block is run "
+        "once (doc/crossings.rst).",
         ""] + table("Operating conditions", ["Parameter", "Min", "Typical", "Max", "Unit", "Source"], rows)
         + table("Sign-off corners", ["Corner", "Process", "Supply", "Temperature", "Passives"], corner_rows))
 
@@ -664,8 +667,9 @@ def enable_section(printed, every, run, reference_ua):
         "zero-current state to latch into.",
         "",
         ] + table("Pins with ena low", ["Pin", "State"], [
-            ["vinp, vinn", "no DC current at equal levels, about 4 uA between them per volt of differential input "
-             "through the network and the CMFB sense resistors"],
+            ["vinp, vinn", "no DC current at equal levels; a differential input drives a current between them "
+             "through the network and the CMFB sense resistors (about 4 uA with the 0.5 V input of the wake-up "
+             "testbench, on the schematic)"],
             ["voutp, voutn", "high impedance, at the input common mode through the network"],
             ["vcm", "gates only, no DC current"],
             ["iref", f"shunted to vss, so the reference's {reference_ua:g} uA flows from its own source"],
@@ -836,7 +840,7 @@ class Curve:
     caption: str
 
 
-def render(*, root, configuration, values, printed, runs, fixture, deck, diagram, ports, interface, interface_path,
+def render(*, root, configuration, crossings, crossings_path, values, printed, runs, fixture, deck, diagram, ports, interface, interface_path,
            hd3_sweep, hd3_sweep_path, im3, im3_title, settling, settling_title, curves, commit, im3_commit, settling_commit, config_path, cell_configs):
     if sorted(ports) != sorted(pin.strip() for pins, _, _ in PINS for pin in pins.split(",")):
         raise DatasheetError(f"the pins of {TOP} ({' '.join(ports)}) differ from the pin table of the datasheet")
@@ -863,7 +867,7 @@ def render(*, root, configuration, values, printed, runs, fixture, deck, diagram
     lines += heading("Block diagram", "-") + ["::", ""] + ["   " + line if line else "" for line in diagram] + [""]
     lines += heading("Pins", "-") + table("Pins", ["Pin", "Direction", "Description"], [list(pin) for pin in PINS])
     lines += subcircuit_section(ports)
-    lines += conditions_section(configuration, fixture, deck, config_path)
+    lines += conditions_section(configuration, crossings, fixture, deck, config_path, crossings_path)
     lines += interface_section(interface, interface_path, matched_value(fixture, ["rsourcep", "rsourcen"]))
 
     lines += heading("Electrical characteristics", "-") + [
@@ -955,6 +959,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="the datasheet from the stamped figures of the sign-off runs and the records")
     parser.add_argument("--root", default=".")
     parser.add_argument("--config", required=True, help="sign-off configuration of the amplifier, relative to the root")
+    parser.add_argument("--crossings", required=True, help="configuration of the crossings, relative to the root")
     parser.add_argument("--cell-configs", nargs=len(DRAWN), required=True,
                         help="sign-off configurations of the drawn core and network, with their areas")
     parser.add_argument("--values", required=True, help="stamped record of the figures of the whole runs")
@@ -977,6 +982,9 @@ def main(argv=None):
     root = Path(args.root)
     try:
         configuration = read_configuration(args.config, root)
+        signoff_corners = [corner["name"] for corner in configuration.corners]
+        crossings = [corner for corner in read_configuration(args.crossings, root).corners
+                     if corner["name"] not in signoff_corners]
         top = Path(args.config).stem
         values, printed = read_signoff_values(root / args.values, top)
         runs = read_runs(root / args.verdicts)
@@ -994,7 +1002,7 @@ def main(argv=None):
                             commit, stamped_commit(root / args.hd3_sweep), im3_commit, settling_commit, im3_title,
                             settling_title)
         text = render(
-            root=root, configuration=configuration, values=values, printed=printed, runs=runs,
+            root=root, configuration=configuration, crossings=crossings, crossings_path=args.crossings, values=values, printed=printed, runs=runs,
             fixture=root / args.fixture, deck=root / args.deck,
             diagram=readme_diagram(root / args.readme), ports=subcircuit_ports(root / args.circuits, TOP),
             interface=interface, interface_path=root / args.interface,

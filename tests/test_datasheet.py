@@ -117,7 +117,7 @@ def draw_curves(folder):
 
 def arguments(tmp_path, values):
     case = "tests/cases/datasheet"
-    return ["--root", str(ROOT), "--config", CONFIG, "--cell-configs", "signoff/pga_ota.toml", "signoff/pga_feedback.toml",
+    return ["--root", str(ROOT), "--config", CONFIG, "--crossings", "tests/cases/datasheet/crossings.toml", "--cell-configs", "signoff/pga_ota.toml", "signoff/pga_feedback.toml",
             "--values", f"{case}/{values}", "--verdicts", f"{case}/signoff_runs.csv",
             "--fixture", "benches/fixture.spice", "--deck", "benches/hd3.sp", "--readme", "README.md",
             "--circuits", "circuits", "--interface", f"{case}/interface.csv", "--hd3-sweep", f"{case}/hd3_sweep.csv",
@@ -138,6 +138,7 @@ def test_datasheet_is_written_with_every_row(tmp_path):
     assert "12.58 (12.48 to 12.58)" in text and "31.9 uA in the 12 dB range" in text
     assert ".subckt pga vinp vinn voutp voutn vcm iref range ena vdd vss" in text
     assert "-58 dBc at about 2.8 Vppd" in text and "within 3 dB of each other over the whole sweep" in text
+    assert "Supply voltage (vdd)\n     - 1.7\n     - 1.8\n     - 1.9" in text and "crossings.toml (ff_cold)" in text
     assert "vdd current, worse range (nA)\n     - 2.46\n     - 4.43" in text and "10 uA, about 17 uW at 1.7 V" in text
 
 
@@ -145,6 +146,13 @@ def test_enable_section_needs_every_corner():
     printed = {("off_current", "vdd_na"): {("tt", None): 2.46}, ("wake_up", "settle_0db_us"): {("tt", None): 0.49}}
     with pytest.raises(datasheet.DatasheetError, match="no figure at ss_hot|holds no"):
         datasheet.enable_section(printed, ["tt", "ss_hot"], "make signoff", 10)
+
+
+def test_missing_crossings_configuration_fails(tmp_path):
+    draw_curves(tmp_path)
+    arguments_with = arguments(tmp_path, "signoff_values_missing.csv")
+    arguments_with[arguments_with.index("--crossings") + 1] = "tests/cases/datasheet/nothing.toml"
+    assert datasheet.main(arguments_with) == 1
 
 
 def test_missing_curve_fails(tmp_path):
