@@ -97,7 +97,7 @@ pga/model.py fits the model at one corner from two characterisation decks, which
 | benches/model_dc.sp | the input held at zero, then ramped to +0.5 V, to -0.5 V and back, with the loop closed by the 12 dB network, in six traces (no added load and 4 kohm per side, each with -40, 0 and +40 uA pushed into the outputs); the outputs reach both rails | the stage 2 law by linear least squares over output swings of up to 0.30 V a side, the HD3 row's swing with a little room, then the pull-up current and the two output limits from the ramp beyond that window only, and the quiescent levels, reference resistance and supply current at zero drive |
 | benches/model_ac.sp | open loop with the network closing the loop at DC only, in three runs (differential input, vcm, and a differential current pushed into the outputs) | gm_stage1, r_stage1, c_stage1, c_miller_effective and r_zero_effective from the stage 1 and output responses, the output impedance and the Miller coupling up to twice the unity-gain frequency, gm_cmfb from the common-mode response, and the input capacitance a decade below the unity-gain frequency |
 
-c_stage2 is not fitted. It is read from the extracted output node, every capacitance on it except those to its own stage 1 output and to the far plate of its Miller capacitor (0.123 pF), because a free fit ran it to 1e-24 F. c_miller_effective and r_zero_effective fit to 1.75 to 2.29 pF and 76 to 320 ohm over the corners, against the 1.6 pF and 820 ohm drawn, because they also carry the stage 1 node and the parasitics about the nulling resistor. Every fitted value is held to a range (RANGES in pga/model.py), and a fit outside one stops with an error that names it.
+c_stage2 is not fitted. It is read from the extracted output node, every capacitance on it except those to its own stage 1 output and to the far plate of its Miller capacitor (0.123 pF), because a free fit ran it to 1e-24 F. c_miller_effective and r_zero_effective fit to 1.83 to 2.70 pF and 201 to 615 ohm over the cards of the five corners, against the 1.6 pF and 1.2 kohm drawn, because they also carry the stage 1 node and the parasitics about the nulling resistor. Every fitted value is held to a range (RANGES in pga/model.py), and a fit outside one stops with an error that names it.
 
 The bench model of signoff/pga.toml fits the model at each corner, then runs the HD3 deck (benches/hd3.sp) twice at that corner, once with the extracted core and once with the model in its place, the extracted network in both. It prints model.hd3_delta_db, the absolute difference of the two HD3 figures, with the two poles at 2 pF on each output and the RMS error of each fit. Its transistor HD3 equals the hd3 row at every corner of the same run.
 
@@ -115,7 +115,7 @@ pre_osdi build/model/pga_ota.osdi
 .endc
 ```
 
-sensep and sensen go to the outputs, as in pga, and the model's currents follow the current into iref. With ena low the model, like the core, shunts iref, stops both stages and leaves the outputs high impedance. The stage 2 law of each card was fitted over 0.30 V a side about the quiescent output (about 0.60 V to 1.20 V at each output) and its limits from there out to the rails that the core reached (0.04 V to 1.77 V at tt). Each card is checked by the HD3 of the hd3 row at 1 Vppd, within 1.7 dB at every corner, and the tt card from 0.25 to 3.5 Vppd by `make hd3-sweep`, within 2.4 dB.
+sensep and sensen go to the outputs, as in pga, and the model's currents follow the current into iref. With ena low the model, like the core, shunts iref, stops both stages and leaves the outputs high impedance. The stage 2 law of each card was fitted over 0.30 V a side about the quiescent output (about 0.60 V to 1.20 V at each output) and its limits from there out to the rails that the core reached (0.04 V to 1.77 V at tt). Each card is checked by the HD3 of the hd3 row at 1 Vppd, within 2.1 dB at every corner (ss_cold the farthest), and the tt card from 0.25 to 3.5 Vppd by `make hd3-sweep`, within 2.4 dB.
 
 ## Ports
 
@@ -163,7 +163,7 @@ The records too long for CI were made on a clean clone of commit d82669a, beside
 | Record | Page | Result |
 |---|---|---|
 | `make im3-sweep` | doc/records/im3.rst | two tones about 500 kHz, 20 kHz and 100 kHz apart, 0.25 Vppd to 1 Vppd, both ranges, five corners, 80 points. The worst IM3 is -97.8 dBc (ss_hot_low, 0 dB range, 100 kHz, 1 Vppd), and IM3 rises by 2 dB for each dB of output. |
-| `make settling` | doc/records/settling.rst | the range pin switched both ways through its 1 kohm drive with a 200 kHz tone present. Settling to 0.1 % takes at most 104 ns (ss_hot, 0 dB to 12 dB), and the common-mode glitch is at most 5.7 mV on the model. At tt the extracted amplifier settles in 82.0 ns and 51.8 ns, within 1 ns of the model, and its glitch is 7.5 mV (0 dB to 12 dB) and 6.5 mV (12 dB to 0 dB) against 5.7 mV and 3.4 mV on the model. |
+| `make settling` | doc/records/settling.rst | the range pin switched both ways through its 1 kohm drive with a 200 kHz tone present. Settling to 0.1 % takes at most 108 ns (ss_hot, 0 dB to 12 dB), and the common-mode glitch is at most 6.6 mV on the model (ss_hot_low). At tt the extracted amplifier settles in 86.0 ns and 45.2 ns, within 3 ns of the model, and its glitch is 8.2 mV (0 dB to 12 dB) and 6.8 mV (12 dB to 0 dB) against 5.7 mV and 3.2 mV on the model. |
 | `make hd3-sweep` | doc/records/hd3_sweep.rst | HD3 at tt in the 12 dB range from 0.25 Vppd to 3.5 Vppd on the extracted amplifier and on the model, 13 points. HD3 on the transistors is -79.9 dBc at 2 Vppd and reaches the specification's -58 dBc near 2.8 Vppd, and the model stays within 2.4 dB of the transistors over the whole sweep, so they never part by 3 dB. |
 | `make interface` | doc/records/interface.csv | gain, input resistance and DC input current in both ranges with sources of 50, 200 and 1000 ohm, five corners. At tt the 12 dB range gives 12.58 dB, 12.04 dB and 9.63 dB, the input resistance of each side is 9.85 kohm (0 dB) and 2.30 kohm (12 dB), and 19.9 uA and 31.9 uA flow out of each input. |
 | `make model-cards` | models/pga_ota_*.spice | the five cards of the Model cards section. |
