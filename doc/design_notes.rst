@@ -245,3 +245,8 @@ Third cut of the core: guard ring straps and the controlled loads
 -----------------------------------------------------------------
 
 The first tie of the pair's guard ring ran every vss strap up to the top of the ring, across the pair, which added about 1 fF to each folding node. Only the outer straps now reach the top side. The first two-row placement of the controlled loads took the upper row's tracks out to the side trunks, which added 8 fF to each stage 1 load node. A metal 3 riser on each side joins the upper row to the row below, which leaves 2 fF more than the one-row placement. Two via2 at every trunk junction needed a trunk pitch of 1.0 um instead of 0.9 um.
+
+Common-mode glitch at the range edge
+------------------------------------
+
+The mirrored switch band of the third cut did not lower the common-mode glitch of the settling record. At tt the extracted amplifier gives 8.2 mV (0 dB to 12 dB) and 6.8 mV (12 dB to 0 dB) in ``make settling`` at commit 55cfd14, against 7.5 and 6.5 mV at commit 5991995, while the network's switch nodes now match within 0.01 fF and the coupling of xp and xn to the range lines within 0.02 fF. The same record changed the nulling resistor and added the enable devices, so the difference has more than one cause, and it was not traced further. The glitch stays far inside the 25 mV band of the output common mode.
