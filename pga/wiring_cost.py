@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import shutil
 import subprocess
@@ -48,7 +49,7 @@ def simulate(folder, bench):
     if run.returncode != 0:
         raise MeasurementError(f"ngspice failed in {folder}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
     post = subprocess.run([sys.executable, "-m", "pga.post", bench], capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}, cwd=Path.cwd())
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
     if post.returncode != 0:
         raise MeasurementError(f"the post of {bench} failed in {folder}:\n{post.stderr}")
     return figures(post.stdout)
