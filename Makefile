@@ -15,8 +15,8 @@ build/gmid/nfet_01v8.csv: pga/gmid.py pga/spice.py pga/waveform.py
 sizing: gmid
 	$(PYTHON) -m pga.sizing --tables build/gmid
 
-# the drawn OTA core and feedback network; their sizes are read from the circuit files
-layout: build/layout/pga_ota.gds build/layout/pga_ota_wiring.csv build/layout/pga_feedback.gds
+# the drawn OTA core and feedback network, whose sizes are read from the circuit files, and the macro that joins them
+layout: build/layout/pga_ota.gds build/layout/pga_ota_wiring.csv build/layout/pga_feedback.gds build/layout/pga.gds
 
 build/layout/pga_ota.gds: layout/pga_ota.py layout/kit.py pga/devices.py pga/spice.py circuits/pga_ota.spice circuits/pga_bias.spice circuits/pga_stage1.spice circuits/pga_stage2.spice circuits/pga_cmfb.spice
 	$(PYTHON) -m layout.pga_ota --out $@
@@ -27,6 +27,9 @@ circuits/pga_feedback.spice: circuits/pga_feedback.py
 
 build/layout/pga_feedback.gds: layout/pga_feedback.py layout/kit.py pga/devices.py pga/spice.py circuits/pga_feedback.spice
 	$(PYTHON) -m layout.pga_feedback --out $@
+
+build/layout/pga.gds: layout/pga.py layout/kit.py build/layout/pga_ota.gds build/layout/pga_feedback.gds
+	$(PYTHON) -m layout.pga --core build/layout/pga_ota.gds --network build/layout/pga_feedback.gds --out $@
 
 # wiring of the matched nodes of the drawn network, each p net within 2 % or 1 fF of its n net, and the couplings
 # of xp and xn to each range line within 0.2 fF of each other; every miss is named
