@@ -75,6 +75,30 @@ lef-copy: build/lef/pga.lef
 	mkdir -p lef
 	cp build/lef/pga.lef lef/pga.lef
 
+# wiring of the runs between the blocks of the macro, its extraction less those of its two leaves, as capacitors on
+# the network's port nets; macro-wiring-copy renews the committed circuits/pga_wiring.spice, which
+# signoff/pga_macro.toml compares with this one
+EXTRACTIONS := --macro build/extracted/pga.spice --core build/extracted/pga_ota.spice \
+  --network build/extracted/pga_feedback.spice --circuit circuits/pga.spice
+
+.PHONY: macro-wiring macro-wiring-copy check-macro-wiring
+macro-wiring: build/layout/pga_wiring.spice
+
+build/layout/pga_wiring.spice: build/layout/pga.gds build/layout/pga_ota.gds build/layout/pga_feedback.gds \
+  circuits/pga.spice pga/wiring.py pga/capacitance.py
+	$(SIGNOFF) extract signoff/pga_ota.toml pga_ota
+	$(SIGNOFF) extract signoff/pga_feedback.toml pga_feedback
+	$(SIGNOFF) extract signoff/pga_macro.toml pga
+	$(PYTHON) -m pga.wiring write $(EXTRACTIONS) --out $@
+
+macro-wiring-copy: build/layout/pga_wiring.spice
+	cp build/layout/pga_wiring.spice circuits/pga_wiring.spice
+
+# xp and xn at most 15 fF each between the blocks, and each mirror pair within 2 % or 1 fF on the macro
+check-macro-wiring: build/layout/pga_wiring.spice
+	$(PYTHON) -m pga.wiring check $(EXTRACTIONS) --budget 15 --budget-nets xp xn --pair xp xn --pair voutp voutn \
+	  --percent 2 --femtofarads 1
+
 # the pictures of the drawn blocks in the README and datasheet, committed with their generator layout/picture.py
 layout-picture: layout
 	$(PYTHON) layout/picture.py build/layout/pga_ota.gds --out doc/pga_ota_layout.png \
@@ -129,7 +153,7 @@ signoff:
 	@echo "pending items (signoff/pending):"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
-check: sizing layout check-layout network-wiring model test signoff
+check: sizing layout lef check-layout network-wiring check-macro-wiring macro-figures model test signoff
 
 # halving the output must lower hd3 by about 12 dB, which shows it lies above the simulator floor
 hd3-halving:
