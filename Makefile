@@ -99,12 +99,24 @@ check-macro-wiring: build/layout/pga_wiring.spice
 	$(PYTHON) -m pga.wiring check $(EXTRACTIONS) --budget 15 --budget-nets xp xn --pair xp xn --pair voutp voutn \
 	  --percent 2 --femtofarads 1
 
+# metal coverage, supply strap drops and cut currents of the macro, from its GDS; the core's supply current is the
+# supply power row's 2.03 mW at 1.8 V
+.PHONY: macro-figures
+macro-figures: build/layout/pga.gds
+	$(PYTHON) -m layout.pga_metrics build/layout/pga.gds --current 1.13e-3
+
 # the pictures of the drawn blocks in the README and datasheet, committed with their generator layout/picture.py
 layout-picture: layout
 	$(PYTHON) layout/picture.py build/layout/pga_ota.gds --out doc/pga_ota_layout.png \
 	  --ports xp xn voutp voutn sensep sensen vcm iref ena vdd vss o1p o1n vcmfb
 	$(PYTHON) layout/picture.py build/layout/pga_feedback.gds --out doc/pga_feedback_layout.png \
 	  --ports vinp vinn xp xn voutp voutn range vdd vss
+
+# the picture of the macro, committed with its generator layout/picture.py
+.PHONY: macro-picture
+macro-picture: build/layout/pga.gds
+	$(PYTHON) layout/picture.py build/layout/pga.gds --out doc/pga_layout.png \
+	  --ports vinp vinn voutp voutn vcm iref range ena vdd vss
 
 # the verilog-a macromodel of the core, compiled for ngspice
 model: build/model/pga_ota.osdi
