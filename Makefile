@@ -28,7 +28,7 @@ circuits/pga_feedback.spice: circuits/pga_feedback.py
 build/layout/pga_feedback.gds: layout/pga_feedback.py layout/kit.py pga/devices.py pga/spice.py circuits/pga_feedback.spice
 	$(PYTHON) -m layout.pga_feedback --out $@
 
-build/layout/pga.gds: layout/pga.py layout/kit.py build/layout/pga_ota.gds build/layout/pga_feedback.gds
+build/layout/pga.gds: layout/pga.py layout/kit.py circuits/pga.spice build/layout/pga_ota.gds build/layout/pga_feedback.gds
 	$(PYTHON) -m layout.pga --core build/layout/pga_ota.gds --network build/layout/pga_feedback.gds --out $@
 
 # wiring of the matched nodes of the drawn network, each p net within 2 % or 1 fF of its n net, and the couplings

@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from layout.kit import Canvas, LayoutError, um
+from pga.devices import NetlistError, subcircuits
 
 # the core at the origin and the network under it, mirrored so that its switch band faces the core; the network's
 # own y = 0 (its vdd track) lands on NETWORK_Y
@@ -43,17 +44,18 @@ RUNS = [
 ]
 RUN_WIDTH = 0.4
 
-# edge pins: net, metal, edge, and the leaf point that its stripe leaves from; vcm and iref cross the core's trunk
-# columns on metal 4 and come down to metal 3 at x = -60.45, between the outermost trunk and the supply column
+# edge pins: net, metal, edge, the leaf point that its stripe leaves from, and the metal on which it crosses the
+# core's trunk columns, if it must; such a pin comes down to its own metal at x = DROP, between the outermost trunk
+# and the supply column
 PINS = [
-    ("vinp", "m3", "bottom", ("network", "vinp")),
-    ("vinn", "m3", "bottom", ("network", "vinn")),
-    ("voutp", "m3", "left", ("network", "voutp side")),
-    ("voutn", "m3", "right", ("network", "voutn side")),
-    ("vcm", "m3", "left", ("core", "vcm")),
-    ("iref", "m3", "left", ("core", "iref")),
-    ("range", "m3", "bottom", ("network", "range")),
-    ("ena", "m3", "left", ("core", "ena")),
+    ("vinp", "m3", "bottom", ("network", "vinp"), None),
+    ("vinn", "m3", "bottom", ("network", "vinn"), None),
+    ("voutp", "m3", "left", ("network", "voutp side"), None),
+    ("voutn", "m3", "right", ("network", "voutn side"), None),
+    ("vcm", "m3", "left", ("core", "vcm"), "m4"),
+    ("iref", "m3", "left", ("core", "iref"), "m4"),
+    ("range", "m3", "bottom", ("network", "range"), None),
+    ("ena", "m3", "left", ("core", "ena"), None),
 ]
 DROP = -60.45
 PIN_WIDTH = 0.6
@@ -69,7 +71,6 @@ SUPPLY_PIN = 1.0
 
 METALS = ["m1", "m2", "m3", "m4"]
 PIN_LAYERS = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
-PORTS = ["vinp", "vinn", "voutp", "voutn", "vcm", "iref", "range", "ena", "vdd", "vss"]
 
 
 def mirror(name):
@@ -77,8 +78,8 @@ def mirror(name):
 
 
 class Macro:
-    def __init__(self, canvas, core, network):
-        self.canvas, self.layout = canvas, canvas.layout
+    def __init__(self, canvas, core, network, ports):
+        self.canvas, self.layout, self.ports = canvas, canvas.layout, ports
         self.leaves = {"core": core, "network": network}
         self.frames = {"core": db.DTrans(), "network": db.DTrans(db.DTrans.M0, db.DVector(0.0, NETWORK_Y))}
         self.pins = []
@@ -142,19 +143,13 @@ class Macro:
     # edge pins
 
     def draw_pins(self):
-        for net, metal, edge, start in PINS:
+        for net, metal, edge, start, across in PINS:
             layer, x, y = self.point(*start)
-            if layer == "m1":
-                self.canvas.via("via1", x, y)
-                self.canvas.via("via2", x, y)
-            elif layer != "m3":
-                raise LayoutError(f"the pin of {net} leaves from {layer}, where metal 3 or metal 1 was expected")
-            if edge in ("left", "right") and start[0] == "core" and net != "ena":
-                # across the trunk columns on metal 4
-                self.canvas.via("via3", x, y)
+            self.stack(x, y, layer, across or metal)
+            if across:
                 drop = DROP if edge == "left" else -DROP
-                self.canvas.box("m4", min(x, drop) - 0.2, y - 0.2, max(x, drop) + 0.2, y + 0.2)
-                self.canvas.via("via3", drop, y)
+                self.canvas.box(across, min(x, drop) - 0.2, y - 0.2, max(x, drop) + 0.2, y + 0.2)
+                self.stack(drop, y, across, metal)
                 x = drop
             self.stripe(net, metal, edge, x, y)
 
@@ -223,8 +218,9 @@ class Macro:
         found = (round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3))
         if found != (LEFT, BOTTOM, RIGHT, TOP):
             raise LayoutError(f"the macro spans {found}, where ({LEFT}, {BOTTOM}, {RIGHT}, {TOP}) was planned")
-        if sorted(set(self.pins)) != sorted(PORTS):
-            raise LayoutError(f"the pins {sorted(set(self.pins))} differ from the ports {PORTS}")
+        if sorted(set(self.pins)) != sorted(self.ports):
+            raise LayoutError(f"the pins {', '.join(sorted(set(self.pins)))} differ from the ports of pga, "
+                              f"{', '.join(self.ports)}")
 
 
 def read_leaf(layout, path, name):
@@ -244,6 +240,7 @@ def read_leaf(layout, path, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw the pga macro from the GDS of its core and its network")
+    parser.add_argument("--circuits", default="circuits")
     parser.add_argument("--core", default="build/layout/pga_ota.gds")
     parser.add_argument("--network", default="build/layout/pga_feedback.gds")
     parser.add_argument("--out", default="build/layout/pga.gds")
@@ -251,11 +248,14 @@ def main(argv=None):
     layout = db.Layout()
     layout.dbu = 0.001
     try:
+        cells = subcircuits(args.circuits)
+        if "pga" not in cells:
+            raise LayoutError(f"no .subckt pga in {args.circuits}")
         top = layout.create_cell("pga")
         core = read_leaf(layout, args.core, "pga_ota")
         network = read_leaf(layout, args.network, "pga_feedback")
-        Macro(Canvas(layout, top), core, network).draw()
-    except LayoutError as error:
+        Macro(Canvas(layout, top), core, network, cells["pga"].ports).draw()
+    except (LayoutError, NetlistError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
