@@ -16,7 +16,8 @@ sizing: gmid
 	$(PYTHON) -m pga.sizing --tables build/gmid
 
 # the drawn OTA core and feedback network, whose sizes are read from the circuit files, and the macro that joins them
-layout: build/layout/pga_ota.gds build/layout/pga_ota_wiring.csv build/layout/pga_feedback.gds build/layout/pga.gds
+layout: build/layout/pga_ota.gds build/layout/pga_ota_wiring.csv build/layout/pga_feedback.gds build/layout/pga.gds \
+  build/extracted/pga_feedback_wired.spice
 
 build/layout/pga_ota.gds: layout/pga_ota.py layout/kit.py pga/devices.py pga/spice.py circuits/pga_ota.spice circuits/pga_bias.spice circuits/pga_stage1.spice circuits/pga_stage2.spice circuits/pga_cmfb.spice
 	$(PYTHON) -m layout.pga_ota --out $@
@@ -93,6 +94,11 @@ build/layout/pga_wiring.spice: build/layout/pga.gds build/layout/pga_ota.gds bui
 
 macro-wiring-copy: build/layout/pga_wiring.spice
 	cp build/layout/pga_wiring.spice circuits/pga_wiring.spice
+
+# the network's extraction with the committed wiring between the blocks inside it, which signoff/pga.toml simulates
+build/extracted/pga_feedback_wired.spice: build/layout/pga_feedback.gds circuits/pga_feedback.spice circuits/pga_wiring.spice pga/wiring.py
+	$(SIGNOFF) extract signoff/pga_feedback.toml pga_feedback
+	$(PYTHON) -m pga.wiring attach --network build/extracted/pga_feedback.spice --wiring circuits/pga_wiring.spice --out $@
 
 # xp and xn at most 15 fF each between the blocks, and each mirror pair within 2 % or 1 fF on the macro
 check-macro-wiring: build/layout/pga_wiring.spice

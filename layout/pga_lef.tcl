@@ -9,6 +9,16 @@ if {[catch {
     snap internal
     select top cell
     property OBS_BBOX [box values]
+
+    # directions and uses, as the symbol and the verilog stub give them
+    foreach {name class use} {
+        vinp input analog  vinn input analog  voutp output analog  voutn output analog
+        vcm input analog  iref input analog  range input signal  ena input signal
+        vdd inout power  vss inout ground
+    } {
+        port $name class $class
+        port $name use $use
+    }
     lef write $lef -hide
 } problem]} {
     puts stderr "lef: $problem"

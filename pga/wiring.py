@@ -174,6 +174,37 @@ def check(args):
     return 1 if misses else 0
 
 
+def attach(args):
+    """The network's extraction with the wiring between the blocks inside it, for signoff/pga.toml."""
+    name, ports = header(args.network)
+    wiring = Path(args.wiring)
+    if not wiring.is_file():
+        raise WiringError(f"{wiring}: no such wiring file")
+    added = []
+    for number, line in enumerate(wiring.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if len(words) != 4 or not words[0].lower().startswith("c") or not words[3].endswith("f"):
+            raise WiringError(f"{wiring}:{number}: not a capacitor in fF: {line.strip()}")
+        unknown = [net for net in words[1:3] if net not in ports]
+        if unknown:
+            raise WiringError(f"{wiring}:{number}: {', '.join(unknown)} is not a port of {name}")
+        added.append(line)
+    if not added:
+        raise WiringError(f"{wiring}: no capacitors")
+
+    lines = Path(args.network).read_text().splitlines()
+    ends = [index for index, line in enumerate(lines) if line.split()[:1] == [".ends"]]
+    if len(ends) != 1:
+        raise WiringError(f"{args.network}: {len(ends)} .ends lines, one expected")
+    lines[ends[0]:ends[0]] = [f"* wiring between the blocks of the macro, from {wiring}"] + added
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    print(f"wiring: {len(added)} capacitors of {wiring} added to {name} in {args.out}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="wiring between the blocks of the drawn macro, from its extraction "
                                                  "less the extractions of its two leaves")
@@ -188,6 +219,10 @@ def main(argv=None):
     commands.choices["write"].add_argument("--floor", type=float, default=0.05)
     commands.choices["write"].add_argument("--tolerance", type=float, default=0.2,
                                            help="largest negative difference, fF, that is taken as extraction noise")
+    attached = commands.add_parser("attach")
+    attached.add_argument("--network", required=True, help="the network's extraction")
+    attached.add_argument("--wiring", required=True)
+    attached.add_argument("--out", required=True)
     checked = commands.choices["check"]
     checked.add_argument("--budget", type=float, default=15.0)
     checked.add_argument("--budget-nets", nargs="+", default=["xp", "xn"])
@@ -196,7 +231,7 @@ def main(argv=None):
     checked.add_argument("--femtofarads", type=float, default=1.0)
     args = parser.parse_args(argv)
     try:
-        return write(args) if args.command == "write" else check(args)
+        return {"write": write, "check": check, "attach": attach}[args.command](args)
     except (WiringError, CapacitanceError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1

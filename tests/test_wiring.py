@@ -95,3 +95,42 @@ def test_circuit_without_the_network_fails(tmp_path, capsys):
                                  if not line.startswith("xnetwork")))
     assert wiring.main(["check", *arguments(circuit=circuit)]) == 1
     assert "pga has no instance of pga_feedback" in capsys.readouterr().err
+
+
+def attached(tmp_path, wiring_lines):
+    wiring_file = tmp_path / "pga_wiring.spice"
+    wiring_file.write_text("\n".join(wiring_lines) + "\n")
+    out = tmp_path / "pga_feedback_wired.spice"
+    code = wiring.main(["attach", "--network", str(CASES / "network.spice"), "--wiring", str(wiring_file),
+                        "--out", str(out)])
+    return code, out
+
+
+def test_the_wiring_goes_inside_the_network(tmp_path):
+    code, out = attached(tmp_path, ["* generated", "Ctop_xp xp vss 8.6f", "Ctop_xn_xp xn xp 0.44f"])
+    assert code == 0
+    lines = out.read_text().splitlines()
+    assert lines[-3:] == ["Ctop_xp xp vss 8.6f", "Ctop_xn_xp xn xp 0.44f", ".ends pga_feedback"]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("Ctop_xq xq vss 1f", "xq is not a port of pga_feedback"),
+    ("Rtop_xp xp vss 1k", "not a capacitor in fF"),
+    ("Ctop_xp xp vss", "not a capacitor in fF"),
+])
+def test_a_wiring_line_that_does_not_fit_is_an_error(tmp_path, capsys, line, message):
+    code, out = attached(tmp_path, [line])
+    assert code == 1 and not out.exists()
+    assert message in capsys.readouterr().err
+
+
+def test_an_empty_wiring_file_is_an_error(tmp_path, capsys):
+    code, _ = attached(tmp_path, ["* generated"])
+    assert code == 1
+    assert "no capacitors" in capsys.readouterr().err
+
+
+def test_a_missing_wiring_file_is_an_error(tmp_path, capsys):
+    assert wiring.main(["attach", "--network", str(CASES / "network.spice"), "--wiring", str(tmp_path / "none"),
+                        "--out", str(tmp_path / "out.spice")]) == 1
+    assert "no such wiring file" in capsys.readouterr().err
