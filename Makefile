@@ -163,13 +163,21 @@ model-cards: layout model
 test: gmid model
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into a log of its own that is printed once all have ended
 signoff:
+	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs
 	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
-	@echo "pending items (signoff/pending):"
-	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
+	  name=$$(basename $$config .toml); \
+	  { $(SIGNOFF) run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status; } & \
+	done; wait
+	@failed=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/signoff-logs/$$name.log; \
+	  [ "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 ] || failed="$$failed $$name"; \
+	done; \
+	echo "pending items (signoff/pending):"; \
+	if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
+	if [ -n "$$failed" ]; then echo "signoff: failed:$$failed" >&2; exit 1; fi
 
 check: sizing layout lef check-layout network-wiring check-macro-wiring macro-figures model test signoff
 
@@ -270,13 +278,14 @@ curves:
 # the datasheet, from the stamped records of the whole sign-off runs and of the other targets, and the curves
 .PHONY: datasheet
 datasheet: curves
-	$(PYTHON) -m pga.datasheet --config signoff/pga.toml --crossings sim/crossings.toml --cell-configs signoff/pga_ota.toml signoff/pga_feedback.toml \
+	$(PYTHON) -m pga.datasheet --config signoff/pga.toml --crossings sim/crossings.toml --cell-configs signoff/pga_ota.toml signoff/pga_feedback.toml signoff/pga_macro.toml \
 	  --values doc/records/signoff_values.csv --verdicts doc/records/signoff_runs.csv \
 	  --fixture benches/fixture.spice --deck benches/hd3.sp --readme README.md --circuits circuits \
 	  --interface doc/records/interface.csv --hd3-sweep doc/records/hd3_sweep.csv \
 	  --im3 doc/records/im3.csv --im3-page doc/records/im3.rst \
 	  --settling doc/records/settling.csv --settling-page doc/records/settling.rst \
-	  --curves doc/curves --layout-pictures doc/pga_ota_layout.png doc/pga_feedback_layout.png --out doc/datasheet.rst
+	  --curves doc/curves \
+	  --layout-pictures doc/pga_ota_layout.png doc/pga_feedback_layout.png doc/pga_layout.png --lef lef/pga.lef --out doc/datasheet.rst
 
 clean:
 	rm -rf build

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from pga.configuration import documents
 from pga.devices import NetlistError, subcircuits
+from pga.views import ViewError, lef_macro
 
 
 class DatasheetError(ValueError):
@@ -28,7 +29,7 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
 TYPICAL = "tt"
 MODEL_BENCH = "model"
 TOP = "pga"
-DRAWN = [("pga_ota", "OTA core"), ("pga_feedback", "feedback network")]
+DRAWN = [("pga_ota", "OTA core"), ("pga_feedback", "feedback network"), ("pga", "macro")]
 STAMP = re.compile(r" at commit ([0-9a-f]{7,40}(?: with uncommitted changes)?)$")
 
 # the benches measure both ranges and report the worse, which the locked wording of these rows leaves out
@@ -742,16 +743,71 @@ def subcircuit_section(ports):
 
 def area_section(runs, configs):
     lines = heading("Area", "-")
-    rows, total = [], 0.0
+    rows = []
     for (cell, label), config_path in zip(DRAWN, configs):
         config = Path(config_path).stem
         area = runs.get(config, Run("", {})).figures.get(f"{cell}.area_um2")
         if area is None:
             raise DatasheetError(f"the sign-off record holds no {cell}.area_um2 from {config_path}")
         rows.append([f"{label} ({cell})", f"{area:,.0f}", config_path])
-        total += area
-    rows.append(["both blocks", f"{total:,.0f}", ""])
-    return lines + table("Area", ["Block", "Area (um2)", "Configuration"], rows)
+    return lines + table("Area", ["Cell", "Area (um2)", "Configuration"], rows)
+
+
+def pin_edge(macro, shape):
+    """The edge of the outline that a pin shape reaches, and its centre along that edge from the lower left corner."""
+    _, x0, y0, x1, y1 = shape
+    left, bottom = -macro.origin[0], -macro.origin[1]
+    right, top = left + macro.size[0], bottom + macro.size[1]
+    centre_x, centre_y = (x0 + x1) / 2 - left, (y0 + y1) / 2 - bottom
+    for edge, touches, along in (("left", x0 == left, f"y {centre_y:.2f}"), ("right", x1 == right, f"y {centre_y:.2f}"),
+                                 ("bottom", y0 == bottom, f"x {centre_x:.2f}"), ("top", y1 == top, f"x {centre_x:.2f}")):
+        if touches:
+            return edge, along
+    raise DatasheetError(f"a pin shape at ({x0}, {y0}, {x1}, {y1}) reaches no edge of the outline")
+
+
+def macro_section(macro, lef_path, macro_config):
+    rows = []
+    for pin in macro.pins:
+        places = [pin_edge(macro, shape) for shape in pin.shapes]
+        layers = sorted({shape[0] for shape in pin.shapes})
+        rows.append([pin.name, pin.direction, pin.use, ", ".join(layers),
+                     "; ".join(f"{edge} edge, {along}" for edge, along in places),
+                     "" if pin.antenna_gate is None else f"{pin.antenna_gate:g}"])
+    width, height = macro.size
+    return heading("Macro", "-") + [
+        f"The amplifier is delivered as one drawn cell, {TOP}, of {width:g} um by {height:g} um, with the feedback network "
+        "below the OTA core. Its abstract, lef/pga.lef, is written by Magic's lef write from the GDS (``make lef``) and "
+        f"is judged by the lef check of {macro_config}. Every pin is a shape on the cell's edge. Positions are the "
+        "centre of each shape from the lower left corner of the outline, in um. The LEF obstructs metal 1 to metal 4 "
+        "over the whole outline outside the pins, so no route or fill of the level above enters the cell.",
+        ""] + table("Macro pins", ["Pin", "Direction", "Use", "Layer", "Position", "Gate area (um2)"], rows) + [
+        "The gate area is the ANTENNAGATEAREA that the LEF states for the pin. range and ena reach only the gates of "
+        "their inverters, and no antenna diode is drawn on them. A router that leaves a long wire on either pin must add "
+        "a diode on that wire.",
+        "",
+        "The density check that the kit gives with its Magic set-up asks for 35 % to 60 % of li and of each metal, and "
+        "33 % to 57 % of diffusion, in every 700 um window of the chip. The cell draws no fill and covers less than "
+        "35 % on every layer (``make macro-figures``), so the rest of each window must make up the difference.",
+        ""]
+
+
+def ratings_section():
+    rows = [
+        ["vdd to vss", "-0.3", "1.95", "V"],
+        ["any other pin to vss", "-0.3", "1.95, and at most vdd + 0.3", "V"],
+    ]
+    return heading("Absolute maximum ratings", "-") + [
+        "Every device of the amplifier is a 1.8 V device of the kit (nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_high_po "
+        "and the MIM capacitor). The SkyWater SKY130 PDK documentation (Device details, 1.8V NMOS FET and 1.8V PMOS FET) "
+        "gives 0 V to 1.95 V for the drain, gate and bulk voltages over which its models hold, and 0.3 V of forward bias "
+        "on a junction. The ratings below keep every device inside that range. They are limits, not operating "
+        "conditions, and the amplifier is characterised only over its operating conditions.",
+        ""] + table("Absolute maximum ratings", ["Parameter", "Min", "Max", "Unit"], rows) + [
+        "The amplifier has no ESD protection. It is an internal block whose pins must be driven from other circuits on "
+        "the same die and never bonded to a pad. A pin that reaches a pad needs the pad ring's own protection, and "
+        "its series resistance and capacitance then add to the source and load that the characteristics assume.",
+        ""]
 
 
 def deliverables_section(root, deliverables):
@@ -770,7 +826,12 @@ DELIVERABLES = [
     ("circuits/pga.spice, circuits/pga_ota.spice, circuits/pga_bias.spice, circuits/pga_stage1.spice, "
      "circuits/pga_stage2.spice, circuits/pga_cmfb.spice, circuits/pga_feedback.spice",
      "schematic netlists of the amplifier, the OTA core and its four blocks, and the feedback network"),
-    ("build/layout/pga_ota.gds, build/layout/pga_feedback.gds", "GDS of the drawn core and network, built by make layout"),
+    ("build/layout/pga.gds, build/layout/pga_ota.gds, build/layout/pga_feedback.gds",
+     "GDS of the macro and of the drawn core and network inside it, built by make layout"),
+    ("lef/pga.lef", "abstract of the macro, written by make lef with Magic's lef write"),
+    ("circuits/pga_wiring.spice", "wiring capacitance between the blocks of the macro, written by make macro-wiring"),
+    ("xschem/pga.sym", "xschem symbol of pga, with the pins in the order of the subcircuit"),
+    ("verilog/pga.v", "Verilog black box of pga, with vdd and vss under USE_POWER_PINS"),
     ("models/pga_ota.va", "Verilog-A macromodel of the OTA core, compiled by make model"),
     ("models/pga_ota_*.spice", "fitted model cards, one a corner, with a pga_ota subcircuit that wraps the model"),
     ("doc/datasheet.rst, doc/curves/*.png", "this datasheet and its curves"),
@@ -841,7 +902,8 @@ class Curve:
 
 
 def render(*, root, configuration, crossings, crossings_path, values, printed, runs, fixture, deck, diagram, ports, interface, interface_path,
-           hd3_sweep, hd3_sweep_path, im3, im3_title, settling, settling_title, curves, commit, im3_commit, settling_commit, config_path, cell_configs):
+           hd3_sweep, hd3_sweep_path, im3, im3_title, settling, settling_title, curves, commit, im3_commit, settling_commit, config_path, cell_configs,
+           macro, lef_path):
     if sorted(ports) != sorted(pin.strip() for pins, _, _ in PINS for pin in pins.split(",")):
         raise DatasheetError(f"the pins of {TOP} ({' '.join(ports)}) differ from the pin table of the datasheet")
     every = [corner["name"] for corner in configuration.corners]
@@ -868,6 +930,7 @@ def render(*, root, configuration, crossings, crossings_path, values, printed, r
     lines += heading("Pins", "-") + table("Pins", ["Pin", "Direction", "Description"], [list(pin) for pin in PINS])
     lines += subcircuit_section(ports)
     lines += conditions_section(configuration, crossings, fixture, deck, config_path, crossings_path)
+    lines += ratings_section()
     lines += interface_section(interface, interface_path, matched_value(fixture, ["rsourcep", "rsourcen"]))
 
     lines += heading("Electrical characteristics", "-") + [
@@ -902,6 +965,7 @@ def render(*, root, configuration, crossings, crossings_path, values, printed, r
 
     lines += im3_section(im3, im3_title, f"make im3-sweep (records {im3_commit})")
     lines += settling_section(settling, settling_title, f"make settling (records {settling_commit})")
+    lines += macro_section(macro, lef_path, cell_configs[-1])
     lines += area_section(runs, cell_configs)
     for config_path in cell_configs:
         lines += run_verdict(runs, Path(config_path).stem, config_path)
@@ -976,6 +1040,7 @@ def main(argv=None):
     parser.add_argument("--settling-page", required=True)
     parser.add_argument("--curves", required=True, help="folder of the curves")
     parser.add_argument("--layout-pictures", nargs=len(DRAWN), required=True)
+    parser.add_argument("--lef", required=True, help="abstract of the macro")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
@@ -1009,8 +1074,8 @@ def main(argv=None):
             hd3_sweep=hd3_sweep, hd3_sweep_path=root / args.hd3_sweep,
             im3=im3, im3_title=im3_title, settling=settling, settling_title=settling_title, curves=curves,
             commit=commit, im3_commit=im3_commit, settling_commit=settling_commit,
-            config_path=args.config, cell_configs=args.cell_configs)
-    except DatasheetError as error:
+            config_path=args.config, cell_configs=args.cell_configs, macro=lef_macro(root / args.lef, TOP), lef_path=args.lef)
+    except (DatasheetError, ViewError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     (root / args.out).write_text(text)

@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 import tempfile
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from pga.devices import NetlistError, subcircuits
@@ -42,34 +43,76 @@ def subcircuit_pins(folder, cell):
     return [(port, None) for port in found[cell].ports]
 
 
-def lef_pins(path, cell):
+@dataclass
+class LefPin:
+    name: str
+    direction: str = None
+    use: str = None
+    antenna_gate: float = None
+    shapes: list = field(default_factory=list)   # (layer, x0, y0, x1, y1) in the macro's frame
+
+
+@dataclass
+class LefMacro:
+    name: str
+    origin: tuple = None
+    size: tuple = None
+    pins: list = field(default_factory=list)
+
+
+def lef_macro(path, cell):
     path = require_file(path, "LEF")
-    pins, macro, pin, pin_direction = [], None, None, None
+    macro, pin, layer, inside = None, None, None, False
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.replace(";", " ").split()
         if not words or words[0].startswith("#"):
             continue
         where = f"{path}:{number}"
-        if words[0] == "MACRO":
-            macro = words[1]
-        elif macro != cell:
-            continue
-        elif words[0] == "PIN":
-            pin, pin_direction = words[1], None
-        elif pin is not None and words[0] == "DIRECTION":
-            pin_direction = direction(words[1], where)
-        elif pin is not None and words == ["END", pin]:
-            if pin_direction is None:
-                raise ViewError(f"{where}: pin {pin} has no DIRECTION")
-            pins.append((pin, pin_direction))
-            pin = None
-        elif words == ["END", cell]:
-            break
-    else:
-        raise ViewError(f"{path}: no complete MACRO {cell}")
-    if pin is not None:
-        raise ViewError(f"{path}: pin {pin} has no END")
-    return pins
+        try:
+            if words[0] == "MACRO":
+                inside = words[1] == cell
+                if inside:
+                    macro = LefMacro(cell)
+            elif not inside:
+                continue
+            elif words[0] == "ORIGIN":
+                macro.origin = (float(words[1]), float(words[2]))
+            elif words[0] == "SIZE":
+                macro.size = (float(words[1]), float(words[3]))
+            elif words[0] == "PIN":
+                pin = LefPin(words[1])
+            elif pin is not None and words[0] == "DIRECTION":
+                pin.direction = direction(words[1], where)
+            elif pin is not None and words[0] == "USE":
+                pin.use = words[1].lower()
+            elif pin is not None and words[0] == "ANTENNAGATEAREA":
+                pin.antenna_gate = float(words[1])
+            elif pin is not None and words[0] == "LAYER":
+                layer = words[1]
+            elif pin is not None and words[0] == "RECT":
+                if layer is None:
+                    raise ViewError(f"{where}: a RECT before any LAYER")
+                pin.shapes.append((layer, *map(float, words[1:5])))
+            elif pin is not None and words == ["END", pin.name]:
+                if pin.direction is None:
+                    raise ViewError(f"{where}: pin {pin.name} has no DIRECTION")
+                if not pin.shapes:
+                    raise ViewError(f"{where}: pin {pin.name} has no shape")
+                macro.pins.append(pin)
+                pin, layer = None, None
+            elif words == ["END", cell]:
+                if pin is not None:
+                    raise ViewError(f"{where}: pin {pin.name} has no END")
+                if macro.size is None or macro.origin is None:
+                    raise ViewError(f"{where}: MACRO {cell} has no SIZE or ORIGIN")
+                return macro
+        except (IndexError, ValueError):
+            raise ViewError(f"{where}: unparsed line: {line.strip()}") from None
+    raise ViewError(f"{path}: no complete MACRO {cell}")
+
+
+def lef_pins(path, cell):
+    return [(pin.name, pin.direction) for pin in lef_macro(path, cell).pins]
 
 
 def symbol_pins(path):
