@@ -250,3 +250,28 @@ Common-mode glitch at the range edge
 ------------------------------------
 
 The mirrored switch band of the third cut did not lower the common-mode glitch of the settling record. At tt the extracted amplifier gives 8.2 mV (0 dB to 12 dB) and 6.8 mV (12 dB to 0 dB) in ``make settling`` at commit 55cfd14, against 7.5 and 6.5 mV at commit 5991995, while the network's switch nodes now match within 0.01 fF and the coupling of xp and xn to the range lines within 0.02 fF. The same record changed the nulling resistor and added the enable devices, so the difference has more than one cause, and it was not traced further. The glitch stays far inside the 25 mV band of the output common mode.
+
+Macro: the first landing of voutn
+---------------------------------
+
+The first draw of the macro failed LVS with voutp shorted to voutn. voutn landed at the height of the core's voutp track, which runs out to x = 29.7 um, and the landing crossed it. voutn now lands on a track of its own at y = 12.0 um.
+
+Macro: xp and xn on metal 3
+---------------------------
+
+The first runs of xp and xn from the network up to the input pair were metal 3 over the whole height of the core, and each took 14.9 fF between the blocks against the budget of 15 fF, most of it coupling to the core's metal 2 tracks below. They now pass under the core's vss bus on metal 3 and cross the rows on metal 4, which gives 9.51 and 9.54 fF (``make check-macro-wiring``).
+
+Macro: fill blocks
+------------------
+
+Drawing the kit's fill-block layers over the whole outline, so that a fill tool would keep out, made Magic's extraction lose every res_high_po of the network, and the LEF's obstructions broke into about 900 rectangles. The layers were removed. The LEF instead obstructs every metal over the whole outline through Magic's OBS_BBOX property, and no fill is drawn in the macro.
+
+Macro: the wiring between the blocks in the sign-off netlist
+------------------------------------------------------------
+
+The plan put the wiring between the blocks into circuits/pga.spice as capacitors, so that every bench of signoff/pga.toml would see it. The sign-off's lvs refuses a schematic that holds capacitors, even inside an instantiated subcircuit ("the schematic holds ideal elements, which can't be drawn"), and pga.spice is the schematic of the macro. The capacitors of circuits/pga_wiring.spice are instead added inside the network's extraction by ``make layout`` (``python3 -m pga.wiring attach``), and signoff/pga.toml simulates that netlist through the network's ``extracted`` key. Every row of signoff/pga.toml, the loop benches and the model bench among them, runs with it, and a fault built with ``make layout`` rebuilds it. The wiring took pm_dm at ss_hot_low from 60.63 to 60.41 degrees (``signoff sim signoff/pga.toml dm_loop --corner ss_hot_low``).
+
+Macro: pin directions in the LEF
+--------------------------------
+
+Magic's lef write gave every pin of the macro without a DIRECTION or USE, because ports read from GDS labels carry neither. layout/pga_lef.tcl now sets the class and use of each port before the LEF is written, with the values of the symbol and the Verilog stub, and the views test holds the four views to the same pins, order and directions.
