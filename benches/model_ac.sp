@@ -1,4 +1,4 @@
-* pga_ota open-loop response for the model fit, differential and common mode
+* pga_ota open-loop response for the model fit, differential mode, common mode and supply
 .include $ROOT/circuits/pga_ota.spice
 .include $ROOT/circuits/pga_feedback.spice
 .include $ROOT/benches/fixture.spice
@@ -35,7 +35,7 @@ voutmeasn coren voutn 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xp) v(xn) v(xota.o1p) v(xota.o1n) v(corep) v(coren) v(vcmcore) v(vcm) i(voutmeasp) i(voutmeasn) i(vinmeasp) i(vinmeasn)
+save v(xp) v(xn) v(xota.o1p) v(xota.o1n) v(corep) v(coren) v(vcmcore) v(vcm) v(vdd) i(voutmeasp) i(voutmeasn) i(vinmeasp) i(vinmeasn)
 foreach drive differential common output
   alterparam differential = 0
   alterparam common = 0
@@ -54,5 +54,23 @@ foreach drive differential common output
   let inputn = i(vinmeasn)
   wrdata model_ac_{$drive}.txt xp xn o1p o1n outp outn reference ip in inputp inputn
 end
+
+* supply, with every other drive off
+alterparam differential = 0
+alterparam common = 0
+alterparam output = 0
+reset
+alter @vdd[acmag] = 1
+ac dec 20 1 1g
+let o1p = v(xota.o1p)
+let o1n = v(xota.o1n)
+let outp = v(corep)
+let outn = v(coren)
+let reference = v(vdd)
+let ip = i(voutmeasp)
+let in = i(voutmeasn)
+let inputp = i(vinmeasp)
+let inputn = i(vinmeasn)
+wrdata model_ac_supply.txt xp xn o1p o1n outp outn reference ip in inputp inputn
 .endc
 .end

@@ -4,7 +4,7 @@
 module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, ena, vdd, vss);
     inout xp, xn, voutp, voutn, sensep, sensen, vcm, iref, ena, vdd, vss;
     electrical xp, xn, voutp, voutn, sensep, sensen, vcm, iref, ena, vdd, vss;
-    electrical o1p, o1n, zp, zn;
+    electrical o1p, o1n, zp, zn, lag1, lag2;
 
     // reference input
     parameter real r_reference = 6e4 from (0:inf);
@@ -12,6 +12,12 @@ module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, ena, 
 
     // enable, with the iref shunt that takes the reference while ena is low
     localparam real r_shunt = 1e3;
+
+    // with ena high and no current into iref, stage 1 floats up and turns the stage 2 sinking devices fully on
+    parameter real off_resistance = 100 from (0:inf);
+    // The pull-down fades out as the reference current rises to a tenth of the fitted one.
+    // The core was characterised only at zero and at the full reference current, not in between.
+    localparam real idle_share = 0.1;
 
     // input pair and stage 1
     parameter real input_capacitance = 1e-12 from [0:inf);
@@ -21,6 +27,7 @@ module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, ena, 
     parameter real stage1_level = 0.6;
     parameter real stage1_low_headroom = 0.1 from [0:inf);
     parameter real stage1_high_headroom = 0.1 from [0:inf);
+    parameter real tail_current = 1e-4 from (0:inf);
 
     // stage 2, the current sunk from the output as a cubic law in the stage 1 swing u and the output swing v
     parameter real stage2_current = 0;
@@ -59,7 +66,18 @@ module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, ena, 
     parameter real gm_cmfb = 4e-4 from [0:inf);
     parameter real supply_current = 1e-3 from [0:inf);
 
-    real switched, enabled, bias, room, powered, drive, differential, common_error;
+    // supply coupling into each stage 1 output and each output, from the step of vdd off its fitted level,
+    // from vdd less one lag of supply_time, and from the difference of the two lags
+    parameter real supply_level = 1.8 from (0:inf);
+    parameter real supply_time = 2e-8 from (0:inf);
+    parameter real supply_stage1 = 0;
+    parameter real supply_stage1_fast = 0;
+    parameter real supply_stage1_band = 0;
+    parameter real supply_output = 0;
+    parameter real supply_output_fast = 0;
+
+    real switched, enabled, share, idle, bias, room, powered, drive, differential, common_error, steer;
+    real supply_step, supply_fast, supply_band, supply_stage1_current, supply_output_current;
     real swing_p, swing_n, output_p, output_n, sink_p, sink_n, source_p, source_n;
 
     // Outside its fitted range the law is continued along its tangent plane at the edge.
@@ -131,7 +149,9 @@ module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, ena, 
         enabled = switched <= 0 ? 0 : (switched >= 1 ? 1 : switched * switched * (3 - 2 * switched));
 
         // every current of the model follows the current into iref, which the shunt takes while ena is low
-        bias = enabled * max(V(iref, vss), 0) / (r_reference * reference_current);
+        share = max(V(iref, vss), 0) / (r_reference * reference_current);
+        bias = enabled * share;
+        idle = share >= idle_share ? 0 : 1 - (share / idle_share) * (share / idle_share) * (3 - 2 * share / idle_share);
 
         // the stages run while the output keeps at least half of its fitted window between its two limits
         room = 2 * (V(vdd, vss) - limit_high_headroom - limit_low_headroom) / (output_high - output_low);
@@ -149,9 +169,10 @@ module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, ena, 
         I(xp, vss) <+ input_capacitance * ddt(V(xp, vss));
         I(xn, vss) <+ input_capacitance * ddt(V(xn, vss));
 
-        // stage 1 outputs, with the cmfb steering both alike
-        I(vss, o1p) <+ drive * (gm_stage1 * differential / 2 + gm_cmfb * common_error);
-        I(vss, o1n) <+ drive * (-gm_stage1 * differential / 2 + gm_cmfb * common_error);
+        // stage 1 outputs, the pair steering at most its tail current and the cmfb steering both alike
+        steer = tail_current / 2 * tanh(gm_stage1 * differential / tail_current);
+        I(vss, o1p) <+ drive * (steer + gm_cmfb * common_error);
+        I(vss, o1n) <+ drive * (-steer + gm_cmfb * common_error);
         I(o1p, vss) <+ swing_p / r_stage1 + c_stage1 * ddt(V(o1p, vss));
         I(o1n, vss) <+ swing_n / r_stage1 + c_stage1 * ddt(V(o1n, vss));
 
@@ -174,6 +195,23 @@ module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, ena, 
         source_n = stage2_pullup_current * (1 - loss(V(voutn, vdd) + limit_high_headroom, limit_high_scale, limit_high_knee));
         I(voutp, vss) <+ drive * (sink_p - source_p) + c_stage2 * ddt(V(voutp, vss));
         I(voutn, vss) <+ drive * (sink_n - source_n) + c_stage2 * ddt(V(voutn, vss));
+
+        // pull-down of the outputs without a reference current
+        I(voutp, vss) <+ enabled * powered * idle * V(voutp, vss) / off_resistance;
+        I(voutn, vss) <+ enabled * powered * idle * V(voutn, vss) / off_resistance;
+
+        // supply coupling, with vdd seen through two lags of supply_time
+        I(lag1, vss) <+ V(lag1, vss) - V(vdd, vss) + supply_time * ddt(V(lag1, vss));
+        I(lag2, vss) <+ V(lag2, vss) - V(lag1, vss) + supply_time * ddt(V(lag2, vss));
+        supply_step = V(vdd, vss) - supply_level;
+        supply_fast = V(vdd, lag1);
+        supply_band = V(lag1, lag2);
+        supply_stage1_current = supply_stage1 * supply_step + supply_stage1_fast * supply_fast + supply_stage1_band * supply_band;
+        supply_output_current = supply_output * supply_step + supply_output_fast * supply_fast;
+        I(vdd, o1p) <+ drive * supply_stage1_current;
+        I(vdd, o1n) <+ drive * supply_stage1_current;
+        I(vdd, voutp) <+ drive * supply_output_current;
+        I(vdd, voutn) <+ drive * supply_output_current;
 
         // reference resistance or shunt, and quiescent supply current
         I(iref, vss) <+ V(iref, vss) * (enabled / r_reference + (1 - enabled) / r_shunt);

@@ -15,7 +15,8 @@ from pga.waveform import WaveformError
 
 TARGET = "make model-cards"
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$")
-FIGURES = ("hd3_transistors_dbc", "hd3_model_dbc", "hd3_delta_db")
+FIGURES = ("hd3_transistors_dbc", "hd3_model_dbc", "hd3_delta_db", "slew_transistors_v_per_us", "slew_model_v_per_us",
+           "fit_error_supply")
 
 
 class CardError(ValueError):
@@ -92,8 +93,16 @@ def card(name, corner, parameters, figures, reach, version):
         f"* checked by hd3 at 1 Vppd ({p.output_level - 0.25:.3f} V to {p.output_level + 0.25:.3f} V at each output): "
         f"{figures['hd3_model_dbc']:.2f} dBc against {figures['hd3_transistors_dbc']:.2f} dBc on the transistors, "
         f"{figures['hd3_delta_db']:.2f} dB apart",
+        f"* tail current {p.tail_current * 1e6:.1f} uA, so that a 1.2 V step slews at {figures['slew_model_v_per_us']:.1f} V/us "
+        f"against {figures['slew_transistors_v_per_us']:.1f} V/us on the transistors",
+        f"* supply coupling fitted to the transistors' vdd to common-mode response within "
+        f"{figures['fit_error_supply'] * 100:.0f} % rms, open loop, up to twice the unity-gain frequency",
+        f"* holds at {name} only, because the law, the limits and the coupling all move with process, supply and "
+        "temperature; take the card of the deck's own corner",
         "* needs the compiled model, loaded by pre_osdi before the circuit is read",
         "* ena low stops both stages, shunts iref and leaves the outputs high impedance, as in the core",
+        f"* ena high with no current into iref pulls each output to vss through {p.off_resistance:.0f} ohm, as the core's "
+        "stage 2 does with stage 1 floating up",
         f".subckt pga_ota {model.PORTS}",
         f"nmacro {model.PORTS} {model_name}",
         ".ends pga_ota",

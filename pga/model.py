@@ -2,17 +2,17 @@ import argparse
 import os
 import re
 import sys
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 from pga import measure
 from pga.measure import MeasurementError
 from pga.spice import SimulationError, run_deck
 from pga.post import report, third_harmonic
-from pga.waveform import WaveformError, read_table
+from pga.waveform import WaveformError, read_table, require_span
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "pga_ota.osdi"
@@ -22,6 +22,7 @@ PORTS = "xp xn voutp voutn sensep sensen vcm iref ena vdd vss"
 # added loads and currents of benches/model_dc.sp, each traced by a ramp up, down and back to zero
 DC_RUNS = [(load, inject) for load in ("1e12", "4e3") for inject in ("-40e-6", "0", "40e-6")]
 AC_RUNS = ("differential", "common", "output")
+SUPPLY_RUN = "supply"
 
 # the stage 2 law: its coefficients and the powers of the stage 1 swing u and output swing v that they multiply
 STAGE2_TERMS = [("stage2_current", 0, 0), ("gm_stage2", 1, 0), ("output_conductance", 0, 1),
@@ -38,6 +39,21 @@ LIMIT_FLOOR = 10.0
 LEAST_FLOOR = 1e-9
 # the floor of the sinking current has a knee of a tenth of the pull-up current, as in models/pga_ota.va
 FLOOR_KNEE = 0.1
+
+# the input edge of benches/model_tran.sp, and the band about the final output that ends the recovery
+STEP_EDGE = 50e-9
+STEP_STOP = 400e-9
+RECOVERY_BAND = 0.1
+IDLE_STOP = 1e-6
+# The tail current is refined on the model until its slew is within SLEW_TOLERANCE of the core's, in at most
+# SLEW_RUNS runs. Slew is not proportional to the tail current, because the tanh of stage 1 leaves the
+# small-signal part of the step unchanged.
+SLEW_TOLERANCE = 0.01
+SLEW_RUNS = 5
+# supply lag time constants tried before the refinement
+SUPPLY_TIMES = np.geomspace(1e-9, 1e-6, 61)
+# the stage 1 outputs count for less than the outputs in the supply fit
+SUPPLY_STAGE1_WEIGHT = 0.3
 
 # Ranges of the fitted and read values, outside which the fit is refused. The Miller capacitor and the nulling
 # resistor are effective values of the two-pole model: c_miller_effective takes in the stage 2 gate-drain and wiring
@@ -57,6 +73,10 @@ RANGES = {
     "r_reference": (10e3, 500e3),
     "reference_current": (1e-6, 100e-6),
     "supply_current": (0.3e-3, 3e-3),
+    "tail_current": (20e-6, 1e-3),
+    "off_resistance": (5.0, 20e3),
+    "supply_level": (1.0, 2.5),
+    "supply_time": (1e-10, 1e-5),
     "stage1_low_headroom": (0.0, 0.5),
     "stage1_high_headroom": (0.0, 0.5),
     "limit_low_headroom": (0.2, 1.0),
@@ -83,6 +103,7 @@ class Parameters:
     stage1_level: float
     stage1_low_headroom: float
     stage1_high_headroom: float
+    tail_current: float
     stage2_current: float
     gm_stage2: float
     r_stage2: float
@@ -110,6 +131,14 @@ class Parameters:
     r_zero_effective: float
     gm_cmfb: float
     supply_current: float
+    off_resistance: float
+    supply_level: float
+    supply_time: float
+    supply_stage1: float
+    supply_stage1_fast: float
+    supply_stage1_band: float
+    supply_output: float
+    supply_output_fast: float
 
     def card(self, name):
         values = " ".join(f"{field.name}={getattr(self, field.name):.9g}" for field in fields(self))
@@ -314,6 +343,82 @@ def common_response(parameters, frequency, load):
     return gcm * (gm2 - miller) / ((stage2 + miller) * (stage1 + miller) + (miller + gcm) * (gm2 - miller))
 
 
+def _common_matrix(parameters, frequency, load):
+    """Node matrix of the common-mode half circuit, stage 1 output first, with load on each output."""
+    stage1, miller, stage2 = _admittances(parameters, frequency, load)
+    return (stage1 + miller, -(miller + parameters.gm_cmfb), parameters.gm_stage2 - miller, stage2 + miller)
+
+
+def injected(parameters, frequency, load, into_stage1, into_output):
+    """Common mode of the stage 1 output and of the core output under currents injected into both nodes."""
+    a, b, c, d = _common_matrix(parameters, frequency, load)
+    determinant = a * d - b * c
+    return (into_stage1 * d - b * into_output) / determinant, (a * into_output - c * into_stage1) / determinant
+
+
+def supply_shapes(frequency, time):
+    """vdd less one lag, and the difference of the first lag and the second, per volt on vdd."""
+    lag = 1 / (1 + 2j * np.pi * np.asarray(frequency, dtype=float) * time)
+    return 1 - lag, lag * (1 - lag)
+
+
+def supply_response(parameters, frequency, load):
+    """Common mode of the stage 1 output and of the core output per volt on vdd, with load on each output."""
+    p = parameters
+    fast, band = supply_shapes(frequency, p.supply_time)
+    into_stage1 = p.supply_stage1 + p.supply_stage1_fast * fast + p.supply_stage1_band * band
+    into_output = p.supply_output + p.supply_output_fast * fast
+    return injected(p, frequency, load, into_stage1, into_output)
+
+
+SUPPLY_GAINS = ["supply_stage1", "supply_stage1_fast", "supply_stage1_band", "supply_output", "supply_output_fast"]
+
+
+def _supply_gains(parameters, frequency, load, stage1, output, time):
+    """The five supply gains at one lag time, by linear least squares on the relative error of both responses."""
+    fast, band = supply_shapes(frequency, time)
+    one = np.ones(frequency.size)
+    columns_stage1, columns_output = [], []
+    for shape in (one, fast, band):
+        response = injected(parameters, frequency, load, shape, 0.0)
+        columns_stage1.append(response[0])
+        columns_output.append(response[1])
+    for shape in (one, fast):
+        response = injected(parameters, frequency, load, 0.0, shape)
+        columns_stage1.append(response[0])
+        columns_output.append(response[1])
+    weight = SUPPLY_STAGE1_WEIGHT
+    matrix = np.vstack([np.column_stack(columns_output) / np.abs(output)[:, None],
+                        weight * np.column_stack(columns_stage1) / np.abs(stage1)[:, None]])
+    target = np.concatenate([output / np.abs(output), weight * stage1 / np.abs(stage1)])
+    matrix, target = np.vstack([matrix.real, matrix.imag]), np.concatenate([target.real, target.imag])
+    scale = np.linalg.norm(matrix, axis=0)
+    solution, *_ = np.linalg.lstsq(matrix / scale, target, rcond=None)
+    gains = solution / scale
+    return gains, float(np.sqrt(np.mean((matrix @ gains - target) ** 2)))
+
+
+def fit_supply(frequency, stage1, output, load, known):
+    """supply_time and the five supply gains from the common mode of the stage 1 output and of the core output
+    per volt on vdd, with load the common-mode admittance on each output and known the common-mode loop.
+
+    The gains are linear once the lag time is set, so the time is searched on a grid and then refined."""
+    frequency, stage1, output = (np.asarray(vector) for vector in (frequency, stage1, output))
+    if not frequency.size == stage1.size == output.size == np.size(load) or frequency.size < 20:
+        raise FitError(f"{frequency.size} points are too few for the supply fit, or the responses differ in length")
+    if np.any(stage1 == 0) or np.any(output == 0):
+        raise FitError("the supply run shows no response at some frequencies (was vdd driven?)")
+    parameters = _Namespace(known)
+    errors = [_supply_gains(parameters, frequency, load, stage1, output, time)[1] for time in SUPPLY_TIMES]
+    best = int(np.argmin(errors))
+    low, high = np.log(SUPPLY_TIMES[max(best - 1, 0)]), np.log(SUPPLY_TIMES[min(best + 1, SUPPLY_TIMES.size - 1)])
+    found = minimize_scalar(lambda log_time: _supply_gains(parameters, frequency, load, stage1, output, np.exp(log_time))[1],
+                            bounds=(low, high), method="bounded", options={"xatol": 1e-4})
+    time = float(np.exp(found.x))
+    gains, error = _supply_gains(parameters, frequency, load, stage1, output, time)
+    return {"supply_time": time, **dict(zip(SUPPLY_GAINS, map(float, gains)))}, error
+
+
 def two_poles(parameters, load_capacitance):
     """The dominant and non-dominant pole of the differential half circuit with a capacitive load, in Hz.
 
@@ -403,6 +508,63 @@ def read_ac(folder):
     return tables
 
 
+def read_supply(folder):
+    names = ["frequency", "xp", "xn", "o1p", "o1n", "outp", "outn", "reference", "ip", "in", "inputp", "inputn"]
+    return read_table(Path(folder) / f"model_ac_{SUPPLY_RUN}.txt", names)
+
+
+def read_step(folder):
+    path = Path(folder) / "model_tran_step.txt"
+    table = read_table(path, ["time", "differential", "common"])
+    require_span(path, table["time"], 0, STEP_STOP)
+    return table
+
+
+def read_idle(folder):
+    path = Path(folder) / "model_tran_idle.txt"
+    table = read_table(path, ["time", "outp", "outn", "ip", "in", "supply"])
+    require_span(path, table["time"], 0, IDLE_STOP)
+    return table
+
+
+def step_response(time, differential, edge=STEP_EDGE, band=RECOVERY_BAND):
+    """Slew rate in V/s, the steepest slope of the differential output after the edge, and the recovery time in s,
+    from the edge to the last time the output lies farther than band from its final value."""
+    time, differential = np.asarray(time, dtype=float), np.asarray(differential, dtype=float)
+    if time.size != differential.size or time.size < 16 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the step waveform is too short, its vectors differ in length or its time axis is not increasing")
+    after = time >= edge
+    if np.count_nonzero(after) < 16 or np.count_nonzero(~after) < 2:
+        raise MeasurementError(f"the step waveform does not span the edge at {edge:.4g} s")
+    final = differential[-1]
+    if abs(final - differential[0]) < 2 * band:
+        raise MeasurementError(f"the output moves by {abs(final - differential[0]):.3g} V, too little for a step "
+                               f"measured to {band:g} V")
+    # the final value must already hold over the last tenth of the run
+    tail = time >= time[0] + 0.9 * (time[-1] - time[0])
+    if np.ptp(differential[tail]) > 0.01 * band:
+        raise MeasurementError("the output has not settled by the end of the step run")
+    slope = np.abs(np.gradient(differential, time))[after]
+    outside = np.nonzero(np.abs(differential - final) > band)[0]
+    last = outside[-1]
+    error = np.abs(differential - final)
+    share = (error[last] - band) / (error[last] - error[last + 1])
+    recovered = time[last] + share * (time[last + 1] - time[last])
+    return float(slope.max()), float(recovered - edge)
+
+
+def idle_resistance(table):
+    """Resistance from each output to vss with no reference current, from the settled end of the idle run."""
+    resistances = []
+    for side in "pn":
+        level, current = table[f"out{side}"][-1], -table[f"i{side}"][-1]
+        if not (level > 0 and current > 0):
+            raise FitError(f"with no reference current, out{side} sits at {level:.4g} V and the core sinks "
+                           f"{current:.4g} A from it, where a pull-down to vss was expected")
+        resistances.append(level / current)
+    return float(np.mean(resistances))
+
+
 def side_points(tables, stage1_level, output_level):
     """Stage 1 swing, output swing and current into the loads of both sides of every trace, one array each."""
     swing, output, current = [], [], []
@@ -449,7 +611,8 @@ def fit_dc(tables):
     stage1 = np.concatenate([table[f"o1{side}"] for table in tables for side in "pn"])
     values |= {
         "r_reference": reference_level / reference_current, "reference_current": reference_current,
-        "supply_current": supply_current, "stage1_level": stage1_level, "output_level": output_level,
+        "supply_current": supply_current, "supply_level": high_rail - low_rail,
+        "stage1_level": stage1_level, "output_level": output_level,
         "stage1_low_headroom": stage1.min() - low_rail, "stage1_high_headroom": high_rail - stage1.max(),
         "limit_high_headroom": high_rail - output_level - values["output_high"],
         "limit_low_headroom": output_level + values["output_low"] - low_rail,
@@ -496,11 +659,69 @@ def fit_ac(tables, values, c_stage2):
     return (linear, {"differential_fit_error": differential_error, "common_fit_error": common_error, "unity_gain_hz": unity})
 
 
+def fit_supply_run(common, supply, known, unity):
+    """The supply coupling from the supply run, with the loads of the common-mode run and known the rest of the model."""
+    frequency = supply["frequency"]
+    if frequency.size != common["frequency"].size or not np.allclose(frequency, common["frequency"]):
+        raise FitError("the supply and common-mode runs were swept at different frequencies")
+    load = (common["ip"] + common["in"]) / (common["outp"] + common["outn"])
+    stage1 = (supply["o1p"] + supply["o1n"]) / 2 / supply["reference"]
+    output = (supply["outp"] + supply["outn"]) / 2 / supply["reference"]
+    band = frequency <= FIT_ABOVE_UNITY * unity
+    coupling, error = fit_supply(frequency[band], stage1[band], output[band], load[band], known)
+    check_ranges(coupling)
+    return coupling, {"supply_fit_error": error}
+
+
+def fit_large_signal(step, idle, c_miller_effective):
+    """First tail current, from the core's slew across the Miller capacitor, and the resistance of the outputs
+    with no reference current."""
+    slew, recovery = step_response(step["time"], step["differential"])
+    values = {"tail_current": slew * c_miller_effective, "off_resistance": idle_resistance(idle)}
+    check_ranges(values)
+    return values, {"slew_transistors": slew, "recovery_transistors": recovery}
+
+
 def fit(folder, c_stage2):
-    """Macromodel parameters from the dc and ac runs of the core in folder, with c_stage2 read from its netlist."""
+    """Macromodel parameters from the dc, ac and transient runs of the core in folder, with c_stage2 read from its
+    netlist. The tail current is only a first value here, which refine_tail_current sets on the model."""
     values, quality = fit_dc(read_dc(folder))
-    linear, linear_quality = fit_ac(read_ac(folder), values, c_stage2)
-    return Parameters(**values, **linear), quality | linear_quality
+    ac = read_ac(folder)
+    linear, linear_quality = fit_ac(ac, values, c_stage2)
+    coupling, coupling_quality = fit_supply_run(ac[1], read_supply(folder), values | linear, linear_quality["unity_gain_hz"])
+    large, large_quality = fit_large_signal(read_step(folder), read_idle(folder), linear["c_miller_effective"])
+    parameters = Parameters(**values, **linear, **coupling, **large)
+    return parameters, quality | linear_quality | coupling_quality | large_quality
+
+
+def refine_tail_current(parameters, target, simulate):
+    """The parameters with the tail current that gives the model the core's slew, target in V/s.
+
+    simulate runs the step on the model and gives its slew. Each new value comes from the last two runs by a
+    secant in the logarithms, the first from a square-law guess."""
+    tried = []
+    tail = parameters.tail_current
+    for _ in range(SLEW_RUNS):
+        slew = simulate(replace(parameters, tail_current=tail))
+        if not slew > 0:
+            raise FitError(f"the model's step gave a slew of {slew:.4g} V/s")
+        tried.append((np.log(tail), np.log(slew)))
+        if abs(slew / target - 1) <= SLEW_TOLERANCE:
+            refined = replace(parameters, tail_current=tail)
+            check_ranges({"tail_current": tail})
+            return refined, slew
+        if len(tried) == 1:
+            tail *= (target / slew) ** 2
+            continue
+        (tail_a, slew_a), (tail_b, slew_b) = tried[-2:]
+        if slew_b == slew_a:
+            break
+        tail = float(np.exp(tail_b + (np.log(target) - slew_b) * (tail_b - tail_a) / (slew_b - slew_a)))
+        if not RANGES["tail_current"][0] <= tail <= RANGES["tail_current"][1]:
+            break
+    raise FitError(f"the model's slew did not come within {SLEW_TOLERANCE * 100:g} % of the core's "
+                   f"{target / 1e6:.4g} V/us in {len(tried)} runs (the last, {np.exp(tried[-1][1]) / 1e6:.4g} V/us "
+                   f"at a tail current of {np.exp(tried[-1][0]) * 1e6:.4g} uA)")
 
 
 # the output node's capacitance in the netlist
@@ -633,9 +854,9 @@ def macromodel_cells(folder, netlist, parameters):
 
 
 def characterise(folder, header, netlist):
-    """Runs the dc and ac decks on the sign-off netlist in folder and fits the macromodel to them."""
+    """Runs the dc, ac and transient decks on the sign-off netlist in folder and fits the macromodel to them."""
     cells = [f".include {netlist}"]
-    for bench in ("benches/model_dc.sp", "benches/model_ac.sp"):
+    for bench in ("benches/model_dc.sp", "benches/model_ac.sp", "benches/model_tran.sp"):
         run_deck(deck(bench, header, cells), folder, Path(bench).stem)
     return fit(folder, output_capacitance(Path(netlist).read_text()))
 
@@ -673,9 +894,30 @@ def compiled_model():
     return OSDI
 
 
+def model_slew(folder, header, network, osdi):
+    """A function that runs the step on the model with given parameters, each run in a folder of its own,
+    and gives its slew."""
+    runs = []
+
+    def simulate(parameters):
+        run = Path(folder) / f"run{len(runs) + 1}"
+        runs.append(run)
+        cells = [f".include {network}", *model_lines(parameters)]
+        run_checked(deck("benches/model_tran.sp", header, cells, osdi), run, "model_tran")
+        table = read_step(run)
+        return step_response(table["time"], table["differential"])[0]
+
+    return simulate
+
+
 def fitted_core(folder, header, netlist):
     """Fits the macromodel to the core in folder/fit, keeps its card in folder, prints the fit and gives its lines."""
+    osdi = compiled_model()
     parameters, quality = characterise(folder / "fit", header, netlist)
+    core = macromodel_cells(folder, netlist, parameters)
+    network = folder / "network.spice"
+    parameters, slew = refine_tail_current(parameters, quality["slew_transistors"],
+                                           model_slew(folder / "slew", header, network, osdi))
     core = macromodel_cells(folder, netlist, parameters)
     (folder / "pga_ota_model.spice").write_text("\n".join(model_lines(parameters)) + "\n")
     print(f"fit: {parameters.card('pga_ota_fitted')}")
@@ -684,6 +926,10 @@ def fitted_core(folder, header, netlist):
     report("fit_error_limit_low", quality["limit_low_error"])
     report("fit_error_differential", quality["differential_fit_error"])
     report("fit_error_common", quality["common_fit_error"])
+    report("fit_error_supply", quality["supply_fit_error"])
+    report("slew_transistors_v_per_us", quality["slew_transistors"] / 1e6)
+    report("slew_model_v_per_us", slew / 1e6)
+    report("recovery_transistors_ns", quality["recovery_transistors"] * 1e9)
     sys.stdout.flush()
     return parameters, core
 

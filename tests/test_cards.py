@@ -7,7 +7,8 @@ from pga import cards, model
 from test_model import TYPICAL
 
 CORNER = {"name": "ss_cold", "process": "ss", "vdd": 1.7, "temp": -40, "res": "high", "cap": "high"}
-FIGURES = "hd3_transistors_dbc = -98.1381\nhd3_model_dbc = -96.4939\nhd3_delta_db = 1.64417\n"
+FIGURES = ("hd3_transistors_dbc = -98.1381\nhd3_model_dbc = -96.4939\nhd3_delta_db = 1.64417\n"
+           "slew_transistors_v_per_us = 45.2\nslew_model_v_per_us = 45.5\nfit_error_supply = 0.046\n")
 
 
 def run_folder(tmp_path, figures=FIGURES, card=None):
@@ -36,11 +37,13 @@ def test_card_wraps_the_fitted_model(tmp_path):
     assert "at commit abc1234" in lines[1] and "--corner ss_cold" in lines[1]
     assert "0.600 V to 1.200 V" in text and "0.040 V and 1.760 V" in text
     assert "-96.49 dBc against -98.14 dBc" in text and "1.64 dB apart" in text
+    assert "130.0 uA" in text and "45.5 V/us against 45.2 V/us" in text and "within 5 % rms" in text
+    assert "holds at ss_cold only" in text and "80 ohm" in text
 
 
 def test_unchecked_card_is_refused(tmp_path):
     folder = run_folder(tmp_path, figures="hd3_transistors_dbc = -98.1\n")
-    with pytest.raises(cards.CardError, match="hd3_model_dbc, hd3_delta_db"):
+    with pytest.raises(cards.CardError, match="hd3_model_dbc, hd3_delta_db, slew_transistors_v_per_us"):
         cards.printed(folder / "command.log", cards.FIGURES)
 
 

@@ -19,12 +19,14 @@ LAW = {"stage2_current": -3e-5, "gm_stage2": 2.9e-3, "r_stage2": 19e3,
 TYPICAL = model.Parameters(
     r_reference=68e3, reference_current=10e-6,
     input_capacitance=0.6e-12, gm_stage1=0.96e-3, r_stage1=1.3e6, c_stage1=0.48e-12, stage1_level=0.83,
-    stage1_low_headroom=0.08, stage1_high_headroom=0.08,
+    stage1_low_headroom=0.08, stage1_high_headroom=0.08, tail_current=0.13e-3,
     **LAW, stage2_pullup_current=0.38e-3, c_stage2=0.12e-12, output_level=0.9,
     swing_low=-0.065, swing_high=0.055, output_low=-0.3, output_high=0.3,
     limit_low_headroom=0.6, limit_low_scale=4.7e-4, limit_low_knee=0.067,
     limit_high_headroom=0.6, limit_high_scale=2.7e-4, limit_high_knee=0.066,
-    c_miller_effective=2e-12, r_zero_effective=170, gm_cmfb=0.34e-3, supply_current=1.1e-3)
+    c_miller_effective=2e-12, r_zero_effective=170, gm_cmfb=0.34e-3, supply_current=1.1e-3, off_resistance=80,
+    supply_level=1.8, supply_time=20e-9, supply_stage1=-2e-7, supply_stage1_fast=8e-5, supply_stage1_band=-8e-5,
+    supply_output=3.2e-5, supply_output_fast=1.1e-4)
 VDD = 1.8
 
 # the law and the limits of stage 2 fitted at ss_cold to the extracted core
