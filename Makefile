@@ -94,6 +94,19 @@ model-cards: layout model
 	done
 	$(PYTHON) -m pga.cards --config signoff/pga.toml --runs build/cards --corners $(CORNERS) --out models
 
+# each committed card against the extracted core at its own corner, outside make check; a corner that fails
+# stops the record, because every figure of the table needs both netlists
+.PHONY: model-check
+model-check: layout model
+	rm -rf build/records/model_check
+	@for corner in $(CORNERS); do \
+	  echo "signoff sim sim/model_check.toml model_check --corner $$corner"; \
+	  $(SIGNOFF) sim sim/model_check.toml model_check --corner $$corner --out build/records/model_check/$$corner \
+	    || echo "model-check: the run at $$corner failed"; \
+	done
+	$(PYTHON) -m pga.model_check collect build/records/model_check --corners $(CORNERS) \
+	  --csv doc/records/model_check.csv --rst doc/records/model_check.rst
+
 # the model's tests run the compiled model in ngspice
 test: gmid model
 	$(PYTHON) -m pytest -q tests

@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from pga import model
+from pga.measure import MeasurementError
 from pga.model import FitError
-from pga.waveform import WaveformError
+from pga.waveform import WaveformError, read_table
 
 CASES = Path(__file__).parent / "cases" / "model"
 
@@ -288,6 +289,106 @@ def test_common_loop_reads_back():
     assert gm_cmfb == pytest.approx(TYPICAL.gm_cmfb, rel=1e-4)
 
 
+# supply coupling
+
+def test_supply_coupling_reads_back():
+    frequency = np.logspace(0, 8, 161)
+    load = 1 / 11.5e3 + 2j * np.pi * frequency * 2e-12
+    stage1, output = model.supply_response(TYPICAL, frequency, load)
+    known = dataclasses.asdict(TYPICAL)
+    fitted, error = model.fit_supply(frequency, stage1, output, load, known)
+    assert error < 1e-5
+    for name in ["supply_time", *model.SUPPLY_GAINS]:
+        assert fitted[name] == pytest.approx(getattr(TYPICAL, name), rel=1e-3), name
+
+
+def test_supply_coupling_is_zero_at_dc_off_its_lags():
+    fast, band = model.supply_shapes(np.array([0.0, 1e12]), 20e-9)
+    assert fast[0] == 0 and band[0] == 0
+    assert abs(fast[1] - 1) < 1e-3 and abs(band[1]) < 1e-3
+
+
+def test_supply_fit_needs_a_response():
+    frequency = np.logspace(0, 8, 161)
+    load = np.full(frequency.size, 1 / 11.5e3)
+    with pytest.raises(FitError, match="no response"):
+        model.fit_supply(frequency, np.zeros(frequency.size), np.zeros(frequency.size), load, dataclasses.asdict(TYPICAL))
+    with pytest.raises(FitError, match="too few"):
+        model.fit_supply(frequency[:5], np.ones(5), np.ones(5), load[:5], dataclasses.asdict(TYPICAL))
+
+
+def test_supply_run_of_another_sweep_fails():
+    table = {"frequency": np.logspace(0, 8, 161)}
+    with pytest.raises(FitError, match="different frequencies"):
+        model.fit_supply_run({"frequency": np.logspace(0, 8, 81)}, table, dataclasses.asdict(TYPICAL), 70e6)
+
+
+# slew and the unbiased outputs
+
+def test_step_reads_back():
+    table = model.read_step(CASES / "step")
+    slew, recovery = model.step_response(table["time"], table["differential"])
+    # the case slews at 50 V/us to 0.3 V from its final value, then settles with a 6 ns time constant
+    assert slew == pytest.approx(50e6, rel=1e-6)
+    assert recovery == pytest.approx(18e-9 + 6e-9 * np.log(3), abs=0.1e-9)
+
+
+def test_step_cut_short_fails():
+    with pytest.raises(WaveformError, match="truncated"):
+        model.read_step(CASES / "step_short")
+
+
+def test_step_that_has_not_settled_fails():
+    table = model.read_step(CASES / "step")
+    time, differential = table["time"], table["differential"].copy()
+    differential[time > 380e-9] -= 0.01
+    with pytest.raises(MeasurementError, match="not settled"):
+        model.step_response(time, differential)
+    with pytest.raises(MeasurementError, match="too little"):
+        model.step_response(time, 0.1 * table["differential"])
+
+
+def test_empty_or_garbled_step_fails(tmp_path):
+    path = tmp_path / "model_tran_step.txt"
+    path.write_text("")
+    with pytest.raises(WaveformError, match="empty"):
+        model.read_step(tmp_path)
+    path.write_text(" time differential common\n 0 0 0.9\n 1e-9 slewing 0.9\n")
+    with pytest.raises(WaveformError, match="not a number"):
+        model.read_step(tmp_path)
+    path.unlink()
+    with pytest.raises(WaveformError, match="no such waveform"):
+        model.read_step(tmp_path)
+
+
+def test_idle_resistance_reads_back():
+    assert model.idle_resistance(model.read_idle(CASES / "idle")) == pytest.approx((3.156e-3 + 3.160e-3) / 2 / 3.99e-5)
+
+
+def test_idle_outputs_that_source_current_fail():
+    with pytest.raises(FitError, match="pull-down to vss was expected"):
+        model.idle_resistance(model.read_idle(CASES / "idle_sourcing"))
+
+
+def test_tail_current_meets_the_slew():
+    # a slew that follows the square root of the tail current, as a soft limit does
+    runs = []
+
+    def simulate(parameters):
+        runs.append(parameters.tail_current)
+        return 45e6 * np.sqrt(parameters.tail_current / 0.1e-3)
+
+    refined, slew = model.refine_tail_current(TYPICAL, 50.9e6, simulate)
+    assert slew == pytest.approx(50.9e6, rel=model.SLEW_TOLERANCE)
+    assert refined.tail_current == pytest.approx(0.1e-3 * (50.9 / 45) ** 2, rel=2 * model.SLEW_TOLERANCE)
+    assert len(runs) <= model.SLEW_RUNS and refined.gm_stage1 == TYPICAL.gm_stage1
+
+
+def test_tail_current_that_cannot_meet_the_slew_fails():
+    with pytest.raises(FitError, match="did not come within"):
+        model.refine_tail_current(TYPICAL, 50.9e6, lambda parameters: 30e6)
+
+
 # netlists and traces
 
 def test_output_capacitance_reads_the_output_node():
@@ -420,3 +521,61 @@ def test_model_needs_supply_and_reference(tmp_path):
               if line.startswith(("v(voutp)", "v(voutn)"))}
     # driven far past full scale, the outputs stop inside the rails
     assert -0.01 < levels["v(voutp)"] < 0.1 and 1.7 < levels["v(voutn)"] < 1.81
+
+
+LINEAR_DECK = """* macromodel in a resistive 12 dB loop, its supply response and its outputs without a reference current
+.include card.spice
+.param reference=10u
+vdd vdd 0 1.8 ac 1
+vss vss 0 0
+iref 0 iref {reference}
+vcm vcm 0 0.9
+vena ena 0 1.8
+vinp inp 0 0.9
+vinn inn 0 0.9
+r1p inp xp 2.3k
+r1n inn xn 2.3k
+rfp voutp xp 9.2k
+rfn voutn xn 9.2k
+cloadp voutp 0 2p
+cloadn voutn 0 2p
+x1 xp xn voutp voutn voutp voutn vcm iref ena vdd vss pga_ota
+.control
+pre_osdi OSDI
+set wr_singlescale
+set wr_vecnames
+ac dec 1 1k 10meg
+let common = (v(voutp) + v(voutn)) / 2
+wrdata supply.txt common
+alterparam reference = 0
+reset
+op
+print v(voutp) v(voutn) i(vdd)
+.endc
+.end
+"""
+
+
+def test_model_follows_its_supply_response_and_pulls_down_without_reference(tmp_path):
+    if not model.OSDI.is_file():
+        pytest.fail(f"{model.OSDI} is missing (make model compiles it)")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path")
+    # a linear stage 2 with no offset, so that the operating point lies at the origin of the law
+    linear = dataclasses.replace(TYPICAL, stage2_current=0, **{name: 0 for name, a, b in model.STAGE2_TERMS if a + b > 1})
+    (tmp_path / "card.spice").write_text("\n".join(model.model_lines(linear)) + "\n")
+    (tmp_path / "run.sp").write_text(LINEAR_DECK.replace("OSDI", str(model.OSDI)))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and "rror" not in log and "unrecognized parameter" not in log, log
+    table = read_table(tmp_path / "supply.txt", ["frequency", "common"])
+    frequency = table["frequency"]
+    s = 2j * np.pi * frequency
+    load = 1 / (9.2e3 + 1 / (1 / 2.3e3 + s * linear.input_capacitance)) + s * 2e-12
+    expected = model.supply_response(linear, frequency, load)[1]
+    assert np.allclose(table["common"], expected, rtol=1e-3, atol=0), (table["common"], expected)
+    levels = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in log.splitlines()
+              if line.startswith(("v(voutp)", "v(voutn)", "i(vdd)"))}
+    pulled = 0.9 * linear.off_resistance / (linear.off_resistance + 11.5e3)
+    assert levels["v(voutp)"] == pytest.approx(pulled, rel=1e-3) and levels["v(voutn)"] == pytest.approx(pulled, rel=1e-3)
+    assert abs(levels["i(vdd)"]) < 1e-12
