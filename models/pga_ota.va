@@ -62,8 +62,9 @@ module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, ena, 
     parameter real c_miller_effective = 2e-12 from (0:inf);
     parameter real r_zero_effective = 200 from (0:inf);
 
-    // common-mode loop and supply
+    // common-mode loop, whose sense resistors join sensep and sensen whether or not the core runs
     parameter real gm_cmfb = 4e-4 from [0:inf);
+    parameter real sense_resistance = 1e5 from (0:inf];
     parameter real supply_current = 1e-3 from [0:inf);
 
     // supply coupling into each stage 1 output and each output, from the step of vdd off its fitted level,
@@ -195,6 +196,9 @@ module pga_ota_macromodel(xp, xn, voutp, voutn, sensep, sensen, vcm, iref, ena, 
         source_n = stage2_pullup_current * (1 - loss(V(voutn, vdd) + limit_high_headroom, limit_high_scale, limit_high_knee));
         I(voutp, vss) <+ drive * (sink_p - source_p) + c_stage2 * ddt(V(voutp, vss));
         I(voutn, vss) <+ drive * (sink_n - source_n) + c_stage2 * ddt(V(voutn, vss));
+
+        // sense resistors
+        I(sensep, sensen) <+ V(sensep, sensen) / sense_resistance;
 
         // pull-down of the outputs without a reference current
         I(voutp, vss) <+ enabled * powered * idle * V(voutp, vss) / off_resistance;

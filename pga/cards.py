@@ -100,7 +100,8 @@ def card(name, corner, parameters, figures, reach, version):
         f"* holds at {name} only, because the law, the limits and the coupling all move with process, supply and "
         "temperature; take the card of the deck's own corner",
         "* needs the compiled model, loaded by pre_osdi before the circuit is read",
-        "* ena low stops both stages, shunts iref and leaves the outputs high impedance, as in the core",
+        f"* ena low stops both stages, shunts iref and leaves only the sense resistors ({p.sense_resistance / 1e3:.0f} kohm) "
+        "between the outputs, as in the core",
         f"* ena high with no current into iref pulls each output to vss through {p.off_resistance:.0f} ohm, as the core's "
         "stage 2 does with stage 1 floating up",
         f".subckt pga_ota {model.PORTS}",

@@ -70,6 +70,7 @@ RANGES = {
     "c_miller_effective": (1.2e-12, 3.2e-12),
     "r_zero_effective": (30.0, 2400.0),
     "gm_cmfb": (20e-6, 5e-3),
+    "sense_resistance": (20e3, 500e3),
     "r_reference": (10e3, 500e3),
     "reference_current": (1e-6, 100e-6),
     "supply_current": (0.3e-3, 3e-3),
@@ -130,6 +131,7 @@ class Parameters:
     c_miller_effective: float
     r_zero_effective: float
     gm_cmfb: float
+    sense_resistance: float
     supply_current: float
     off_resistance: float
     supply_level: float
@@ -318,8 +320,9 @@ def _admittances(parameters, frequency, load):
 
 
 def differential_response(parameters, frequency, load):
-    """Stage 1 output and core output per volt of differential input, with load the admittance on each output."""
-    stage1, miller, stage2 = _admittances(parameters, frequency, load)
+    """Stage 1 output and core output per volt of differential input, with load the admittance on each output.
+    The sense resistors between the outputs count twice in the differential half circuit."""
+    stage1, miller, stage2 = _admittances(parameters, frequency, load + 2 / parameters.sense_resistance)
     gm2 = parameters.gm_stage2
     determinant = (stage1 + miller) * (stage2 + miller) + miller * (gm2 - miller)
     inner = parameters.gm_stage1 * (stage2 + miller) / determinant
@@ -329,7 +332,7 @@ def differential_response(parameters, frequency, load):
 
 def output_response(parameters, frequency):
     """Core output impedance, and stage 1 output per volt at the core output, under a current pushed into the output."""
-    stage1, miller, stage2 = _admittances(parameters, frequency, 0.0)
+    stage1, miller, stage2 = _admittances(parameters, frequency, 2 / parameters.sense_resistance)
     gm2 = parameters.gm_stage2
     determinant = (stage1 + miller) * (stage2 + miller) + miller * (gm2 - miller)
     return (stage1 + miller) / determinant, miller / (stage1 + miller)
@@ -428,7 +431,7 @@ def two_poles(parameters, load_capacitance):
     zero = 1 + s * parameters.r_zero_effective * parameters.c_miller_effective
     miller = s * parameters.c_miller_effective
     stage1 = (1 / parameters.r_stage1 + s * parameters.c_stage1) * zero + miller
-    stage2 = (1 / parameters.r_stage2 + s * (parameters.c_stage2 + load_capacitance)) * zero + miller
+    stage2 = (1 / parameters.r_stage2 + 2 / parameters.sense_resistance + s * (parameters.c_stage2 + load_capacitance)) * zero + miller
     roots = (stage1 * stage2 + miller * (parameters.gm_stage2 * zero - miller)).roots()
     dominant, second = sorted(np.abs(roots))[:2]
     return dominant / (2 * np.pi), second / (2 * np.pi)
@@ -553,6 +556,27 @@ def step_response(time, differential, edge=STEP_EDGE, band=RECOVERY_BAND):
     return float(slope.max()), float(recovered - edge)
 
 
+def read_off(folder):
+    path = Path(folder) / "model_tran_off.txt"
+    table = read_table(path, ["time", "outp", "outn", "ip", "in", "supply"])
+    require_span(path, table["time"], 0, IDLE_STOP)
+    return table
+
+
+def sense_resistance(table):
+    """Resistance between the outputs with ena low, where only the sense resistors of the core join them,
+    from the settled end of the run with the step applied."""
+    apart = table["outp"][-1] - table["outn"][-1]
+    # the current into the sense resistors leaves each output, so it comes out of the loads
+    current = (table["in"][-1] - table["ip"][-1]) / 2
+    if abs(apart) < 0.01:
+        raise FitError(f"with ena low the outputs lie only {apart * 1e3:.3g} mV apart, too little for the sense resistance")
+    if not apart * current > 0:
+        raise FitError(f"with ena low the outputs lie {apart:.4g} V apart and carry {current:.4g} A between them, "
+                       "where the sense resistors were expected")
+    return float(apart / current)
+
+
 def idle_resistance(table):
     """Resistance from each output to vss with no reference current, from the settled end of the idle run."""
     resistances = []
@@ -565,18 +589,19 @@ def idle_resistance(table):
     return float(np.mean(resistances))
 
 
-def side_points(tables, stage1_level, output_level):
-    """Stage 1 swing, output swing and current into the loads of both sides of every trace, one array each."""
+def side_points(tables, stage1_level, output_level, sense_resistance):
+    """Stage 1 swing, output swing and current that stage 2 drives of both sides of every trace, one array each.
+    That current is the one into the loads with the one into the sense resistors added."""
     swing, output, current = [], [], []
     for table in tables:
-        for side in "pn":
+        for side, other in (("p", "n"), ("n", "p")):
             swing.append(table[f"o1{side}"] - stage1_level)
             output.append(table[f"out{side}"] - output_level)
-            current.append(table[f"i{side}"])
+            current.append(table[f"i{side}"] + (table[f"out{side}"] - table[f"out{other}"]) / sense_resistance)
     return np.concatenate(swing), np.concatenate(output), np.concatenate(current)
 
 
-def fit_dc(tables):
+def fit_dc(tables, sense_resistance):
     """The quiescent levels, the stage 2 law inside the window, the output limits beyond it and the stage 1 bounds."""
     bare = tables[DC_RUNS.index(("1e12", "0"))]
     stage1_level, output_level = quiescent(bare)
@@ -587,7 +612,7 @@ def fit_dc(tables):
     if not low_rail < output_level < high_rail:
         raise FitError(f"the quiescent output {output_level:.4g} V lies outside the rails")
 
-    swing, output, current = side_points(tables, stage1_level, output_level)
+    swing, output, current = side_points(tables, stage1_level, output_level, sense_resistance)
     window = np.abs(output) <= FIT_SWING
     law = fit_stage2(swing[window], output[window], current[window])
     if not (swing[window].min() < 0 < swing[window].max() and output[window].min() < 0 < output[window].max()):
@@ -640,7 +665,8 @@ def fit_ac(tables, values, c_stage2):
     at = np.argmin(np.abs(frequency - unity / 10))
     input_capacitance = float((differential["inputp"][at] / differential["xp"][at]).imag / (2 * np.pi * frequency[at]))
 
-    known = {"gm_stage2": values["gm_stage2"], "r_stage2": values["r_stage2"], "c_stage2": c_stage2}
+    known = {"gm_stage2": values["gm_stage2"], "r_stage2": values["r_stage2"], "c_stage2": c_stage2,
+             "sense_resistance": values["sense_resistance"]}
     start = {"gm_stage1": 1e-3, "r_stage1": abs(inner[0]) / 1e-3, "c_stage1": 1e-13,
              "c_miller_effective": 1e-3 / (2 * np.pi * unity), "r_zero_effective": 1 / values["gm_stage2"]}
     impedance = (output_drive["outp"] - output_drive["outn"]) / (output_drive["in"] - output_drive["ip"])
@@ -685,7 +711,10 @@ def fit_large_signal(step, idle, c_miller_effective):
 def fit(folder, c_stage2):
     """Macromodel parameters from the dc, ac and transient runs of the core in folder, with c_stage2 read from its
     netlist. The tail current is only a first value here, which refine_tail_current sets on the model."""
-    values, quality = fit_dc(read_dc(folder))
+    sense = sense_resistance(read_off(folder))
+    values, quality = fit_dc(read_dc(folder), sense)
+    check_ranges({"sense_resistance": sense})
+    values["sense_resistance"] = sense
     ac = read_ac(folder)
     linear, linear_quality = fit_ac(ac, values, c_stage2)
     coupling, coupling_quality = fit_supply_run(ac[1], read_supply(folder), values | linear, linear_quality["unity_gain_hz"])

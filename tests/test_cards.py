@@ -38,7 +38,7 @@ def test_card_wraps_the_fitted_model(tmp_path):
     assert "0.600 V to 1.200 V" in text and "0.040 V and 1.760 V" in text
     assert "-96.49 dBc against -98.14 dBc" in text and "1.64 dB apart" in text
     assert "130.0 uA" in text and "45.5 V/us against 45.2 V/us" in text and "within 5 % rms" in text
-    assert "holds at ss_cold only" in text and "80 ohm" in text
+    assert "holds at ss_cold only" in text and "80 ohm" in text and "(100 kohm) between the outputs" in text
 
 
 def test_unchecked_card_is_refused(tmp_path):

@@ -220,7 +220,7 @@ end
 """
 
 
-def test_model_with_ena_low_draws_nothing_and_leaves_its_outputs_free(tmp_path):
+def test_model_with_ena_low_draws_nothing_and_leaves_only_its_sense_resistors(tmp_path):
     if not model.OSDI.is_file():
         pytest.fail(f"{model.OSDI} is missing (make model compiles it)")
     if shutil.which("ngspice") is None:
@@ -237,7 +237,8 @@ def test_model_with_ena_low_draws_nothing_and_leaves_its_outputs_free(tmp_path):
     # running, the model draws its supply current and drives the held outputs
     assert -running["i(vdd)"] == pytest.approx(TYPICAL.supply_current, rel=1e-3)
     assert abs(running["i(vholdp)"]) > 1e-5
-    # stopped, nothing flows from vdd or the outputs, and the shunt holds iref near vss
+    # stopped, nothing flows from vdd, only the sense resistors join the outputs, and the shunt holds iref near vss
     assert abs(stopped["i(vdd)"]) < 1e-12
-    assert abs(stopped["i(vholdp)"]) < 1e-12 and abs(stopped["i(vholdn)"]) < 1e-12
+    sensed = (1.2 - 0.6) / TYPICAL.sense_resistance
+    assert stopped["i(vholdp)"] == pytest.approx(sensed, rel=1e-3) and stopped["i(vholdn)"] == pytest.approx(-sensed, rel=1e-3)
     assert 0 < stopped["v(iref)"] < 0.02

@@ -25,13 +25,16 @@ TYPICAL = model.Parameters(
     swing_low=-0.065, swing_high=0.055, output_low=-0.3, output_high=0.3,
     limit_low_headroom=0.6, limit_low_scale=4.7e-4, limit_low_knee=0.067,
     limit_high_headroom=0.6, limit_high_scale=2.7e-4, limit_high_knee=0.066,
-    c_miller_effective=2e-12, r_zero_effective=170, gm_cmfb=0.34e-3, supply_current=1.1e-3, off_resistance=80,
+    c_miller_effective=2e-12, r_zero_effective=170, gm_cmfb=0.34e-3, sense_resistance=100e3, supply_current=1.1e-3,
+    off_resistance=80,
     supply_level=1.8, supply_time=20e-9, supply_stage1=-2e-7, supply_stage1_fast=8e-5, supply_stage1_band=-8e-5,
     supply_output=3.2e-5, supply_output_fast=1.1e-4)
 VDD = 1.8
 
 # the law and the limits of stage 2 fitted at ss_cold to the extracted core
-SS_COLD = {"gm_stage2": 0.0033555891, "r_stage2": 18646.4971}
+SS_COLD = {"gm_stage2": 0.0033555891, "r_stage2": 18646.4971, "sense_resistance": float("inf")}
+# the traces of ramp_tables carry no current into sense resistors
+NO_SENSE = float("inf")
 SS_COLD_OUTPUT_CAPACITANCE = 1.2321643e-13
 
 
@@ -114,7 +117,7 @@ def with_window_of(parameters):
     as a fit would set it, so that the law is continued from the same edges."""
     for _ in range(3):
         tables = ramp_tables(parameters)
-        u, v, _ = model.side_points(tables, parameters.stage1_level, parameters.output_level)
+        u, v, _ = model.side_points(tables, parameters.stage1_level, parameters.output_level, NO_SENSE)
         inside = np.abs(v) <= model.FIT_SWING
         parameters = dataclasses.replace(parameters, swing_low=u[inside].min(), swing_high=u[inside].max(),
                                          output_low=v[inside].min(), output_high=v[inside].max())
@@ -187,7 +190,7 @@ def test_loss_reads_back():
 
 def test_pullup_reads_back():
     tables = ramp_tables(TYPICAL)
-    u, v, current = model.side_points(tables, TYPICAL.stage1_level, TYPICAL.output_level)
+    u, v, current = model.side_points(tables, TYPICAL.stage1_level, TYPICAL.output_level, NO_SENSE)
     high = v > TYPICAL.output_high
     pullup, scale, knee, error = model.fit_high_limit(v[high] - TYPICAL.output_high, -current[high],
                                                       model.stage2_law(TYPICAL, u[high], v[high]), 1e-8)
@@ -205,7 +208,7 @@ def test_limit_fit_needs_ramps_to_the_rails():
 
 def test_dc_fit_reads_back():
     typical = with_window_of(TYPICAL)
-    values, quality = model.fit_dc(ramp_tables(typical, noise=2e-8))
+    values, quality = model.fit_dc(ramp_tables(typical, noise=2e-8), NO_SENSE)
     for name, value in LAW.items():
         assert values[name] == pytest.approx(value, rel=0.1, abs=2e-6), name
     for name in ("stage2_pullup_current", "limit_high_knee", "limit_low_knee"):
@@ -219,12 +222,12 @@ def test_dc_fit_reads_back():
 
 def test_dc_fit_keeps_the_law_to_the_window():
     tables = ramp_tables(TYPICAL)
-    clean, _ = model.fit_dc(tables)
+    clean, _ = model.fit_dc(tables, NO_SENSE)
     for table in tables:
         for side in "pn":
             beyond = np.abs(table[f"out{side}"] - TYPICAL.output_level) > 0.31
             table[f"i{side}"][beyond] *= 1.05
-    distorted, _ = model.fit_dc(tables)
+    distorted, _ = model.fit_dc(tables, NO_SENSE)
     for name in LAW:
         assert distorted[name] == pytest.approx(clean[name], rel=1e-9, abs=1e-12), name
 
@@ -235,7 +238,8 @@ def test_two_pole_response_reads_back():
     frequency = np.logspace(0, 8, 161)
     load = 1 / 9.8e3 + 2j * np.pi * frequency * 2e-12
     responses = [*model.differential_response(TYPICAL, frequency, load), *model.output_response(TYPICAL, frequency)]
-    known = {"gm_stage2": TYPICAL.gm_stage2, "r_stage2": TYPICAL.r_stage2, "c_stage2": TYPICAL.c_stage2}
+    known = {"gm_stage2": TYPICAL.gm_stage2, "r_stage2": TYPICAL.r_stage2, "c_stage2": TYPICAL.c_stage2,
+             "sense_resistance": TYPICAL.sense_resistance}
     start = {"gm_stage1": 2e-3, "r_stage1": 0.5e6, "c_stage1": 1e-13, "c_miller_effective": 4e-12, "r_zero_effective": 800}
     fitted, error = model.fit_differential(frequency, responses, load, known, start)
     assert error < 1e-6
@@ -361,6 +365,29 @@ def test_empty_or_garbled_step_fails(tmp_path):
         model.read_step(tmp_path)
 
 
+def test_sense_resistance_is_taken_out_of_the_law():
+    tables = ramp_tables(TYPICAL)
+    plain = model.side_points(tables, TYPICAL.stage1_level, TYPICAL.output_level, NO_SENSE)[2]
+    # the loads see less current by what the sense resistors take between the outputs
+    for table in tables:
+        apart = table["outp"] - table["outn"]
+        table["ip"] = table["ip"] - apart / 100e3
+        table["in"] = table["in"] + apart / 100e3
+    restored = model.side_points(tables, TYPICAL.stage1_level, TYPICAL.output_level, 100e3)[2]
+    assert np.allclose(restored, plain, rtol=0, atol=1e-15)
+
+
+def test_sense_resistance_reads_back():
+    table = {"outp": np.array([0.9, 1.05]), "outn": np.array([0.9, 0.75]),
+             "ip": np.array([0.0, -3e-6]), "in": np.array([0.0, 3e-6])}
+    assert model.sense_resistance(table) == pytest.approx(100e3)
+    table["ip"], table["in"] = -table["ip"], -table["in"]
+    with pytest.raises(FitError, match="sense resistors were expected"):
+        model.sense_resistance(table)
+    with pytest.raises(FitError, match="too little"):
+        model.sense_resistance({"outp": np.array([0.9]), "outn": np.array([0.9]), "ip": np.array([0.0]), "in": np.array([0.0])})
+
+
 def test_idle_resistance_reads_back():
     assert model.idle_resistance(model.read_idle(CASES / "idle")) == pytest.approx((3.156e-3 + 3.160e-3) / 2 / 3.99e-5)
 
@@ -433,7 +460,7 @@ def test_trace_without_a_hold_fails():
     tables = ramp_tables(TYPICAL)
     tables[1]["drive"][:2] = 0.1
     with pytest.raises(FitError, match="hold at zero drive"):
-        model.fit_dc(tables)
+        model.fit_dc(tables, NO_SENSE)
 
 
 def test_card_names_every_parameter():
