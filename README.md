@@ -72,6 +72,26 @@ The resistors of both sides (res_high_po_2p85) form one array of three rows of 1
 
 `make network-wiring` holds xp/xn, tapp/tapn, endp/endn and feedbackp/feedbackn within 2 % or 1 fF of each other on the extraction, and the coupling of xp and xn to each of gain0 and gain12 within 0.2 fF of each other. On the drawn network of commit 8af8f65 (the GDS has not changed since) it reads xp and xn 18.50 fF each, tapp and tapn 20.17 and 20.18 fF, endp and endn 10.41 fF each, feedbackp and feedbackn 31.13 fF each, and 0.266 against 0.247 fF to gain0 and 0.468 against 0.486 fF to gain12. On the extraction R1 is 2250.1 ohm and a unit 816.4 ohm at 27 C, a ratio of 2.756 against the 2.754 of the design (a scratch ngspice run of the extracted lengths at tt).
 
+### Macro
+
+![The drawn macro](doc/pga_layout.png)
+
+layout/pga.py places both GDS as instances in one cell, pga, of 128 um by 225 um (28,800 um2 against a budget of 30,000 um2): the core at the top, and the network below it, mirrored so that its switch band faces the core. Four runs join the blocks, each a vertical track whose p run has its n run at the mirror position. xp and xn leave the network on metal 4, pass under the core's vss bus on metal 3 and cross the core's rows on metal 4 to the input pair, and voutp and voutn run on metal 3 from the network's feedback capacitors to the core's output tracks. vcm, iref and ena come in from the left edge and range from the bottom edge, each on a track of its own, away from xp and xn. vdd and vss are metal 4 columns at both side edges, vdd from the top edge and vss from the bottom edge, and each column feeds both ends of every supply bus of the core and of the network.
+
+Every port is a pin on the outline: a shape on the pin datatype of metal 3 (signals) or metal 4 (supplies) with its label on the same datatype, which is what Magic takes for a port. The labels of the inner nets stay on the text datatypes, so they are never pins. The datasheet lists each pin with its layer and position. `make lef` writes the abstract with Magic's lef write (CLASS BLOCK, the pins with their directions, and one obstruction over the whole outline on every metal), and signoff/pga_macro.toml judges it and holds the committed lef/pga.lef as a rebuilt view. range and ena have no antenna diode. The LEF states their gate area (0.45 and 2.71 um2), so the level above can add a diode on a long wire. The macro draws no fill. Its coverage (li 5.7 %, metal 1 9.3 %, metal 2 16.0 %, metal 3 13.8 %, metal 4 22.7 %, ``make macro-figures``) is below the 35 % to 60 % of the kit's density check, and the LEF's obstructions keep any fill of the level above out of the cell.
+
+`make macro-wiring` writes the wiring between the blocks into circuits/pga_wiring.spice: the macro's extraction less the extractions of its two leaves, as capacitors on the network's port nets. signoff/pga_macro.toml holds it as a rebuilt view, and `make layout` puts its capacitors inside the network's extraction that signoff/pga.toml simulates, so every row there, the phase margins among them, sees the wiring of the macro. The capacitance of vcm, iref and ena (2.5, 2.0 and 1.7 fF) stays out, because the network has no such nets and each is a DC input. `make check-macro-wiring` holds the runs to their budgets on the macro's extraction.
+
+| Budget | Limit | Drawn |
+|---|---|---|
+| xp and xn between the blocks | at most 15 fF each | 9.51 and 9.54 fF |
+| xp against xn on the macro | within 2 % or 1 fF | 88.99 and 89.07 fF |
+| voutp against voutn on the macro | within 2 % or 1 fF | 263.17 and 262.81 fF (6.96 and 7.68 fF between the blocks) |
+| drop on the vdd and vss columns at 1.13 mA | | 0.61 mV and 0.91 mV, fed from both ends |
+| area | at most 30,000 um2 | 28,800 um2 |
+
+The drops are computed from the drawn columns with the sheet resistance of metal 4, because the sign-off extracts capacitance only. The core's supply reaches its buses on metal 4 with no via at the top level, and each output landing is one via2 at 32 uA, 7 % of its limit.
+
 ## Macromodel
 
 models/pga_ota.va is a Verilog-A model of pga_ota with the same ports. `make model` compiles it with OpenVAF into build/model/pga_ota.osdi, which ngspice loads with `pre_osdi`. It is a Miller two-stage macromodel, continuous in time:
@@ -81,21 +101,24 @@ models/pga_ota.va is a Verilog-A model of pga_ota with the same ports. `make mod
 | bias | r_reference, reference_current | iref sees r_reference, and every current and transconductance below is scaled by V(iref) / (r_reference reference_current), the current into iref over the current of the fit |
 | supply | limit_low_headroom, limit_high_headroom, supply_current | both stages run while vdd leaves the output at least half of its fitted window between its two limits, and stop smoothly below that; vdd draws supply_current |
 | input | input_capacitance | each input draws only its capacitance to vss |
-| stage 1 | gm_stage1, r_stage1, c_stage1, stage1_level, stage1_low_headroom, stage1_high_headroom | gm_stage1 (xp - xn) / 2 into r_stage1 and c_stage1 about stage1_level, held within its headroom of each rail |
-| CMFB | gm_cmfb | gm_cmfb ((sensep + sensen) / 2 - vcm) into both stage 1 outputs alike |
+| stage 1 | gm_stage1, tail_current, r_stage1, c_stage1, stage1_level, stage1_low_headroom, stage1_high_headroom | (tail_current / 2) tanh(gm_stage1 (xp - xn) / tail_current) into r_stage1 and c_stage1 about stage1_level, held within its headroom of each rail, so the pair slews at its tail current |
+| CMFB | gm_cmfb, sense_resistance | gm_cmfb ((sensep + sensen) / 2 - vcm) into both stage 1 outputs alike, and sense_resistance between sensep and sensen, which stays there with the core off |
+| supply coupling | supply_level, supply_time, supply_stage1, supply_stage1_fast, supply_stage1_band, supply_output, supply_output_fast | vdd is followed through two lags of supply_time, and each stage 1 output and each output takes a current from vdd in proportion to vdd - supply_level, to vdd less the first lag and (stage 1 only) to the difference of the two lags |
+| off state | off_resistance | with ena high and no current into iref, each output is pulled to vss through off_resistance, which fades out as the reference current reaches a tenth of its fitted value |
 | compensation | c_miller_effective, r_zero_effective | r_zero_effective in series with c_miller_effective from the stage 1 output to the output |
 | stage 2 | stage2_current, gm_stage2, r_stage2, stage2_uu to stage2_vvv, stage2_pullup_current, c_stage2, output_level | the sinking device carries a cubic in the stage 1 swing u and the output swing v plus the pull-up current, floored at zero, and the pull-up device sources stage2_pullup_current |
 | range of the law | swing_low, swing_high, output_low, output_high | outside the fitted window the law follows its tangent plane |
 | output limits | limit_low_scale, limit_low_knee, limit_high_scale, limit_high_knee | each device loses a share of its current as the output comes within its headroom of a rail; the share is exactly zero, with zero slope, inside that headroom |
 
-The stage 2 law sits inside the local Miller loop and the outer loop, as the first case of the design review requires. The dominant pole is set by c_miller_effective across the stage 1 resistance and the non-dominant pole by stage 2 against its load, and r_zero_effective places the zero. The output common mode is held to vcm by the CMFB term, a simple loop through both stages. Without vdd or without iref the model does not amplify.
+The stage 2 law sits inside the local Miller loop and the outer loop, as the first case of the design review requires. The dominant pole is set by c_miller_effective across the stage 1 resistance and the non-dominant pole by stage 2 against its load, and r_zero_effective places the zero. The output common mode is held to vcm by the CMFB term, a simple loop through both stages. Without vdd or without iref the model does not amplify. With iref at zero and ena high it pulls both outputs to vss, as the core does, where stage 1 floats up and turns the stage 2 sinking devices fully on.
 
 pga/model.py fits the model at one corner from two characterisation decks, which run on the extracted core with the extracted network closing the loop (the model bench lists both cells, so both come from the sign-off netlist). They probe the ports and the stage 1 outputs o1p and o1n, which the layout labels so that they keep their names in the extraction.
 
 | Deck | Drive | Fitted |
 |---|---|---|
 | benches/model_dc.sp | the input held at zero, then ramped to +0.5 V, to -0.5 V and back, with the loop closed by the 12 dB network, in six traces (no added load and 4 kohm per side, each with -40, 0 and +40 uA pushed into the outputs); the outputs reach both rails | the stage 2 law by linear least squares over output swings of up to 0.30 V a side, the HD3 row's swing with a little room, then the pull-up current and the two output limits from the ramp beyond that window only, and the quiescent levels, reference resistance and supply current at zero drive |
-| benches/model_ac.sp | open loop with the network closing the loop at DC only, in three runs (differential input, vcm, and a differential current pushed into the outputs) | gm_stage1, r_stage1, c_stage1, c_miller_effective and r_zero_effective from the stage 1 and output responses, the output impedance and the Miller coupling up to twice the unity-gain frequency, gm_cmfb from the common-mode response, and the input capacitance a decade below the unity-gain frequency |
+| benches/model_ac.sp | open loop with the network closing the loop at DC only, in four runs (differential input, vcm, a differential current pushed into the outputs, and a source on vdd) | gm_stage1, r_stage1, c_stage1, c_miller_effective and r_zero_effective from the stage 1 and output responses, the output impedance and the Miller coupling up to twice the unity-gain frequency, gm_cmfb from the common-mode response, the input capacitance a decade below the unity-gain frequency, and the supply coupling (supply_time on a grid, then the five gains by linear least squares) from the response to vdd |
+| benches/model_tran.sp | a large differential step with the loop closed, then the core held with iref at zero and with ena low | tail_current from the slew of the step, refined on the model until its slew agrees within 1 %, off_resistance from the outputs with iref at zero, and sense_resistance from the outputs with ena low |
 
 c_stage2 is not fitted. It is read from the extracted output node, every capacitance on it except those to its own stage 1 output and to the far plate of its Miller capacitor (0.123 pF), because a free fit ran it to 1e-24 F. c_miller_effective and r_zero_effective fit to 1.83 to 2.70 pF and 201 to 615 ohm over the cards of the five corners, against the 1.6 pF and 1.2 kohm drawn, because they also carry the stage 1 node and the parasitics about the nulling resistor. Every fitted value is held to a range (RANGES in pga/model.py), and a fit outside one stops with an error that names it.
 
@@ -115,7 +138,7 @@ pre_osdi build/model/pga_ota.osdi
 .endc
 ```
 
-sensep and sensen go to the outputs, as in pga, and the model's currents follow the current into iref. With ena low the model, like the core, shunts iref, stops both stages and leaves the outputs high impedance. The stage 2 law of each card was fitted over 0.30 V a side about the quiescent output (about 0.60 V to 1.20 V at each output) and its limits from there out to the rails that the core reached (0.04 V to 1.77 V at tt). Each card is checked by the HD3 of the hd3 row at 1 Vppd, within 2.1 dB at every corner (ss_cold the farthest), and the tt card from 0.25 to 3.5 Vppd by `make hd3-sweep`, within 2.4 dB.
+sensep and sensen go to the outputs, as in pga, and the model's currents follow the current into iref. With ena low the model, like the core, shunts iref, stops both stages and leaves only the sense resistors between the outputs. With ena high and no current into iref it pulls both outputs to vss through off_resistance. Each card's first lines say that it holds at its own corner only: the tt card in an ss_hot deck gives HD3 5.9 dB better than the ss_hot card (``make model-check``). The stage 2 law of each card was fitted over 0.30 V a side about the quiescent output (about 0.60 V to 1.20 V at each output) and its limits from there out to the rails that the core reached (0.04 V to 1.77 V at tt). Each card is checked by the HD3 of the hd3 row at 1 Vppd, within 2.1 dB at every corner (ss_cold the farthest), and the tt card from 0.25 to 3.5 Vppd by `make hd3-sweep`, within 2.4 dB.
 
 ## Ports
 
