@@ -208,10 +208,43 @@ datasheet: curves
 	$(PYTHON) -m pga.datasheet --config signoff/pga.toml --crossings sim/crossings.toml --cell-configs signoff/pga_ota.toml signoff/pga_feedback.toml \
 	  --values doc/records/signoff_values.csv --verdicts doc/records/signoff_runs.csv \
 	  --fixture benches/fixture.spice --deck benches/hd3.sp --readme README.md --circuits circuits \
-	  --interface doc/records/interface.csv --hd3-sweep doc/records/hd3_sweep.csv \
+	  --interface doc/records/interface.csv --hd3-sweep doc/records/hd3_sweep.csv --integrator doc/records/integrator.csv \
 	  --im3 doc/records/im3.csv --im3-page doc/records/im3.rst \
 	  --settling doc/records/settling.csv --settling-page doc/records/settling.rst \
 	  --curves doc/curves --layout-pictures doc/pga_ota_layout.png doc/pga_feedback_layout.png --out doc/datasheet.rst
 
 clean:
 	rm -rf build
+
+# the integrator's datasheet rows on both extracted blocks, outside make check: five benches at every corner, the
+# mismatch samples and tolerance sweeps at tt and the input common-mode sweep at tt and ss_cold, one simulation at a
+# time. A run that fails is reported and the others go on, and the collector then exits non-zero for its figures.
+INTEGRATOR := build/records/integrator
+INTEGRATOR_BENCHES := supply rejection output_impedance step load_margin
+INTEGRATOR_SAMPLES := 30
+INTEGRATOR_COMMON_CORNERS := tt ss_cold
+INTEGRATOR_COMMONS := 0 0.25 0.5 0.7 0.8 0.85 0.9 0.95 1 1.05 1.1 1.2
+INTEGRATOR_REFERENCES := 8u 10u 12u
+INTEGRATOR_VCM_LEVELS := 0.8 0.9 1.0
+integrator_list = $(shell echo $(1) | tr ' ' ',')
+
+# the command is written beside each run, because the record names the run that made each figure
+.PHONY: integrator
+integrator: layout
+	rm -rf $(INTEGRATOR)
+	@run() { out=$(INTEGRATOR)/$$1; shift; command="signoff sim sim/integrator.toml $$* -j 1"; echo "$$command"; \
+	  $(SIGNOFF) sim sim/integrator.toml "$$@" -j 1 --out $$out || echo "integrator: $$command ended with an error"; \
+	  mkdir -p $$out && echo "$$command" > $$out/command.txt; }; \
+	for corner in $(CORNERS); do \
+	  for bench in $(INTEGRATOR_BENCHES); do run $$bench/$$corner $$bench --corner $$corner; done; \
+	done; \
+	for bench in rejection hd2; do run $$bench/samples $$bench --corner tt --samples $(INTEGRATOR_SAMPLES); done; \
+	for corner in $(INTEGRATOR_COMMON_CORNERS); do \
+	  run common_range/$$corner common_range --corner $$corner --at common=$(call integrator_list,$(INTEGRATOR_COMMONS)); \
+	done; \
+	run tolerance/reference tolerance --corner tt --at reference=$(call integrator_list,$(INTEGRATOR_REFERENCES)); \
+	run tolerance/common_level tolerance --corner tt --at common_level=$(call integrator_list,$(INTEGRATOR_VCM_LEVELS))
+	$(PYTHON) -m pga.integrator_record --runs $(INTEGRATOR) --config signoff/pga.toml --gain-row function --hd3-row hd3 \
+	  --corners $(CORNERS) --sample-corner tt --samples $(INTEGRATOR_SAMPLES) --common-corners $(INTEGRATOR_COMMON_CORNERS) \
+	  --commons $(INTEGRATOR_COMMONS) --references $(INTEGRATOR_REFERENCES) --vcm-levels $(INTEGRATOR_VCM_LEVELS) \
+	  --csv doc/records/integrator.csv

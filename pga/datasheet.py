@@ -686,6 +686,223 @@ def enable_section(printed, every, run, reference_ua):
         ""] + table("Enable", ["Case"] + every, rows))
 
 
+# integrator's record
+
+INTEGRATOR_COLUMNS = ["figure", "corner", "range_db", "condition", "samples", "statistic", "value", "unit", "run"]
+REJECTION_FREQUENCIES = ["1 kHz", "1 MHz", "10 MHz"]
+IMPEDANCE_FREQUENCIES = ["1 kHz", "10 kHz", "100 kHz", "1 MHz", "10 MHz"]
+DISTORTION_CONDITION = "500 kHz, 1 Vppd out"
+
+
+@dataclass
+class Record:
+    path: Path
+    values: dict
+    samples: dict
+
+
+def integrator_record(records, path):
+    """Values of the integrator's record by figure, corner, range, condition and statistic."""
+    values, samples = {}, {}
+    for line, entry in enumerate(records, start=3):
+        key = (entry["figure"], entry["corner"], entry["range_db"], entry["condition"], entry["statistic"])
+        if key in values:
+            raise DatasheetError(f"{path}:{line}: a second value of {' '.join(filter(None, key))}")
+        values[key] = number(entry["value"], path, line, "value")
+        samples[key] = int(number(entry["samples"], path, line, "samples"))
+    return Record(path, values, samples)
+
+
+def record_value(record, figure, corner, range_db, condition="", statistic="nominal"):
+    key = (figure, corner, range_db, condition, statistic)
+    if key not in record.values:
+        place_text = f"{corner}, {range_db} dB" + (f", {condition}" if condition else "")
+        raise DatasheetError(f"{record.path}: no {statistic} {figure} at {place_text}")
+    return record.values[key]
+
+
+def condition_setting(record, text):
+    """The number of a condition such as 'iref 8 uA' or 'input common mode 0.9 V', as written."""
+    words = text.split()
+    if len(words) < 3 or spice_number(words[-2]) is None:
+        raise DatasheetError(f"{record.path}: the condition {text!r} holds no setting")
+    return words[-2]
+
+
+def record_conditions(record, figure, prefix):
+    found = {key[3] for key in record.values if key[0] == figure and key[3].startswith(prefix)}
+    if not found:
+        raise DatasheetError(f"{record.path}: no {figure} under a condition of {prefix}")
+    return sorted(found, key=lambda text: float(condition_setting(record, text)))
+
+
+def typical_and_spread(record, figure, every, range_db, condition, digits, worst="max"):
+    """The tt value, with the worst corner and its value in parentheses."""
+    found = {corner: record_value(record, figure, corner, range_db, condition) for corner in every}
+    pick = max if worst == "max" else min
+    corner = pick(found, key=found.get)
+    return f"{found[TYPICAL]:.{digits}f} ({found[corner]:.{digits}f}, {corner})"
+
+
+def supply_current_section(record, printed, every, run):
+    rows = [[f"vdd current, ena high, {range_db} dB range (uA)"]
+            + [f"{record_value(record, 'supply_current', corner, range_db, 'ena high'):.1f}" for corner in every]
+            for range_db in ("0", "12")]
+    rows.append(corner_row(printed, "off_current", "vdd_na", "vdd current, ena low, worse range (nA)", every, 2, "supply current"))
+    rows += [corner_row(printed, "wake_up", f"settle_{range_db}db_us", f"wake-up, {range_db} dB range (us)", every, 3,
+                        "supply current") for range_db in ("0", "12")]
+    return (heading("Supply current", "-") + [
+        "The vdd current with ena high is the mean over 5 us to 10 us of a transient with both inputs at 0.5 V. The "
+        "reference current flows from its own source and is not counted. The off current and the wake-up are the "
+        "rows of the sign-off.",
+        "",
+        f"The currents with ena high are from the supply testbench of {run}, and the off current and wake-up from the "
+        "whole sign-off run that the Enable section names.",
+        ""] + table("Supply current", ["Case"] + every, rows))
+
+
+def rejection_section(record, every, run, samples):
+    rows = []
+    for range_db in ("0", "12"):
+        for figure, label in (("vdd_to_differential", "vdd to differential output"),
+                              ("input_to_differential", "input common mode to differential output")):
+            rows.append([label, f"{range_db} dB", f"worst of {samples} samples at {TYPICAL}"]
+                        + [f"{record_value(record, figure, TYPICAL, range_db, frequency, 'worst'):.1f}"
+                           for frequency in REJECTION_FREQUENCIES])
+        for figure, label in (("vdd_to_common", "vdd to output common mode"),
+                              ("input_to_common", "input common mode to output common mode")):
+            rows.append([label, f"{range_db} dB", f"{TYPICAL} (worst corner)"]
+                        + [typical_and_spread(record, figure, every, range_db, frequency, 1)
+                           for frequency in REJECTION_FREQUENCIES])
+    return (heading("Supply and common-mode rejection", "-") + [
+        "Each figure is the gain in dB from a small signal on vdd, or on the common mode of both sources, to the "
+        "differential output or to the output common mode, so a more negative figure is better. The reference "
+        "current is fed from a quiet source. The nominal amplifier is symmetric, so its differential figures come "
+        f"from the {samples} fixed-seed mismatch samples at {TYPICAL}, of which the worst is given. The common-mode "
+        "figures are given at tt with the worst corner beside them.",
+        "",
+        f"Figures from the rejection testbench of {run}.",
+        ""] + table("Gain from vdd and from the input common mode (dB)",
+                    ["Path", "Range", "Statistic"] + REJECTION_FREQUENCIES, rows))
+
+
+def output_impedance_section(record, every, run):
+    rows = [[f"{range_db} dB"] + [typical_and_spread(record, "output_impedance", every, range_db, frequency, 2)
+                                  for frequency in IMPEDANCE_FREQUENCIES] for range_db in ("0", "12")]
+    return (heading("Output impedance", "-") + [
+        "The differential output impedance of the closed loop is read with a differential test current into the "
+        "outputs, beside the 2 pF loads and with the inputs at their DC level. The 12 dB range has the lower loop "
+        "gain, so its impedance is the higher.",
+        "",
+        f"Figures at {TYPICAL} with the worst corner in parentheses, from the output_impedance testbench of {run}.",
+        ""] + table("Differential output impedance (ohm)", ["Range"] + IMPEDANCE_FREQUENCIES, rows))
+
+
+def step_section(record, every, run):
+    rows = [["slew rate, rising (V/us)"] + [f"{record_value(record, 'slew_rate', corner, '0', 'rising'):.1f}" for corner in every],
+            ["slew rate, falling (V/us)"] + [f"{record_value(record, 'slew_rate', corner, '0', 'falling'):.1f}" for corner in every],
+            ["overload recovery (ns)"] + [f"{record_value(record, 'overload_recovery', corner, '12', '1 V differential input released'):.0f}"
+                                          for corner in every]]
+    return (heading("Slew rate and overload recovery", "-") + [
+        "The slew rate is read in the 0 dB range on the differential output between 20 % and 80 % of a step of "
+        "1.6 V each way, made by a 1.6 V differential input step with a 1 ns edge. For the overload recovery a 1 V "
+        "differential input is held in the 12 dB range, which drives the outputs to their limits (about 1.7 V "
+        "differential), and then released to zero with a 1 ns edge. The recovery is the time from that edge until the "
+        "differential output stays within 0.1 % of its step.",
+        "",
+        f"Figures from the step testbench of {run}.",
+        ""] + table("Large-signal steps", ["Case"] + every, rows))
+
+
+def harmonics_section(record, run, samples):
+    rows = [[name.upper(), f"{record_value(record, name, TYPICAL, '12', DISTORTION_CONDITION, 'mean'):.1f}",
+             f"{record_value(record, name, TYPICAL, '12', DISTORTION_CONDITION, 'worst'):.1f}"] for name in ("hd2", "hd3")]
+    return (heading("Second harmonic with mismatch", "-") + [
+        "The nominal amplifier is symmetric and makes almost no even harmonic, so HD2 is taken over the "
+        f"{samples} fixed-seed mismatch samples at {TYPICAL}, at the condition of the HD3 row (500 kHz, 1 Vppd output, "
+        "12 dB range). HD3 of the same samples is given beside it.",
+        "",
+        f"Figures from the hd3 testbench read for both harmonics, {run}.",
+        ""] + table(f"Harmonics over {samples} mismatch samples at {TYPICAL} (dBc)", ["Harmonic", "Mean", "Worst"], rows))
+
+
+def common_range_section(record, run):
+    corners = list(dict.fromkeys(key[1] for key in record.values if key[0] == "common_range_low"))
+    if not corners:
+        raise DatasheetError(f"{record.path}: no input common-mode range")
+    tests = {key[3] for key in record.values if key[0] in ("common_range_low", "common_range_high")}
+    rows, points = [], []
+    for corner in corners:
+        low_test = next(key[3] for key in record.values if key[0] == "common_range_low" and key[1] == corner)
+        high_test = next(key[3] for key in record.values if key[0] == "common_range_high" and key[1] == corner)
+        low = record_value(record, "common_range_low", corner, "both", low_test)
+        high = record_value(record, "common_range_high", corner, "both", high_test)
+        rows.append([corner, f"{low:g}" + (" (sweep end)" if low_test.endswith("end of the sweep") else ""),
+                     f"{high:g}" + (" (sweep end)" if high_test.endswith("end of the sweep") else "")])
+        for condition in record_conditions(record, "common_range_hd3", "input common mode"):
+            if ("common_range_hd3", corner, "12", condition, "nominal") in record.values:
+                points.append([corner, condition_setting(record, condition),
+                               f"{record_value(record, 'common_range_gain_error', corner, 'both', condition):.3f}",
+                               f"{record_value(record, 'common_range_hd3', corner, '12', condition):.1f}"])
+    test = sorted(tests)[0].removesuffix(", end of the sweep")
+    return (heading("Input common-mode range", "-") + [
+        "The input common mode of both sources is stepped with everything else as in the HD3 testbench. At each step "
+        "the gain of both ranges is read from an AC run at 10 kHz, and HD3 from a transient at 500 kHz and 1 Vppd "
+        f"output in the 12 dB range. The range is the unbroken span of steps about 0.5 V that holds {test}, the "
+        "specification's limits of the function and HD3 rows. Its ends are given to the step of the sweep, and an end "
+        "that is still within the limits at the last step is marked.",
+        "",
+        f"Figures from the common_range testbench of {run}.",
+        ""] + table("Input common-mode range (V)", ["Corner", "Low", "High"], rows)
+        + table("Input common-mode sweep", ["Corner", "Input common mode (V)", "Gain error (dB)", "HD3 (dBc)"], points))
+
+
+def tolerance_section(record, run):
+    rows = []
+    for prefix, label in (("iref", "iref (uA)"), ("vcm", "vcm (V)")):
+        for condition in record_conditions(record, "hd3", prefix):
+            rows.append([label, condition_setting(record, condition)]
+                        + [f"{record_value(record, 'gain', TYPICAL, range_db, condition):.3f}" for range_db in ("0", "12")]
+                        + [f"{record_value(record, 'bandwidth', TYPICAL, range_db, condition):.2f}" for range_db in ("0", "12")]
+                        + [f"{record_value(record, 'hd3', TYPICAL, '12', condition):.1f}"])
+    return (heading("Reference tolerance", "-") + [
+        f"The gain and bandwidth of both ranges and HD3 at the condition of the HD3 row are read at {TYPICAL} with the "
+        "reference current or the vcm level moved from its nominal value, one at a time.",
+        "",
+        f"Figures from the tolerance testbench of {run}.",
+        ""] + table(f"Reference tolerance at {TYPICAL}", ["Input", "Setting", "Gain 0 dB (dB)", "Gain 12 dB (dB)",
+                                                         "Bandwidth 0 dB (MHz)", "Bandwidth 12 dB (MHz)", "HD3 (dBc)"], rows))
+
+
+def load_section(record, every, run):
+    def cell(corner, range_db):
+        key = ("max_load", corner, range_db, "pm_dm 45 deg", "nominal")
+        return f"{record.values[key]:.1f}" if key in record.values else "beyond the sweep"
+
+    rows = [["worse range"] + [f"{record_value(record, 'max_load', corner, 'both', 'pm_dm 45 deg'):.1f}" for corner in every]]
+    rows += [[f"{range_db} dB range"] + [cell(corner, range_db) for corner in every] for range_db in ("0", "12")]
+    return (heading("Load capacitance", "-") + [
+        "The differential loop gain of the dm_loop testbench is read with the load on each output stepped from 2 pF "
+        "to 80 pF. The largest load is where the phase margin falls to 45 degrees, read between the two steps about "
+        "it on a log load axis. A range whose margin stays above 45 degrees over the whole sweep is marked.",
+        "",
+        f"Figures from the load_margin testbench of {run}.",
+        ""] + table("Largest load on each output for a phase margin of 45 degrees (pF)", ["Range"] + every, rows))
+
+
+def integrator_sections(records, path, printed, every):
+    record = integrator_record(records, path)
+    samples = {record.samples[key] for key in record.samples if key[4] == "worst"}
+    if len(samples) != 1:
+        raise DatasheetError(f"{path}: the mismatch figures come from different sample counts")
+    count = samples.pop()
+    run = f"``make integrator`` at commit {stamped_commit(path)} with the extracted core and network"
+    return (supply_current_section(record, printed, every, run) + rejection_section(record, every, run, count)
+            + output_impedance_section(record, every, run) + step_section(record, every, run)
+            + harmonics_section(record, run, count) + common_range_section(record, run)
+            + tolerance_section(record, run) + load_section(record, every, run))
+
+
 def crossing(points, level):
     """Amplitude where a rising distortion curve first passes level, read on a log amplitude axis, or None."""
     for (low, below), (high, above) in zip(points, points[1:]):
@@ -841,7 +1058,7 @@ class Curve:
 
 
 def render(*, root, configuration, crossings, crossings_path, values, printed, runs, fixture, deck, diagram, ports, interface, interface_path,
-           hd3_sweep, hd3_sweep_path, im3, im3_title, settling, settling_title, curves, commit, im3_commit, settling_commit, config_path, cell_configs):
+           hd3_sweep, hd3_sweep_path, integrator, integrator_path, im3, im3_title, settling, settling_title, curves, commit, im3_commit, settling_commit, config_path, cell_configs):
     if sorted(ports) != sorted(pin.strip() for pins, _, _ in PINS for pin in pins.split(",")):
         raise DatasheetError(f"the pins of {TOP} ({' '.join(ports)}) differ from the pin table of the datasheet")
     every = [corner["name"] for corner in configuration.corners]
@@ -891,6 +1108,7 @@ def render(*, root, configuration, crossings, crossings_path, values, printed, r
     lines += offset_section(printed, every, run)
     lines += startup_section(printed, every, run)
     lines += enable_section(printed, every, run, element_value(fixture, "iref") * 1e6)
+    lines += integrator_sections(integrator, integrator_path, printed, every)
 
     lines += heading("Macromodel", "-") + [
         "The macromodel of the core (models/pga_ota.va) is fitted to the extracted core at each corner from its "
@@ -970,6 +1188,7 @@ def main(argv=None):
     parser.add_argument("--circuits", required=True, help="folder of the circuit files, among them the pga subcircuit")
     parser.add_argument("--interface", required=True, help="record of make interface")
     parser.add_argument("--hd3-sweep", required=True, help="record of make hd3-sweep")
+    parser.add_argument("--integrator", required=True, help="record of make integrator")
     parser.add_argument("--im3", required=True)
     parser.add_argument("--im3-page", required=True)
     parser.add_argument("--settling", required=True)
@@ -993,6 +1212,7 @@ def main(argv=None):
             raise DatasheetError(f"{args.values} and {args.verdicts} come from runs at different commits")
         interface = read_record(root / args.interface, "interface", INTERFACE_COLUMNS)
         hd3_sweep = read_record(root / args.hd3_sweep, "hd3-sweep", HD3_SWEEP_COLUMNS)
+        integrator = read_record(root / args.integrator, "integrator", INTEGRATOR_COLUMNS)
         im3 = read_record(root / args.im3, "im3-sweep", IM3_COLUMNS)
         settling = read_record(root / args.settling, "settling", SETTLING_COLUMNS)
         check_records(im3, settling, args.im3, args.settling)
@@ -1007,6 +1227,7 @@ def main(argv=None):
             diagram=readme_diagram(root / args.readme), ports=subcircuit_ports(root / args.circuits, TOP),
             interface=interface, interface_path=root / args.interface,
             hd3_sweep=hd3_sweep, hd3_sweep_path=root / args.hd3_sweep,
+            integrator=integrator, integrator_path=root / args.integrator,
             im3=im3, im3_title=im3_title, settling=settling, settling_title=settling_title, curves=curves,
             commit=commit, im3_commit=im3_commit, settling_commit=settling_commit,
             config_path=args.config, cell_configs=args.cell_configs)

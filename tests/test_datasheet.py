@@ -121,6 +121,7 @@ def arguments(tmp_path, values):
             "--values", f"{case}/{values}", "--verdicts", f"{case}/signoff_runs.csv",
             "--fixture", "benches/fixture.spice", "--deck", "benches/hd3.sp", "--readme", "README.md",
             "--circuits", "circuits", "--interface", f"{case}/interface.csv", "--hd3-sweep", f"{case}/hd3_sweep.csv",
+            "--integrator", f"{case}/integrator.csv",
             "--im3", f"{case}/im3.csv", "--im3-page", f"{case}/im3.rst",
             "--settling", f"{case}/settling.csv", "--settling-page", f"{case}/settling.rst",
             "--curves", str(tmp_path), "--layout-pictures", "doc/pga_ota_layout.png", "doc/pga_ota_layout.png",
