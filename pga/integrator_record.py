@@ -17,6 +17,7 @@ REJECTION_FREQUENCIES = (("1khz", "1 kHz"), ("1mhz", "1 MHz"), ("10mhz", "10 MHz
 IMPEDANCE_FREQUENCIES = (("1khz", "1 kHz"), ("10khz", "10 kHz"), ("100khz", "100 kHz"), ("1mhz", "1 MHz"),
                          ("10mhz", "10 MHz"))
 NOMINAL_COMMON = 0.5
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+))([munp]?)$")
 
 
 class RecordError(ValueError):
@@ -61,6 +62,21 @@ def read_run(folder, bench, where):
     if not folder.is_dir():
         raise RecordError(f"{folder}: no run folder")
     return Run(read_command(folder), read_figures(folder / "spec" / bench / where / "post.log"))
+
+
+def setting_run(folder, bench, corner, name, text):
+    """The run of one swept setting, whose folder signoff names with the value in its own spelling (0 as 0.0)."""
+    if not folder.is_dir():
+        raise RecordError(f"{folder}: no run folder")
+    wanted = spice_value(text)
+    found = []
+    for path in (folder / "spec" / bench).glob(f"{corner}_{name}_*"):
+        suffix = path.name[len(f"{corner}_{name}_"):]
+        if NUMBER.match(suffix) and abs(spice_value(suffix) - wanted) <= 1e-9 * max(1.0, abs(wanted)):
+            found.append(path.name)
+    if len(found) != 1:
+        raise RecordError(f"{folder}: {len(found)} runs at {name}={text}, where one was expected")
+    return read_run(folder, bench, found[0])
 
 
 def figure(run, name, where):
@@ -182,7 +198,7 @@ def common_rows(runs, corner, commons, gain_limit, hd3_limit):
     rows, points = [], []
     folder = runs / "common_range" / corner
     for common in commons:
-        run = read_run(folder, "common_range", f"{corner}_common_{common}")
+        run = setting_run(folder, "common_range", corner, "common", common)
         where = f"{folder} common={common}"
         level = figure(run, "input_common_v", where)
         if abs(level - float(common)) > 1e-3:
@@ -204,7 +220,7 @@ def tolerance_rows(runs, corner, name, values, printed, scale, unit, label):
     rows = []
     folder = runs / "tolerance" / name
     for text in values:
-        run = read_run(folder, "tolerance", f"{corner}_{name}_{text}")
+        run = setting_run(folder, "tolerance", corner, name, text)
         where = f"{folder} {name}={text}"
         setting = figure(run, printed, where)
         wanted = spice_value(text) * scale
@@ -219,7 +235,7 @@ def tolerance_rows(runs, corner, name, values, printed, scale, unit, label):
 
 
 def spice_value(text):
-    match = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+))([munp]?)$", text)
+    match = NUMBER.match(text)
     if not match:
         raise RecordError(f"setting {text!r} is not a number")
     return float(match.group(1)) * {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}[match.group(2)]

@@ -28,8 +28,9 @@ def runs_tree(root):
         for sample in (1, 2):
             place(root / bench / "samples", bench, f"tt_sample_{sample}", f"{bench}_sample_{sample}.log",
                   f"{bench} --corner tt --samples 2")
-    for common in ("0", "0.5", "0.9", "1.1"):
-        place(root / "common_range" / "tt", "common_range", f"tt_common_{common}", f"common_range_{common}.log",
+    # signoff spells a swept value its own way, 0 as 0.0
+    for common, log in (("0.0", "0"), ("0.5", "0.5"), ("0.9", "0.9"), ("1.1", "1.1")):
+        place(root / "common_range" / "tt", "common_range", f"tt_common_{common}", f"common_range_{log}.log",
               "common_range --corner tt --at common=0,0.5,0.9,1.1")
     for reference in ("8u", "12u"):
         place(root / "tolerance" / "reference", "tolerance", f"tt_reference_{reference}",
@@ -139,6 +140,13 @@ def test_setting_that_did_not_reach_the_deck_fails(tmp_path, capsys):
     path.write_text(path.read_text().replace("reference_ua = 8", "reference_ua = 10"))
     assert collect(runs, tmp_path / "integrator.csv") == 1
     assert "not 8" in capsys.readouterr().err
+
+
+def test_missing_sweep_fails(tmp_path, capsys):
+    runs = runs_tree(tmp_path / "runs")
+    shutil.rmtree(runs / "tolerance" / "common_level")
+    assert collect(runs, tmp_path / "integrator.csv") == 1
+    assert "no run folder" in capsys.readouterr().err
 
 
 def test_sweep_without_its_nominal_point_fails(tmp_path, capsys):
