@@ -806,8 +806,8 @@ def step_section(record, every, run):
     return (heading("Slew rate and overload recovery", "-") + [
         "The slew rate is read in the 0 dB range on the differential output between 20 % and 80 % of a step of "
         "1.6 V each way, made by a 1.6 V differential input step with a 1 ns edge. For the overload recovery a 1 V "
-        "differential input is held in the 12 dB range, which drives the outputs to their limits (about 1.7 V "
-        "differential), and then released to zero with a 1 ns edge. The recovery is the time from that edge until the "
+        "differential input is held in the 12 dB range, which drives both outputs to their limits, and then released "
+        "to zero with a 1 ns edge. The recovery is the time from that edge until the "
         "differential output stays within 0.1 % of its step.",
         "",
         f"Figures from the step testbench of {run}.",

@@ -176,3 +176,23 @@ def test_swing_reads_where_hd3_passes_its_limit_in_both_orders():
     assert datasheet.crossing([(1.0, -90.0), (2.0, -80.0), (4.0, -50.0)], -58) == pytest.approx(2 * 2 ** (22 / 30))
     assert datasheet.crossing([(1.0, -90.0), (2.0, -80.0)], -58) is None
     assert datasheet.crossing([(1.0, -50.0), (2.0, -40.0)], -58) is None
+
+
+def test_integrator_sections_read_the_record(tmp_path):
+    draw_curves(tmp_path)
+    assert datasheet.main(arguments(tmp_path, "signoff_values_missing.csv")) == 0
+    text = (tmp_path / "datasheet.rst").read_text()
+    assert "worst of 2 samples at tt\n     - -70.0" in text and "-73.0 (-73.0, tt)" in text
+    assert "     - 0 (sweep end)\n     - 0.9" in text and "     - beyond the sweep" in text
+    assert "``make integrator`` at commit 1234abc with the extracted core and network" in text
+
+
+def test_integrator_record_without_a_corner_fails(tmp_path, capsys):
+    draw_curves(tmp_path)
+    record = tmp_path / "integrator.csv"
+    lines = (CASES / "integrator.csv").read_text().splitlines()
+    record.write_text("\n".join(line for line in lines if not line.startswith("slew_rate,ss_hot,")) + "\n")
+    command = arguments(tmp_path, "signoff_values_missing.csv")
+    command[command.index("--integrator") + 1] = str(record)
+    assert datasheet.main(command) == 1
+    assert "no nominal slew_rate at ss_hot" in capsys.readouterr().err
