@@ -122,6 +122,7 @@ def arguments(tmp_path, values):
             "--values", f"{case}/{values}", "--verdicts", f"{case}/signoff_runs.csv",
             "--fixture", "benches/fixture.spice", "--deck", "benches/hd3.sp", "--readme", "README.md",
             "--circuits", "circuits", "--interface", f"{case}/interface.csv", "--hd3-sweep", f"{case}/hd3_sweep.csv",
+            "--integrator", f"{case}/integrator.csv",
             "--im3", f"{case}/im3.csv", "--im3-page", f"{case}/im3.rst",
             "--settling", f"{case}/settling.csv", "--settling-page", f"{case}/settling.rst",
             "--curves", str(tmp_path), "--layout-pictures", "doc/pga_ota_layout.png", "doc/pga_ota_layout.png",
@@ -196,3 +197,23 @@ def test_a_pin_inside_the_outline_is_an_error(tmp_path, capsys):
     words[words.index("--lef") + 1] = str(lef)
     assert datasheet.main(words) == 1
     assert "reaches no edge of the outline" in capsys.readouterr().err
+
+
+def test_integrator_sections_read_the_record(tmp_path):
+    draw_curves(tmp_path)
+    assert datasheet.main(arguments(tmp_path, "signoff_values_missing.csv")) == 0
+    text = (tmp_path / "datasheet.rst").read_text()
+    assert "worst of 2 samples at tt\n     - -70.0" in text and "-73.0 (-73.0, tt)" in text
+    assert "     - 0 (sweep end)\n     - 0.9" in text and "     - beyond the sweep" in text
+    assert "``make integrator`` at commit 1234abc with the extracted core and network" in text
+
+
+def test_integrator_record_without_a_corner_fails(tmp_path, capsys):
+    draw_curves(tmp_path)
+    record = tmp_path / "integrator.csv"
+    lines = (CASES / "integrator.csv").read_text().splitlines()
+    record.write_text("\n".join(line for line in lines if not line.startswith("slew_rate,ss_hot,")) + "\n")
+    command = arguments(tmp_path, "signoff_values_missing.csv")
+    command[command.index("--integrator") + 1] = str(record)
+    assert datasheet.main(command) == 1
+    assert "no nominal slew_rate at ss_hot" in capsys.readouterr().err
