@@ -275,3 +275,25 @@ Macro: pin directions in the LEF
 --------------------------------
 
 Magic's lef write gave every pin of the macro without a DIRECTION or USE, because ports read from GDS labels carry neither. layout/pga_lef.tcl now sets the class and use of each port before the LEF is written, with the values of the symbol and the Verilog stub, and the views test holds the four views to the same pins, order and directions.
+
+Macromodel: supply coupling
+---------------------------
+
+A supply coupling that injected vdd into each output in proportion to vdd alone, and through one lag, missed the core's vdd to output common mode by up to 20 dB between 1 MHz and 10 MHz. The coupling into stage 1 has a band-pass part. vdd is now followed through two lags of one time constant (19 to 23 ns over the cards), and five gains take the step of vdd, vdd less the first lag and the difference of the lags into the stage 1 outputs and the outputs. They are solved by linear least squares for each lag time on a grid. The fit is within 4 % to 7 % RMS, and the tt card gives -65.6, -49.2 and -19.3 dB at 1 kHz, 1 MHz and 10 MHz against -65.5, -49.3 and -19.6 dB on the extracted core (``make model-check``).
+
+Macromodel: the off states
+--------------------------
+
+With ena low the first card gave 0 dB from input to output against -1.9 dB on the core, because the core's CMFB sense resistors (two of 50 kohm) stay between the outputs when every bias is off. The model now has sense_resistance between sensep and sensen, fitted from the ena-low hold, and its current is taken out of the stage 2 law before that is fitted.
+
+With iref at zero and ena high the core's outputs are not high impedance. Stage 1 floats up, the stage 2 sinking devices turn fully on and pull both outputs to about 3 mV. The model pulls each output to vss through off_resistance, fitted from that hold (79 ohm at tt, 1.3 kohm at ss_cold), and the pull-down fades out as the reference current reaches a tenth of its fitted value. The core was not run between zero and the full reference current, so that blend is the model's own and not a fit. At ss_cold the model's gain in this state is -21.5 dB against -22.8 dB on the core.
+
+Input common-mode range at ss_cold
+----------------------------------
+
+At ss_cold the input common-mode range ends at 0.85 V against 1.05 V at tt (``make integrator``). At 0.9 V HD3 reaches -42.8 dBc. The input pair is a pfet_01v8_lvt pair whose source sits one gate-source voltage above the virtual ground, which in turn sits above the input common mode, so the tail loses its headroom first when the threshold voltages are highest. This was not confirmed by an operating-point run. The mixer's output common mode of 0.5 V leaves 0.35 V of room at the worst corner.
+
+Integrator record: runs named by signoff
+----------------------------------------
+
+The first collector of ``make integrator`` did not find the runs of the common-mode sweep, because signoff names the folder of a swept run after the value as it spells it (0 becomes 0.0). The collector now matches each run by its numeric value. The overload check first took the last sample of the output as settled, which let a ringing output pass, and it now requires the output to stay in its band over the last 0.5 us.

@@ -152,6 +152,21 @@ sensep and sensen go to the outputs, as in pga, and the model's currents follow 
 | ena | input | static CMOS level, 1 enables the amplifier and 0 turns every bias current off, with the outputs high impedance at the input common mode and iref shunted to vss |
 | vdd, vss | supply | 1.7 V to 1.9 V, -40 C to 85 C |
 
+## Deliverables
+
+| View | File | Made by |
+|---|---|---|
+| subcircuit | circuits/pga.spice and the five files of pga_ota, circuits/pga_feedback.spice | written by hand, except pga_feedback.spice, which circuits/pga_feedback.py types out |
+| layout | build/layout/pga.gds, with pga_ota.gds and pga_feedback.gds inside it | `make layout` (layout/pga.py, pga_ota.py, pga_feedback.py), not kept in the repository |
+| abstract | lef/pga.lef | `make lef`, Magic's lef write on the macro's GDS, renewed by `make lef-copy` |
+| wiring between the blocks | circuits/pga_wiring.spice | `make macro-wiring` from the macro's extraction, renewed by `make macro-wiring-copy` |
+| symbol | xschem/pga.sym | written by hand |
+| Verilog stub | verilog/pga.v | written by hand, a black box with vdd and vss under USE_POWER_PINS, ena active high |
+| macromodel | models/pga_ota.va and models/pga_ota_CORNER.spice | written by hand, compiled by `make model`, the cards fitted by `make model-cards` |
+| datasheet | doc/datasheet.rst and doc/curves/ | `make curves` and `make datasheet` from the records |
+
+The subcircuit, the LEF, the symbol and the stub carry the same pins in the same order (vdd and vss last, under USE_POWER_PINS in the stub), with the same directions, and tests/test_views.py fails when one of them differs. It reads the symbol's order from xschem's own netlist and the stub's from Yosys, and compiles the stub with Icarus.
+
 ## Results
 
 Every figure below comes from one whole sign-off run, `make signoff` on a clean clone of commit d82669a with the shared lock beside it, with both blocks simulated from their extracted layouts (Magic's extraction of build/layout/pga_ota.gds and build/layout/pga_feedback.gds with their wiring capacitance). The drawn blocks have not changed since that commit. The figures of that run are kept in doc/records/signoff_values.csv and its verdicts in doc/records/signoff_runs.csv, both written by `make signoff-record`. The model row compares the macromodel, fitted in the same run to the extracted core at each corner with the extracted network around it, with the transistors. The typical column is the tt corner (1.8 V, 27 C), and the worst column is the worst of tt, ss_cold, ss_hot, ss_hot_low and ff_hot_low. The output common mode is the worst of 30 fixed-seed mismatch samples, at tt in the typical column. The eight crossings of the ranges that these corners leave out are on the Crossings page. The datasheet (doc/datasheet.rst) gives the minimum and maximum of each row as well.
@@ -194,7 +209,7 @@ The records too long for CI were made on a clean clone of commit d82669a, beside
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, OpenVAF (which compiles the macromodel), Magic (the layout scripts run the kit's device generators in it), the SKY130 kit under `$PDK_ROOT` and Python 3 with the packages of requirements.txt, among them KLayout's Python module. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, OpenVAF (which compiles the macromodel), Magic (the layout scripts run the kit's device generators in it, and it writes the LEF), Yosys, Icarus Verilog and xschem (the test of the views), the SKY130 kit under `$PDK_ROOT` and Python 3 with the packages of requirements.txt, among them KLayout's Python module. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Set up the Python packages once:
 
@@ -208,7 +223,7 @@ Then run the tests and the sign-off, which is also what .ci/run does after the s
 make check
 ```
 
-`make check` builds the gm/ID tables from the kit, prints the device sizes, draws the OTA core and the feedback network, measures the core's layout table and holds both layouts to their wiring and rail budgets, compiles the macromodel, runs pytest and then `signoff run` on every configuration in signoff/. One bench at one corner runs with `signoff sim signoff/pga.toml BENCH --corner tt`, and `make hd3-halving` checks that halving the output lowers HD3 by about 12 dB.
+`make check` builds the gm/ID tables from the kit, prints the device sizes, draws the OTA core, the feedback network and the macro, writes the macro's LEF, measures the core's layout table and holds the three layouts to their wiring and rail budgets, compiles the macromodel, runs pytest and then `signoff run` on every configuration in signoff/, side by side. One bench at one corner runs with `signoff sim signoff/pga.toml BENCH --corner tt`, and `make hd3-halving` checks that halving the output lowers HD3 by about 12 dB.
 
 | Target | Result |
 |---|---|
@@ -218,7 +233,12 @@ make check
 | `make signoff` | `signoff run` on each configuration, then the pending list |
 | `make signoff-record` | doc/records/signoff_values.csv and signoff_runs.csv, every figure and verdict of the whole runs, after `make signoff` |
 | `make hd3-halving` | HD3 at 1 Vppd and 0.5 Vppd at tt, and their difference |
-| `make layout` | build/layout/pga_ota.gds and pga_feedback.gds with their sizes read from circuits/, and the core's layout table in build/layout/ |
+| `make layout` | build/layout/pga_ota.gds and pga_feedback.gds with their sizes read from circuits/, the core's layout table in build/layout/, the macro build/layout/pga.gds, and the network's extraction with the wiring between the blocks inside it |
+| `make lef` | build/lef/pga.lef from the macro's GDS; `make lef-copy` renews lef/pga.lef |
+| `make macro-wiring` | build/layout/pga_wiring.spice from the extractions of the macro and its leaves; `make macro-wiring-copy` renews circuits/pga_wiring.spice |
+| `make check-macro-wiring` | xp and xn held to 15 fF each between the blocks, and xp/xn and voutp/voutn to 2 % or 1 fF on the macro |
+| `make macro-figures` | the macro's metal coverage, the drop on its supply columns and the current of its top-level cuts |
+| `make macro-picture` | doc/pga_layout.png from the macro's GDS |
 | `make layout-table` | doc/layout/pga_ota_wiring.csv, the committed copy of that table |
 | `make check-layout` | the core's table held to its budgets, every miss named |
 | `make network-wiring` | the wiring of the matched nets of the extracted network held to 2 % or 1 fF, and their coupling to the range lines to 0.2 fF |
@@ -232,6 +252,8 @@ make check
 | `make settling` | range-switch settling on the macromodel at each corner and on the extracted amplifier at tt, written to doc/records/settling.rst and settling.csv, outside `make check` |
 | `make hd3-sweep` | HD3 against output amplitude at tt on the extracted amplifier and on the macromodel, written to doc/records/hd3_sweep.rst and hd3_sweep.csv, outside `make check` |
 | `make interface` | gain against source resistance, input resistance and DC input current, written to doc/records/interface.csv, outside `make check` |
+| `make integrator` | supply current, supply and common-mode rejection, output impedance, slew, overload recovery, HD2, input common-mode range, vcm and iref tolerance and the largest load, written to doc/records/integrator.csv, outside `make check` |
+| `make model-check` | each committed card against the extracted core at its corner for slew, supply rejection and the off states, written to doc/records/model_check.rst and model_check.csv, outside `make check` |
 | `make curves` | the datasheet's curves in doc/curves/ from the whole sign-off run and the records |
 | `make datasheet` | doc/datasheet.rst from the stamped records, after `make curves` |
 
@@ -241,12 +263,14 @@ Each record target fits the macromodel at its corner with the code of the model 
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one subcircuit a file |
+| circuits/ | one subcircuit a file, and the generated wiring between the blocks of the macro |
 | benches/ | one ngspice deck a row, the shared fixture, the operating-point deck and its generated save list, the model's characterisation decks and the decks of the records |
 | models/ | the Verilog-A macromodel of the OTA core and its fitted cards |
-| layout/ | the klayout.db scripts that draw the core and the network, the metrics of the drawn core, and the script of the pictures |
+| layout/ | the klayout.db scripts that draw the core, the network and the macro, the Magic script of the LEF, the metrics of the drawn core and of the macro, and the script of the pictures |
+| lef/ | the macro's LEF, generated by `make lef` |
+| xschem/, verilog/ | the symbol and the Verilog stub of pga |
 | sim/ | the configurations of the crossings and of the records, outside signoff/ so that `make check` does not run them |
 | pga/ | gm/ID tables, sizing, waveform reading, the HD3, bandwidth, noise, phase-margin and worst-case measurements, the wiring reader, the model fit and cards, the records and the datasheet generator |
-| signoff/ | the three sign-off configurations (the amplifier, and the core and the network of kind analog), the copies of the locked limits and the pending list |
+| signoff/ | the four sign-off configurations (the amplifier, and the core, the network and the macro of kind analog), the copies of the locked limits and the pending list |
 | tests/ | pytest, with cases/ for inputs written here and faults/ for the planted faults |
 | doc/ | datasheet, design review, design notes, the crossings page, the pictures of the drawn blocks, the core's layout table (layout/), the records (records/) and the curves with their plot script (curves/) |
