@@ -297,3 +297,8 @@ Integrator record: runs named by signoff
 ----------------------------------------
 
 The first collector of ``make integrator`` did not find the runs of the common-mode sweep, because signoff names the folder of a swept run after the value as it spells it (0 becomes 0.0). The collector now matches each run by its numeric value. The overload check first took the last sample of the output as settled, which let a ringing output pass, and it now requires the output to stay in its band over the last 0.5 us.
+
+Faults built with make layout
+-----------------------------
+
+Once ``make layout`` drew the macro and the network's extraction with the wiring, two faults stopped being caught because their builds failed, which is no catch. The bypassed RF unit made ``signoff extract`` of the network refuse the layout while the wired netlist was built, and the transposed R1, which makes the network longer, made the macro's script stop at a network point that had moved ("the network has no m1 at (26.64, 55.44) for vinp"). Each fault now builds only what its check reads: the network's GDS for the lvs fault, the network's extraction with the wiring for the function fault, and the core's GDS for the enable fault.
