@@ -1175,8 +1175,10 @@ def render(*, root, configuration, crossings, crossings_path, values, printed, r
 
     lines += heading("Macromodel", "-") + [
         "The macromodel of the core (models/pga_ota.va) is fitted to the extracted core at each corner from its "
-        "open-loop DC-transfer and AC runs, with the extracted network closing the loop, and its HD3 at the condition "
-        "of the HD3 row is compared with the transistors' in the same run.",
+        "open-loop DC-transfer and AC runs, a run with a source on vdd, and a step and two off-state holds, with the "
+        "extracted network closing the loop, and its HD3 at the condition of the HD3 row is compared with the "
+        "transistors' in the same run. The slew, supply rejection and off states of each committed card are compared "
+        "with the extracted core at its own corner in doc/records/model_check.rst (``make model-check``).",
         ""]
     lines += table("Macromodel", header, characteristic_rows(model, every, "macromodel against the extracted amplifier", run),
                    [22, 10, 8, 10, 5, 16, 14, 15])
