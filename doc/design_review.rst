@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was read against the specification by reviewers who had no part in it. Each finding below was worked as a concrete case, and the plan was changed before any circuit was drawn. The table keeps the failing case, its severity, what was changed and the run that now covers it. Figures named as sign-off figures come from the whole sign-off run on the schematic that preceded the drawn core; the figures of the run on the extracted core are in the README. A second reading of the plan added cases 10 and 11, and a third reading, of the drawn core and the model, added the cases of the second table. A fourth reading, of the drawn core, the model and the datasheet as an integrator would use them, added the table of the second cut, and a fifth, of both drawn blocks, the crossings and the model cards, added the last table.
+The architecture was read against the specification by reviewers who had no part in it. Each finding below was worked as a concrete case, and the plan was changed before any circuit was drawn. The table keeps the failing case, its severity, what was changed and the run that now covers it. Figures named as sign-off figures come from the whole sign-off run on the schematic that preceded the drawn core; the figures of the run on the extracted core are in the README. A second reading of the plan added cases 10 and 11, and a third reading, of the drawn core and the model, added the cases of the second table. A fourth reading, of the drawn core, the model and the datasheet as an integrator would use them, added the table of the second cut, a fifth, of both drawn blocks, the crossings and the model cards, added the table of the five corners, and a sixth, of the amplifier as an integrator receives it, added the last table.
 
 .. list-table::
    :header-rows: 1
@@ -398,13 +398,13 @@ The crossings of commit de256f5, both layouts read from their GDS and extraction
    * - 20
      - Magic's ``lef write`` on the core's GDS wrote no PIN, because the scripts label ports on the text datatypes only.
      - serious
-     - Open. The edge pins on the pin datatypes belong to the drawn macro, which is not built in this cut.
-     - the pending row pga_macro
+     - Every port of the macro is a pin shape on the metal's pin datatype at the cell's edge, with its label on the same datatype. The leaves' inner labels stay on the text datatypes.
+     - the lef check of signoff/pga_macro.toml in the whole run of M1 (10 pins, no metal outside a PIN or OBS); tests/test_views.py
    * - 21
      - HD3 alone cannot see the wiring between the blocks, and the loop benches cannot run on a flat macro.
      - serious
-     - Open, with the macro: the wiring of its top-level runs is to be written into a netlist that pga.spice and the loop benches include.
-     - the pending row pga_macro
+     - xp and xn are held to 15 fF each between the blocks. The wiring of every run between the blocks is written from the macro's extraction into circuits/pga_wiring.spice, a rebuilt view of signoff/pga_macro.toml, and is simulated inside the network's netlist in every row of signoff/pga.toml (case M8 gives why not in pga.spice).
+     - pm_dm and pm_cm of the whole run of M1 with the wiring in place: 60.4 deg at ss_hot_low (60.6 without it) and 55.8 deg at ff_hot_low; ``make check-macro-wiring`` in every CI run (9.51 and 9.54 fF)
    * - 22
      - A sixth controlled unit a side, which would have put xctrl on a common centroid in one row, moved the common-mode error at tt from 1.2 to 10.8 mV, because the 5 to 2 ratio of units to CMFB diodes sets the balance point.
      - serious
@@ -415,3 +415,68 @@ The crossings of commit de256f5, both layouts read from their GDS and extraction
      - serious
      - The enable fault is a slip that the layout follows: the vbp pull-up's drain typed on vbpc (tests/faults/vbp_pullup_on_vbpc.patch), built with ``make layout``. It was checked with one ``signoff sim`` run on a patched copy before the patch was written (199.2 uA at tt).
      - the faults check of the whole run: caught by off_current at all five corners, 155.9 to 201.1 uA
+
+The macro and the integrator's views
+------------------------------------
+
+The blocks of commit b82721c were read as an integrator would take them: as layout, as an abstract, as views for the chip's own flows, as a datasheet, and as a model card in a deck of its own. The outside deck ran the tt card and the extracted transistors at tt. Cases M1 to M7 come from that reading, and M8 to M10 from building the macro. Unless a row says otherwise, "the whole run" below is ``make signoff`` at commit 1d2ba55 on a clean clone, which ended SIGNOFF PASS in all four configurations, and "the model record" is ``make model-check`` at commit d0163ee, on the cards fitted at commit ae29db5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - No layout of the amplifier was shipped. pga_ota and pga_feedback were two GDS files whose pins lay 4 um to 60 um inside the cell (xp and xn 11.5 um, vcmfb 59.8 um, the core's vdd 37.8 um), 14 inner nets were labelled like ports, and the sign-off joined the two cells with ideal nets.
+     - serious
+     - layout/pga.py places both GDS in one cell, 128 by 225 um, the network below the core, with mirror-matched runs, the control lines on tracks of their own and metal 4 supply columns that feed every bus from both ends. Its pins are on its edge, and its LEF comes from Magic's lef write. signoff/pga_macro.toml runs DRC, LVS, the LEF check, the locked HD3 row and the bandwidth and gain-error rows on the macro's extraction at five corners, and plants xp and xn crossed between the blocks.
+     - the whole run: pga_macro SIGNOFF PASS, HD3 -90.7 dBc at ss_hot, bandwidths 22.7 and 9.9 MHz and gain error 0.125 dB at ss_hot, area 28,800 um2 against 30,000, the crossed runs caught by lvs
+   * - M2
+     - The tt card slewed at 71 V/us against 48 V/us for the transistors on a 1.2 V step and recovered in 52 ns against 86 ns, because stage 1's current had no limit.
+     - serious
+     - Stage 1 steers (tail_current / 2) tanh(gm_stage1 (xp - xn) / tail_current), with tail_current fitted from a step on the transistors and refined on the model until the slews agree within 1 %.
+     - the model record: slew within 0.4 V/us of the extracted core at every corner (51.0 against 50.8 V/us at tt), recovery to 0.1 V within 3 ns; the model bench prints both slews in every run
+   * - M3
+     - The card's vdd to output common mode was -122 dB at 1 kHz against -65.5 dB on the transistors, because the model had no supply path.
+     - serious
+     - vdd is followed through two lags of one fitted time, and five gains take it into the stage 1 outputs and the outputs, fitted from an AC run with a source on vdd.
+     - the model record: within 0.7 dB of the extracted core at 1 kHz, 1 MHz and 10 MHz at every corner (-65.6, -49.2 and -19.3 dB against -65.5, -49.3 and -19.6 dB at tt)
+   * - M4
+     - With iref at zero the transistors gave -44 dB with both outputs at 3 mV, and the card 0 dB with the outputs at 0.5 V. With ena low the card gave 0 dB against -1.9 dB, because the core's sense resistors stay between the outputs.
+     - serious
+     - The model pulls each output to vss through a fitted off_resistance when ena is high and no current flows into iref, and holds sense_resistance between sensep and sensen in every state.
+     - the model record: with iref at zero -44.1 against -44.0 dB and 3 mV on both at tt, within 0.1 dB at every corner but ss_cold (-21.5 against -22.8 dB, named in the design notes); with ena low -1.9 dB and 0.500 V on both at every corner
+   * - M5
+     - The tt card in an ss_hot deck gave HD3 5.6 dB better than the ss_hot card, and no card said at which corner it holds.
+     - minor
+     - The first lines of each card say that it holds at its own corner only, and why.
+     - the five cards of models/; the model record's HD3 of the tt card in each corner's deck (5.9 dB better than the ss_hot card there)
+   * - M6
+     - The README stated fitted ranges of the cards that none of the cards held.
+     - minor
+     - The README gives the ranges of c_miller_effective and r_zero_effective as the five committed cards hold them, 1.83 to 2.70 pF and 201 to 615 ohm.
+     - the cards fitted at commit ae29db5
+   * - M7
+     - The datasheet lacked most of what an integrator chooses on: supply current at each corner, supply and common-mode rejection, output impedance, slew, overload recovery, HD2 with mismatch, the input common-mode range, the tolerance to vcm and iref, the largest load, absolute maximum ratings, ESD, and the macro's outline and pins.
+     - serious
+     - ``make integrator`` runs seven testbenches on both extracted blocks and writes doc/records/integrator.csv, and the datasheet gives each figure with its run. The datasheet also gives the macro's pin table and outline from its LEF, the ratings from the kit's device limits, and the ESD statement.
+     - the record at commit ae29db5: 1.12 mA at tt, vdd to the differential output at worst -65.4 dB at 1 kHz over 30 samples (12 dB range), output impedance 2.82 to 441 ohm, slew 49.8 V/us, recovery 138 ns, HD2 at worst -98.8 dBc, input common mode up to 1.05 V (0.85 V at ss_cold), 6.1 pF for 45 degrees at ss_hot_low
+   * - M8
+     - The wiring file could not be included by pga.spice as planned, because pga.spice is the schematic of the macro and the sign-off's lvs refuses capacitors there, even inside an instantiated subcircuit.
+     - serious
+     - ``make layout`` adds the capacitors of circuits/pga_wiring.spice inside the network's extraction, which signoff/pga.toml simulates through the network's extracted key. The loop benches and the model bench take it with every other row.
+     - the whole run of signoff/pga.toml (pm_dm 60.4 deg at ss_hot_low, 0.2 deg below the run without the wiring)
+   * - M9
+     - Once ``make layout`` drew the macro and the wired netlist, the bypassed RF unit and the transposed R1 stopped the fault builds, which is no catch.
+     - serious
+     - Each fault builds only what its check reads: the network's GDS, the network's extraction with the wiring, or the core's GDS.
+     - the faults check of the whole run: bypassed_rf_unit by lvs, transposed_r1 by function at five corners (1.46 to 1.69 dB), vbp_pullup_on_vbpc by off_current at five corners
+   * - M10
+     - Magic's LEF gave the macro's pins no DIRECTION or USE, because ports read from GDS labels carry neither, so the LEF could not agree with the symbol and the stub.
+     - minor
+     - The LEF script sets each port's class and use before lef write.
+     - tests/test_views.py, which fails when the subcircuit, the LEF, the symbol and the stub differ in a pin's name, order or direction

@@ -1033,7 +1033,7 @@ def deliverables_section(root, deliverables):
         for name in files.split(", "):
             if not name.startswith("build/") and not any(Path(root).glob(name)):
                 raise DatasheetError(f"the deliverable {name} is not in the checkout")
-        rows.append([files, contents])
+        rows.append([", ".join(f"``{name}``" for name in files.split(", ")), contents])
     return heading("Deliverables", "-") + [
         "The GDS of each drawn block is not kept in the repository. ``make layout`` builds it from the circuit files.",
         ""] + table("Deliverables", ["Files", "Contents"], rows)

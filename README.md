@@ -35,14 +35,15 @@ A two-stage Miller OTA is closed by a res_high_po network. Stage 1 is a folded c
 
 ## Drawn blocks
 
-Both blocks of the amplifier are drawn with klayout.db, each by one script that reads W, L, fingers and resistor lengths from its circuit files, so a size changed in circuits/ reaches the layout at the next `make layout`. Each row of a floorplan is a placement string with a legend of its letters, and the script stops when the finger or unit counts of a string differ from the circuit. The resistors and MIM capacitors are drawn by the kit's Magic generators and placed by the scripts. Every port is labelled on metal in the top cell of each block.
+Both blocks of the amplifier are drawn with klayout.db, each by one script that reads W, L, fingers and resistor lengths from its circuit files, so a size changed in circuits/ reaches the layout at the next `make layout`. A third script, layout/pga.py, places both GDS in the macro and wires them. Each row of a floorplan is a placement string with a legend of its letters, and the script stops when the finger or unit counts of a string differ from the circuit. The resistors and MIM capacitors are drawn by the kit's Magic generators and placed by the scripts. Every port of a block is labelled on metal in its top cell, and every port of the macro is a pin on its edge.
 
 | Block | Script | Area | Configuration of its own |
 |---|---|---|---|
 | OTA core (pga_ota) | layout/pga_ota.py | 20,028 um2 | signoff/pga_ota.toml: DRC, LVS, the open-loop gain row on the extraction, the layout table, two layout faults |
 | feedback network (pga_feedback) | layout/pga_feedback.py | 3,930 um2 | signoff/pga_feedback.toml: DRC, LVS, the gain-error row on the extracted network around the schematic OTA, one layout fault |
+| macro (pga), both blocks and the wiring between them | layout/pga.py | 28,800 um2 | signoff/pga_macro.toml: DRC, LVS, the LEF, the HD3 row and the bandwidth and gain-error rows on the whole macro's extraction, the LEF and the wiring file as rebuilt views, one layout fault |
 
-The areas are pga_ota.area_um2 and pga_feedback.area_um2 of the whole runs of `make signoff` at commit d82669a (doc/records/signoff_runs.csv).
+The areas are pga_ota.area_um2, pga_feedback.area_um2 and pga.area_um2 of the whole runs of `make signoff` at commit 1d2ba55 (doc/records/signoff_runs.csv).
 
 ### OTA core
 
@@ -138,7 +139,7 @@ pre_osdi build/model/pga_ota.osdi
 .endc
 ```
 
-sensep and sensen go to the outputs, as in pga, and the model's currents follow the current into iref. With ena low the model, like the core, shunts iref, stops both stages and leaves only the sense resistors between the outputs. With ena high and no current into iref it pulls both outputs to vss through off_resistance. Each card's first lines say that it holds at its own corner only: the tt card in an ss_hot deck gives HD3 5.9 dB better than the ss_hot card (``make model-check``). The stage 2 law of each card was fitted over 0.30 V a side about the quiescent output (about 0.60 V to 1.20 V at each output) and its limits from there out to the rails that the core reached (0.04 V to 1.77 V at tt). Each card is checked by the HD3 of the hd3 row at 1 Vppd, within 2.1 dB at every corner (ss_cold the farthest), and the tt card from 0.25 to 3.5 Vppd by `make hd3-sweep`, within 2.4 dB.
+sensep and sensen go to the outputs, as in pga, and the model's currents follow the current into iref. With ena low the model, like the core, shunts iref, stops both stages and leaves only the sense resistors between the outputs. With ena high and no current into iref it pulls both outputs to vss through off_resistance. Each card's first lines say that it holds at its own corner only: the tt card in an ss_hot deck gives HD3 5.9 dB better than the ss_hot card (``make model-check``). The stage 2 law of each card was fitted over 0.30 V a side about the quiescent output (about 0.60 V to 1.20 V at each output) and its limits from there out to the rails that the core reached (0.04 V to 1.77 V at tt). Each card is checked by the HD3 of the hd3 row at 1 Vppd, within 1.3 dB at every corner (ss_cold the farthest), and the tt card from 0.25 to 3.5 Vppd by `make hd3-sweep`, within 1.8 dB.
 
 ## Ports
 
@@ -169,14 +170,14 @@ The subcircuit, the LEF, the symbol and the stub carry the same pins in the same
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `make signoff` on a clean clone of commit d82669a with the shared lock beside it, with both blocks simulated from their extracted layouts (Magic's extraction of build/layout/pga_ota.gds and build/layout/pga_feedback.gds with their wiring capacitance). The drawn blocks have not changed since that commit. The figures of that run are kept in doc/records/signoff_values.csv and its verdicts in doc/records/signoff_runs.csv, both written by `make signoff-record`. The model row compares the macromodel, fitted in the same run to the extracted core at each corner with the extracted network around it, with the transistors. The typical column is the tt corner (1.8 V, 27 C), and the worst column is the worst of tt, ss_cold, ss_hot, ss_hot_low and ff_hot_low. The output common mode is the worst of 30 fixed-seed mismatch samples, at tt in the typical column. The eight crossings of the ranges that these corners leave out are on the Crossings page. The datasheet (doc/datasheet.rst) gives the minimum and maximum of each row as well.
+Every figure below comes from one whole sign-off run, `make signoff` on a clean clone of commit 1d2ba55 with the shared lock beside it. In signoff/pga.toml both blocks are simulated from their extracted layouts (Magic's extraction of build/layout/pga_ota.gds and build/layout/pga_feedback.gds with their wiring capacitance), with the wiring between the blocks of the macro (circuits/pga_wiring.spice) inside the network's netlist. The figures of that run are kept in doc/records/signoff_values.csv and its verdicts in doc/records/signoff_runs.csv, both written by `make signoff-record`. The model row compares the macromodel, fitted in the same run to the extracted core at each corner with the extracted network around it, with the transistors. The typical column is the tt corner (1.8 V, 27 C), and the worst column is the worst of tt, ss_cold, ss_hot, ss_hot_low and ff_hot_low. The output common mode is the worst of 30 fixed-seed mismatch samples, at tt in the typical column. The eight crossings of the ranges that these corners leave out are on the Crossings page. The datasheet (doc/datasheet.rst) gives the minimum and maximum of each row as well.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
 | OTA open-loop DC gain | at least 74 dB (80 dB stretch, typical) | 88.6 dB | 82.1 dB | ff_hot_low |
-| Differential phase margin, worse of both ranges | at least 55 deg (58 deg goal) | 71.4 deg | 60.6 deg | ss_hot_low |
-| Common-mode phase margin, worse of both ranges | at least 50 deg (53 deg goal) | 64.7 deg | 55.9 deg | ff_hot_low |
-| Bandwidth, 0 dB range | at least 5 MHz | 30.1 MHz | 22.7 MHz | ss_hot |
+| Differential phase margin, worse of both ranges | at least 55 deg (58 deg goal) | 71.2 deg | 60.4 deg | ss_hot_low |
+| Common-mode phase margin, worse of both ranges | at least 50 deg (53 deg goal) | 64.7 deg | 55.8 deg | ff_hot_low |
+| Bandwidth, 0 dB range | at least 5 MHz | 30.2 MHz | 22.7 MHz | ss_hot |
 | Bandwidth, 12 dB range | at least 5 MHz | 12.7 MHz | 9.9 MHz | ss_hot |
 | HD3, 500 kHz, 1 Vppd, 12 dB range | at most -58 dBc (-66 dBc stretch) | -97.0 dBc | -90.7 dBc | ss_hot |
 | Input noise, 10 kHz to 5 MHz, 12 dB range | at most 60 uVrms | 37.7 uVrms | 43.4 uVrms | ss_hot |
@@ -187,25 +188,28 @@ Every figure below comes from one whole sign-off run, `make signoff` on a clean 
 | vdd current with ena low (the project's own row) | at most 1 uA | 3.2 nA | 122 nA | ff_hot_low |
 | Wake-up from the ena edge, both ranges (the project's own row) | at most 1 us | 0.59 us | 0.61 us | ss_hot |
 | Peak vdd current during wake-up (the project's own row) | at most 5 mA | 1.13 mA | 1.53 mA | ss_cold |
-| Model HD3 against the transistors, absolute difference | at most 3 dB | 1.29 dB | 2.06 dB | ss_cold |
+| Model HD3 against the transistors, absolute difference | at most 3 dB | 0.18 dB | 1.28 dB | ss_cold |
 
-The gain margin of both loops is at least 16.2 dB (differential loop, ss_cold) in the same run. The model is the more distorted of the two at every corner (-95.7 dBc against -97.0 dBc at tt). The run ended with SIGNOFF PASS, both phase-margin goals met. It caught the planted network fault (tests/faults/transposed_r1.patch, each half of R1 typed 1.8 um short in the network's generator, so both its netlist and its layout follow) by the gain-error row at all five corners, 1.46 dB to 1.69 dB, the planted model fault (tests/faults/flipped_cubic.patch, the cubic term of the law in the output swing entered with a minus sign) by the model row at all five corners, 3.47 dB to 6.43 dB, and the planted enable fault (tests/faults/vbp_pullup_on_vbpc.patch, the drain of the vbp pull-up typed on vbpc, which the drawn core follows) by the off_current row at all five corners, 156 uA to 201 uA. In the same `make signoff`:
+The gain margin of both loops is at least 16.3 dB (differential loop, ss_cold) in the same run. At tt the model gives -96.8 dBc against -97.0 dBc on the transistors, and the model bench's step slews at 51.0 V/us on the model against 50.8 V/us on the transistors. The run ended with SIGNOFF PASS, both phase-margin goals met. It caught the planted network fault (tests/faults/transposed_r1.patch, each half of R1 typed 1.8 um short in the network's generator, so both its netlist and its layout follow) by the gain-error row at all five corners, 1.46 dB to 1.69 dB, the planted model fault (tests/faults/flipped_cubic.patch, the cubic term of the law in the output swing entered with a minus sign) by the model row at three corners (3.70 dB at tt to 5.22 dB at ss_hot_low, and 2.36 dB at ss_hot, under the row's 3 dB), and the planted enable fault (tests/faults/vbp_pullup_on_vbpc.patch, the drain of the vbp pull-up typed on vbpc, which the drawn core follows) by the off_current row at all five corners, 156 uA to 201 uA. In the same `make signoff`:
 
+- `signoff run signoff/pga_macro.toml` ended with SIGNOFF PASS: zero DRC errors, an LVS match of the whole macro (172 devices, 10 ports), the lef check (10 pins, no metal outside a PIN or OBS, 128 by 225 um), lef/pga.lef and circuits/pga_wiring.spice rebuilt equal, the area goal (28,800 um2 against 30,000), and on the macro's extraction HD3 of -97.0 dBc at tt and -90.7 dBc at ss_hot, bandwidths of 30.2 and 12.7 MHz at tt and 22.7 and 9.9 MHz at ss_hot, and a gain error of 0.038 dB at tt and 0.125 dB at ss_hot. xp and xn crossed between the blocks (tests/faults/crossed_xp_xn.patch) were caught by lvs.
 - `signoff run signoff/pga_ota.toml` ended with SIGNOFF PASS: zero DRC errors, an LVS match, an open-loop gain on the extraction of 88.6 dB at tt and 82.1 dB at ff_hot_low, the layout table rebuilt equal to doc/layout/pga_ota_wiring.csv, the live-dummy fault (tests/faults/live_dummy.patch) caught by lvs, and the o1n track moved out of mirror order (tests/faults/o1n_track_order.patch) caught by `make check-layout` ("missed: bias coupling o1p/o1n to vbn").
 - `signoff run signoff/pga_feedback.toml` ended with SIGNOFF PASS: zero DRC errors, an LVS match, a gain error on the extracted network of 0.038 dB at tt and 0.125 dB at ss_hot, and the RF unit bypassed by a metal 1 strap (tests/faults/bypassed_rf_unit.patch) caught by lvs (RF of 65.01 um drawn against 70.92 um).
 
 ### Records
 
-The records too long for CI were made on a clean clone of commit d82669a, beside the whole run above, with both blocks extracted, except the settling record and the model cards, which were made again at commit 55cfd14 after a change to the text of the settling page (the drawn blocks and every deck are the same at both commits). The IM3 and settling records run on the macromodel fitted at each corner, and the settling record and the HD3 sweep on the extracted amplifier too. No point of any record failed.
+The records too long for CI were made on clean clones of commit ae29db5, whose circuits, layouts, decks and model are those of commit 1d2ba55 (only the builds of three faults differ), with both blocks extracted and the macro's wiring inside the network. The model cards were fitted at ae29db5, and `make model-check` compared them with the transistors at commit d0163ee, once they were committed. The IM3 and settling records run on the macromodel fitted at each corner, and the settling record and the HD3 sweep on the extracted amplifier too. No point of any record failed.
 
 | Record | Page | Result |
 |---|---|---|
-| `make im3-sweep` | doc/records/im3.rst | two tones about 500 kHz, 20 kHz and 100 kHz apart, 0.25 Vppd to 1 Vppd, both ranges, five corners, 80 points. The worst IM3 is -97.8 dBc (ss_hot_low, 0 dB range, 100 kHz, 1 Vppd), and IM3 rises by 2 dB for each dB of output. |
-| `make settling` | doc/records/settling.rst | the range pin switched both ways through its 1 kohm drive with a 200 kHz tone present. Settling to 0.1 % takes at most 108 ns (ss_hot, 0 dB to 12 dB), and the common-mode glitch is at most 6.6 mV on the model (ss_hot_low). At tt the extracted amplifier settles in 86.0 ns and 45.2 ns, within 3 ns of the model, and its glitch is 8.2 mV (0 dB to 12 dB) and 6.8 mV (12 dB to 0 dB) against 5.7 mV and 3.2 mV on the model. |
-| `make hd3-sweep` | doc/records/hd3_sweep.rst | HD3 at tt in the 12 dB range from 0.25 Vppd to 3.5 Vppd on the extracted amplifier and on the model, 13 points. HD3 on the transistors is -79.9 dBc at 2 Vppd and reaches the specification's -58 dBc near 2.8 Vppd, and the model stays within 2.4 dB of the transistors over the whole sweep, so they never part by 3 dB. |
+| `make im3-sweep` | doc/records/im3.rst | two tones about 500 kHz, 20 kHz and 100 kHz apart, 0.25 Vppd to 1 Vppd, both ranges, five corners, 80 points. The worst IM3 is -97.5 dBc (ss_hot, 12 dB range, 100 kHz, 1 Vppd), and IM3 rises by 2 dB for each dB of output. |
+| `make settling` | doc/records/settling.rst | the range pin switched both ways through its 1 kohm drive with a 200 kHz tone present. Settling to 0.1 % takes at most 107 ns (ss_hot, 0 dB to 12 dB), and the common-mode glitch is at most 6.6 mV on the model (ss_hot_low). At tt the extracted amplifier settles in 85.9 ns and 45.1 ns, within 3 ns of the model, and its glitch is 8.2 mV (0 dB to 12 dB) and 6.8 mV (12 dB to 0 dB) against 5.7 mV and 3.2 mV on the model. |
+| `make hd3-sweep` | doc/records/hd3_sweep.rst | HD3 at tt in the 12 dB range from 0.25 Vppd to 3.5 Vppd on the extracted amplifier and on the model, 13 points. HD3 on the transistors is -79.9 dBc at 2 Vppd and reaches the specification's -58 dBc near 2.8 Vppd, and the model stays within 1.8 dB of the transistors over the whole sweep. |
 | `make interface` | doc/records/interface.csv | gain, input resistance and DC input current in both ranges with sources of 50, 200 and 1000 ohm, five corners. At tt the 12 dB range gives 12.58 dB, 12.04 dB and 9.63 dB, the input resistance of each side is 9.85 kohm (0 dB) and 2.30 kohm (12 dB), and 19.9 uA and 31.9 uA flow out of each input. |
+| `make integrator` | doc/records/integrator.csv | at tt: 1.12 mA from vdd (1.10 mA to 1.12 mA over the corners), vdd to output common mode -65.5, -49.3 and -19.6 dB at 1 kHz, 1 MHz and 10 MHz in the 12 dB range, vdd to the differential output at worst -65.4, -61.6 and -39.5 dB over 30 samples, common mode to the differential output at worst -43.2 dB, output impedance 2.82, 55.6 and 441 ohm, slew 49.8 V/us, overload recovery 138 ns, HD2 at worst -98.8 dBc over 30 samples, input common mode 0 V to 1.05 V (0.85 V at ss_cold), and at most 6.1 pF of load per side for a pm_dm of 45 degrees (ss_hot_low, 0 dB range). The datasheet gives every figure. |
+| `make model-check` | doc/records/model_check.rst | each card against the extracted core at its corner: slew within 0.4 V/us, vdd to output common mode within 0.7 dB at 1 kHz, 1 MHz and 10 MHz, the ena-low and iref-at-zero levels and gains within 0.1 dB except iref at zero at ss_cold (-21.5 dB against -22.8 dB). The tt card in each corner's deck moves HD3 by up to 5.9 dB (ss_hot). |
 | `make model-cards` | models/pga_ota_*.spice | the five cards of the Model cards section. |
-| `make crossings` | doc/crossings.rst | the shortest benches at the eight crossings, 56 figures, all met. The closest to its limit is the open-loop gain, 81.3 dB at fs_hot against 74 dB. The lowest margins are 65.4 deg (differential, ss_cold_low) and 60.6 deg (common mode, fs_hot), and ff_cold, which left the sign-off corners, gives 68.0 and 61.3 deg. |
+| `make crossings` | doc/crossings.rst | the shortest benches at the eight crossings, 56 figures, all met. The closest to its limit is the open-loop gain, 81.3 dB at fs_hot against 74 dB. The lowest margins are 65.1 deg (differential, ss_cold_low) and 60.5 deg (common mode, fs_hot). |
 
 ## Use
 
