@@ -269,7 +269,7 @@ Drawing the kit's fill-block layers over the whole outline, so that a fill tool 
 Macro: the wiring between the blocks in the sign-off netlist
 ------------------------------------------------------------
 
-The plan put the wiring between the blocks into circuits/pga.spice as capacitors, so that every bench of signoff/pga.toml would see it. The sign-off's lvs refuses a schematic that holds capacitors, even inside an instantiated subcircuit ("the schematic holds ideal elements, which can't be drawn"), and pga.spice is the schematic of the macro. The capacitors of circuits/pga_wiring.spice are instead added inside the network's extraction by ``make layout`` (``python3 -m pga.wiring attach``), and signoff/pga.toml simulates that netlist through the network's ``extracted`` key. Every row of signoff/pga.toml, the loop benches and the model bench among them, runs with it, and a fault built with ``make layout`` rebuilds it. The wiring took pm_dm at ss_hot_low from 60.63 to 60.41 degrees (``signoff sim signoff/pga.toml dm_loop --corner ss_hot_low``).
+The plan put the wiring between the blocks into circuits/pga.spice as capacitors, so that every bench of signoff/pga.toml would see it. The sign-off's lvs refuses a schematic that holds capacitors, even inside an instantiated subcircuit ("the schematic holds ideal elements, which can't be drawn"), and pga.spice is the schematic of the macro. The capacitors of circuits/pga_wiring.spice are instead added inside the network's extraction by ``make layout`` (``python3 -m pga.wiring attach``), and signoff/pga.toml simulates that netlist through the network's ``extracted`` key. Every row of signoff/pga.toml, the loop benches and the model bench among them, runs with it, and the network fault of signoff/pga.toml rebuilds it from the patched network. The wiring took pm_dm at ss_hot_low from 60.63 to 60.41 degrees (``signoff sim signoff/pga.toml dm_loop --corner ss_hot_low``).
 
 Macro: pin directions in the LEF
 --------------------------------
