@@ -270,16 +270,20 @@ def resistor_ends(layout, cell):
     return ends
 
 
-def run(argv, name, description, draw):
-    """Command line of a layout script: draw(canvas, circuits) fills the top cell name."""
+def run(argv, name, description, draw, inputs=None):
+    """Command line of a layout script: draw(canvas, circuits, **inputs) fills the top cell name, where inputs maps
+    each further option, such as a GDS that the cell places, to its default."""
+    inputs = inputs or {}
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--circuits", default="circuits")
+    for option, default in inputs.items():
+        parser.add_argument(f"--{option}", default=default)
     parser.add_argument("--out", default=f"build/layout/{name}.gds")
     args = parser.parse_args(argv)
     layout = db.Layout()
     layout.dbu = 0.001
     try:
-        draw(Canvas(layout, layout.create_cell(name)), args.circuits)
+        draw(Canvas(layout, layout.create_cell(name)), args.circuits, **{option: getattr(args, option) for option in inputs})
     except (LayoutError, NetlistError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1

@@ -1,11 +1,10 @@
-import argparse
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from layout.kit import Canvas, LayoutError, um
-from pga.devices import NetlistError, subcircuits
+from layout.kit import LayoutError, run, um
+from pga.devices import subcircuits
 
 # the core at the origin and the network under it, mirrored so that its switch band faces the core; the network's
 # own y = 0 (its vdd track) lands on NETWORK_Y
@@ -238,29 +237,18 @@ def read_leaf(layout, path, name):
     return layout.cell(name)
 
 
+def draw(canvas, circuits, core, network):
+    cells = subcircuits(circuits)
+    if "pga" not in cells:
+        raise LayoutError(f"no .subckt pga in {circuits}")
+    core = read_leaf(canvas.layout, core, "pga_ota")
+    network = read_leaf(canvas.layout, network, "pga_feedback")
+    Macro(canvas, core, network, cells["pga"].ports).draw()
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="draw the pga macro from the GDS of its core and its network")
-    parser.add_argument("--circuits", default="circuits")
-    parser.add_argument("--core", default="build/layout/pga_ota.gds")
-    parser.add_argument("--network", default="build/layout/pga_feedback.gds")
-    parser.add_argument("--out", default="build/layout/pga.gds")
-    args = parser.parse_args(argv)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    try:
-        cells = subcircuits(args.circuits)
-        if "pga" not in cells:
-            raise LayoutError(f"no .subckt pga in {args.circuits}")
-        top = layout.create_cell("pga")
-        core = read_leaf(layout, args.core, "pga_ota")
-        network = read_leaf(layout, args.network, "pga_feedback")
-        Macro(Canvas(layout, top), core, network, cells["pga"].ports).draw()
-    except (LayoutError, NetlistError) as error:
-        print(f"layout: {error}", file=sys.stderr)
-        return 1
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(args.out)
-    return 0
+    return run(argv, "pga", "draw the pga macro from the GDS of its core and its network", draw,
+               {"core": "build/layout/pga_ota.gds", "network": "build/layout/pga_feedback.gds"})
 
 
 if __name__ == "__main__":
