@@ -5,7 +5,6 @@ from pathlib import Path
 from pga.capacitance import CapacitanceError, capacitances, mismatch, within
 
 GROUND = "vss"
-LEAVES = {"pga_ota": "core", "pga_feedback": "network"}
 
 
 class WiringError(ValueError):
@@ -69,9 +68,11 @@ def leaf_maps(circuit, leaves):
     return maps
 
 
-def differences(macro, leaves, circuit):
+def differences(args):
     """Capacitance of each pair of the macro's nets less what the leaves hold between the same nets, fF,
     and the macro's totals."""
+    macro, circuit = args.macro, args.circuit
+    leaves = {"pga_ota": args.core, "pga_feedback": args.network}
     totals, couplings = capacitances(macro)
     within_leaves = {}
     for cell, rename in leaf_maps(circuit, leaves).items():
@@ -115,8 +116,7 @@ def lumped(difference, ports, floor, tolerance):
 
 
 def write(args):
-    leaves = {"pga_ota": args.core, "pga_feedback": args.network}
-    difference, totals = differences(args.macro, leaves, args.circuit)
+    difference, totals = differences(args)
     _, ports = header(args.network)
     missing = sorted(net for net in ports if net not in totals)
     if missing:
@@ -150,8 +150,7 @@ def write(args):
 
 
 def check(args):
-    leaves = {"pga_ota": args.core, "pga_feedback": args.network}
-    difference, totals = differences(args.macro, leaves, args.circuit)
+    difference, totals = differences(args)
     named = sorted({net for pair in args.pair for net in pair} | set(args.budget_nets))
     missing = [net for net in named if net not in totals]
     if missing:
