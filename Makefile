@@ -32,18 +32,26 @@ build/layout/pga_feedback.gds: layout/pga_feedback.py layout/kit.py pga/devices.
 build/layout/pga.gds: layout/pga.py layout/kit.py circuits/pga.spice build/layout/pga_ota.gds build/layout/pga_feedback.gds
 	$(PYTHON) -m layout.pga --core build/layout/pga_ota.gds --network build/layout/pga_feedback.gds --out $@
 
+# Magic's extraction of each drawn cell, through the sign-off's own match against its circuit files
+build/extracted/pga_ota.spice: build/layout/pga_ota.gds signoff/pga_ota.toml
+	$(SIGNOFF) extract signoff/pga_ota.toml pga_ota
+
+build/extracted/pga_feedback.spice: build/layout/pga_feedback.gds signoff/pga_feedback.toml
+	$(SIGNOFF) extract signoff/pga_feedback.toml pga_feedback
+
+build/extracted/pga.spice: build/layout/pga.gds signoff/pga_macro.toml
+	$(SIGNOFF) extract signoff/pga_macro.toml pga
+
 # wiring of the matched nodes of the drawn network, each p net within 2 % or 1 fF of its n net, and the couplings
 # of xp and xn to each range line within 0.2 fF of each other; every miss is named
 .PHONY: network-wiring
-network-wiring: layout
-	$(SIGNOFF) extract signoff/pga_feedback.toml pga_feedback
+network-wiring: build/extracted/pga_feedback.spice
 	$(PYTHON) -m pga.capacitance build/extracted/pga_feedback.spice --percent 2 --femtofarads 1 \
 	  --pair xp xn --pair tapp tapn --pair endp endn --pair feedbackp feedbackn \
 	  --coupling xp xn gain0 --coupling xp xn gain12 --coupling-femtofarads 0.2
 
 # wiring capacitance, rail junctions and source drops of the drawn core, measured on its GDS and its extraction
-build/layout/pga_ota_wiring.csv: build/layout/pga_ota.gds layout/pga_ota_metrics.py
-	$(SIGNOFF) extract signoff/pga_ota.toml
+build/layout/pga_ota_wiring.csv: build/layout/pga_ota.gds build/extracted/pga_ota.spice layout/pga_ota_metrics.py
 	$(PYTHON) -m layout.pga_ota_metrics table --gds build/layout/pga_ota.gds --extracted build/extracted/pga_ota.spice --out $@
 
 # the committed copy of that table, which signoff/pga_ota.toml compares with the one just built
@@ -85,19 +93,15 @@ EXTRACTIONS := --macro build/extracted/pga.spice --core build/extracted/pga_ota.
 .PHONY: macro-wiring macro-wiring-copy check-macro-wiring
 macro-wiring: build/layout/pga_wiring.spice
 
-build/layout/pga_wiring.spice: build/layout/pga.gds build/layout/pga_ota.gds build/layout/pga_feedback.gds \
+build/layout/pga_wiring.spice: build/extracted/pga.spice build/extracted/pga_ota.spice build/extracted/pga_feedback.spice \
   circuits/pga.spice pga/wiring.py pga/capacitance.py
-	$(SIGNOFF) extract signoff/pga_ota.toml pga_ota
-	$(SIGNOFF) extract signoff/pga_feedback.toml pga_feedback
-	$(SIGNOFF) extract signoff/pga_macro.toml pga
 	$(PYTHON) -m pga.wiring write $(EXTRACTIONS) --out $@
 
 macro-wiring-copy: build/layout/pga_wiring.spice
 	cp build/layout/pga_wiring.spice circuits/pga_wiring.spice
 
 # the network's extraction with the committed wiring between the blocks inside it, which signoff/pga.toml simulates
-build/extracted/pga_feedback_wired.spice: build/layout/pga_feedback.gds circuits/pga_feedback.spice circuits/pga_wiring.spice pga/wiring.py
-	$(SIGNOFF) extract signoff/pga_feedback.toml pga_feedback
+build/extracted/pga_feedback_wired.spice: build/extracted/pga_feedback.spice circuits/pga_wiring.spice pga/wiring.py
 	$(PYTHON) -m pga.wiring attach --network build/extracted/pga_feedback.spice --wiring circuits/pga_wiring.spice --out $@
 
 # xp and xn at most 15 fF each between the blocks, and each mirror pair within 2 % or 1 fF on the macro
