@@ -259,7 +259,7 @@ The first draw of the macro failed LVS with voutp shorted to voutn. voutn landed
 Macro: xp and xn on metal 3
 ---------------------------
 
-The first runs of xp and xn from the network up to the input pair were metal 3 over the whole height of the core, and each took 14.9 fF between the blocks against the budget of 15 fF, most of it coupling to the core's metal 2 tracks below. They now pass under the core's vss bus on metal 3 and cross the rows on metal 4, which gives 9.51 and 9.54 fF (``make check-macro-wiring``).
+The first runs of xp and xn from the network up to the input pair were metal 3 over the whole height of the core, and each took 14.9 fF between the blocks against the budget of 15 fF, most of it coupling to the core's metal 2 tracks below. They now pass under the core's vss bus on metal 3 and cross the rows on metal 4, which gives 9.51 and 9.54 fF on the extracted macro (``make check-macro-wiring`` at commit 59c26cf).
 
 Macro: fill blocks
 ------------------

@@ -79,9 +79,9 @@ The resistors of both sides (res_high_po_2p85) form one array of three rows of 1
 
 layout/pga.py places both GDS as instances in one cell, pga, of 128 um by 225 um (28,800 um2 against a budget of 30,000 um2): the core at the top, and the network below it, mirrored so that its switch band faces the core. Four runs join the blocks, each a vertical track whose p run has its n run at the mirror position. xp and xn leave the network on metal 4, pass under the core's vss bus on metal 3 and cross the core's rows on metal 4 to the input pair, and voutp and voutn run on metal 3 from the network's feedback capacitors to the core's output tracks. vcm, iref and ena come in from the left edge and range from the bottom edge, each on a track of its own, away from xp and xn. vdd and vss are metal 4 columns at both side edges, vdd from the top edge and vss from the bottom edge, and each column feeds both ends of every supply bus of the core and of the network.
 
-Every port is a pin on the outline: a shape on the pin datatype of metal 3 (signals) or metal 4 (supplies) with its label on the same datatype, which is what Magic takes for a port. The labels of the inner nets stay on the text datatypes, so they are never pins. The datasheet lists each pin with its layer and position. `make lef` writes the abstract with Magic's lef write (CLASS BLOCK, the pins with their directions, and one obstruction over the whole outline on every metal), and signoff/pga_macro.toml judges it and holds the committed lef/pga.lef as a rebuilt view. range and ena have no antenna diode. The LEF states their gate area (0.45 and 2.71 um2), so the level above can add a diode on a long wire. The macro draws no fill. Its coverage (li 5.7 %, metal 1 9.3 %, metal 2 16.0 %, metal 3 13.8 %, metal 4 22.7 %, ``make macro-figures``) is below the 35 % to 60 % of the kit's density check, and the LEF's obstructions keep any fill of the level above out of the cell.
+Every port is a pin on the outline: a shape on the pin datatype of metal 3 (signals) or metal 4 (supplies) with its label on the same datatype, which is what Magic takes for a port. The labels of the inner nets stay on the text datatypes, so they are never pins. The datasheet lists each pin with its layer and position. `make lef` writes the abstract with Magic's lef write (CLASS BLOCK, the pins with their directions, and one obstruction over the whole outline on every metal), and signoff/pga_macro.toml judges it and holds the committed lef/pga.lef as a rebuilt view. range and ena have no antenna diode. The LEF states their gate area (0.45 and 2.71 um2), so the level above can add a diode on a long wire. The macro draws no fill. Its coverage on the drawn GDS (li 5.7 %, metal 1 9.3 %, metal 2 16.0 %, metal 3 13.8 %, metal 4 22.7 %, `make macro-figures` at commit 59c26cf) is below the 35 % to 60 % of the kit's density check, and the LEF's obstructions keep any fill of the level above out of the cell.
 
-`make macro-wiring` writes the wiring between the blocks into circuits/pga_wiring.spice: the macro's extraction less the extractions of its two leaves, as capacitors on the network's port nets. signoff/pga_macro.toml holds it as a rebuilt view, and `make layout` puts its capacitors inside the network's extraction that signoff/pga.toml simulates, so every row there, the phase margins among them, sees the wiring of the macro. The capacitance of vcm, iref and ena (2.5, 2.0 and 1.7 fF) stays out, because the network has no such nets and each is a DC input. `make check-macro-wiring` holds the runs to their budgets on the macro's extraction.
+`make macro-wiring` writes the wiring between the blocks into circuits/pga_wiring.spice: the macro's extraction less the extractions of its two leaves, as capacitors on the network's port nets. signoff/pga_macro.toml holds it as a rebuilt view, and `make layout` puts its capacitors inside the network's extraction that signoff/pga.toml simulates, so every row there, the phase margins among them, sees the wiring of the macro. The capacitance of vcm, iref and ena (2.5, 2.0 and 1.7 fF) stays out, because the network has no such nets and each is a DC input. `make check-macro-wiring` holds the runs to their budgets on the macro's extraction. The figures below are those of `make check-macro-wiring` and `make macro-figures` at commit 59c26cf, on the extracted macro (capacitances) and on its drawn GDS (drops and cut currents), which is the same GDS as in the whole run at commit 1d2ba55.
 
 | Budget | Limit | Drawn |
 |---|---|---|
