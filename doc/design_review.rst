@@ -419,7 +419,7 @@ The crossings of commit de256f5, both layouts read from their GDS and extraction
 The macro and the integrator's views
 ------------------------------------
 
-The blocks of commit b82721c were read as an integrator would take them: as layout, as an abstract, as views for the chip's own flows, as a datasheet, and as a model card in a deck of its own. The outside deck ran the tt card and the extracted transistors at tt. Cases M1 to M7 come from that reading, and M8 to M10 from building the macro. Unless a row says otherwise, "the whole run" below is ``make signoff`` at commit 1d2ba55 on a clean clone, which ended SIGNOFF PASS in all four configurations, and "the model record" is ``make model-check`` at commit d0163ee, on the cards fitted at commit ae29db5.
+The blocks of commit b82721c were read as an integrator would take them: as layout, as an abstract, as views for the chip's own flows, as a datasheet, and as a model card in a deck of its own. The outside deck ran the tt card and the extracted transistors at tt. Cases M1 to M7 come from that reading, M8 to M10 from building the macro, and M11 from the device voltages during an ena edge, which no bench of the project reads. Unless a row says otherwise, "the whole run" below is ``make signoff`` at commit 1d2ba55 on a clean clone, which ended SIGNOFF PASS in all four configurations, and "the model record" is ``make model-check`` at commit d0163ee, on the cards fitted at commit ae29db5.
 
 .. list-table::
    :header-rows: 1
@@ -480,3 +480,8 @@ The blocks of commit b82721c were read as an integrator would take them: as layo
      - minor
      - The LEF script sets each port's class and use before lef write.
      - tests/test_views.py, which fails when the subcircuit, the LEF, the symbol and the stub differ in a pin's name, order or direction
+   * - M11
+     - The ratings said every device stays inside the kit's range; an ena edge takes some beyond it.
+     - minor
+     - The ratings section says so.
+     - none: no run of the project reads device voltages during an ena edge

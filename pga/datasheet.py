@@ -1018,8 +1018,11 @@ def ratings_section():
         "Every device of the amplifier is a 1.8 V device of the kit (nfet_01v8, pfet_01v8, pfet_01v8_lvt, res_high_po "
         "and the MIM capacitor). The SkyWater SKY130 PDK documentation (Device details, 1.8V NMOS FET and 1.8V PMOS FET) "
         "gives 0 V to 1.95 V for the drain, gate and bulk voltages over which its models hold, and 0.3 V of forward bias "
-        "on a junction. The ratings below keep every device inside that range. They are limits, not operating "
-        "conditions, and the amplifier is characterised only over its operating conditions.",
+        "on a junction. The ratings below keep every device inside that range while ena and vdd are steady. An ena "
+        "edge, either way, briefly takes some devices of the bias block and stage 1 beyond it, and at cold corners the "
+        "node between the load reference and its cascode stays forward-biased against its well after ena falls until "
+        "it leaks back, which the kit's models do not cover. The ratings are limits, not operating conditions, and the "
+        "amplifier is characterised only over its operating conditions.",
         ""] + table("Absolute maximum ratings", ["Parameter", "Min", "Max", "Unit"], rows) + [
         "The amplifier has no ESD protection. It is an internal block whose pins must be driven from other circuits on "
         "the same die and never bonded to a pad. A pin that reaches a pad needs the pad ring's own protection, and "
